@@ -1,0 +1,36 @@
+* THD and gain at 100 kHz, 1 Vppd differential out
+
+.include ../cells/ota_core.spice
+.include ../cells/adc_driver.spice
+
+* SOURCE AND SUPPLY
+.param amp=0.0625
+vsup vdd 0 {vdd}
+iref vdd iref 10u
+vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {amp} 100k)
+vsn sn 0 dc 0.25 ac -0.5 sin(0.25 {-amp} 100k)
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut inp inn outp outn iref vdd 0 adc_driver
+cload outp outn 2p
+
+.control
+* The tone is sized from the small-signal gain at 100 kHz, so the output is
+* 1 Vppd at every corner and not only where the gain is exactly 4.
+ac lin 1 100k 100k
+let gain_small = mag(v(outp)-v(outn))
+let amp_new = 0.25/gain_small
+alterparam amp = $&amp_new
+reset
+
+* Five periods after 10 us of settling, on a uniform 2 ns grid.
+tran 2n 60u 10u 2n
+linearize v(outp) v(outn) v(sp) v(sn)
+let vout = v(outp)-v(outn)
+let vsrc = v(sp)-v(sn)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.dat vout vsrc
+.endc
+.end

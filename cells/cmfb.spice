@@ -1,0 +1,67 @@
+* Continuous-time common-mode feedback
+
+.subckt cmfb outp outn vcmfb vbp vdd vss
+
+* SENSE, vcs = 0.7 x output CM
+* Six rhigh units from each output to vcs and seven from vcs to vss, all the
+* same unit so that only the ratio matters.
+xsp1 outp sp1 vss rhigh w=1u l=14u
+xsp2 sp1 sp2 vss rhigh w=1u l=14u
+xsp3 sp2 sp3 vss rhigh w=1u l=14u
+xsp4 sp3 sp4 vss rhigh w=1u l=14u
+xsp5 sp4 sp5 vss rhigh w=1u l=14u
+xsp6 sp5 vcs vss rhigh w=1u l=14u
+xsn1 outn sn1 vss rhigh w=1u l=14u
+xsn2 sn1 sn2 vss rhigh w=1u l=14u
+xsn3 sn2 sn3 vss rhigh w=1u l=14u
+xsn4 sn3 sn4 vss rhigh w=1u l=14u
+xsn5 sn4 sn5 vss rhigh w=1u l=14u
+xsn6 sn5 vcs vss rhigh w=1u l=14u
+xsg1 vcs sg1 vss rhigh w=1u l=14u
+xsg2 sg1 sg2 vss rhigh w=1u l=14u
+xsg3 sg2 sg3 vss rhigh w=1u l=14u
+xsg4 sg3 sg4 vss rhigh w=1u l=14u
+xsg5 sg4 sg5 vss rhigh w=1u l=14u
+xsg6 sg5 sg6 vss rhigh w=1u l=14u
+xsg7 sg6 vss vss rhigh w=1u l=14u
+
+* SENSE BYPASS
+* The sense node sees about 40 kohm, so with the error amplifier's gate it
+* would add a pole near the common-mode crossover. The caps hold the same
+* 0.7 ratio at high frequency, counting the gate of xsense in the lower arm.
+xcsp outp vcs cap_cmim w=11.5u l=11.5u   ; 200 fF
+xcsn outn vcs cap_cmim w=11.5u l=11.5u
+xcsg vcs vss cap_cmim w=7.35u l=7.35u    ; 81 fF, plus ~90 fF of gate
+
+* REFERENCE, vref = 0.35 x VDD
+xrt1 vdd rt1 vss rhigh w=1u l=14u
+xrt2 rt1 rt2 vss rhigh w=1u l=14u
+xrt3 rt2 rt3 vss rhigh w=1u l=14u
+xrt4 rt3 rt4 vss rhigh w=1u l=14u
+xrt5 rt4 rt5 vss rhigh w=1u l=14u
+xrt6 rt5 rt6 vss rhigh w=1u l=14u
+xrt7 rt6 rt7 vss rhigh w=1u l=14u
+xrt8 rt7 rt8 vss rhigh w=1u l=14u
+xrt9 rt8 rt9 vss rhigh w=1u l=14u
+xrt10 rt9 rt10 vss rhigh w=1u l=14u
+xrt11 rt10 rt11 vss rhigh w=1u l=14u
+xrt12 rt11 rt12 vss rhigh w=1u l=14u
+xrt13 rt12 vref vss rhigh w=1u l=14u
+xrb1 vref rb1 vss rhigh w=1u l=14u
+xrb2 rb1 rb2 vss rhigh w=1u l=14u
+xrb3 rb2 rb3 vss rhigh w=1u l=14u
+xrb4 rb3 rb4 vss rhigh w=1u l=14u
+xrb5 rb4 rb5 vss rhigh w=1u l=14u
+xrb6 rb5 rb6 vss rhigh w=1u l=14u
+xrb7 rb6 vss vss rhigh w=1u l=14u
+
+* ERROR AMPLIFIER
+xtail tail vbp vdd vdd sg13_lv_pmos w=2.5u l=0.52u ng=1 m=15 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; 15 PMOS units, 60 uA, replica of the stage-1 tail
+xsense vcmfb vcs tail tail sg13_lv_pmos w=30u l=0.52u ng=6 as=5.1p ad=5.1p ps=31.0u pd=31.0u   ; gm/ID ~14, low Vgs for headroom at ss_cold
+xref dref vref tail tail sg13_lv_pmos w=30u l=0.52u ng=6 as=5.1p ad=5.1p ps=31.0u pd=31.0u
+* Three units a diode, so that vcmfb, which carries the gates of 18 load
+* units, keeps its pole well above the common-mode crossover.
+xdcm vcmfb vcmfb vss vss sg13_lv_nmos w=3u l=1.04u ng=1 m=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 3 NMOS units, 30 uA, 1:3 to each stage-1 load
+xdref dref dref vss vss sg13_lv_nmos w=3u l=1.04u ng=1 m=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+.ends cmfb
