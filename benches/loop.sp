@@ -5,13 +5,16 @@
 
 * LOOP-BROKEN AMPLIFIER
 * As adc_driver, with injection points at gp and gn for the differential loop
-* and at the stage-1 load gates (vcmfb) for the common-mode loop.
-.subckt adc_driver_loop inp inn outp outn iref vdd vss gp gn gp_net gn_net vcm_gate vcm_drive
+* and between the stage-2 outputs and their loads for the common-mode loop.
+* The common-mode break must enclose the input pair as well as the CMFB,
+* because the output CM also returns through the network to the pair's tail,
+* a positive inner loop that a break at vcmfb or vcs would leave open.
+.subckt adc_driver_loop inp inn outp outn iref vdd vss gp gn gp_net gn_net outp_drive outn_drive
 xbias iref vbp vdd vss bias
 xnetwork inp inn gp_net gn_net outp outn vss gain_network
-xstage1 gp gn o1p o1n vbp vcm_gate vdd vss stage1
-xstage2 o1p o1n outp outn vbp vdd vss stage2
-xcmfb outp outn vcm_drive vbp vdd vss cmfb
+xstage1 gp gn o1p o1n vbp vcmfb vdd vss stage1
+xstage2 o1p o1n outp_drive outn_drive vbp vdd vss stage2
+xcmfb outp outn vcmfb vbp vdd vss cmfb
 cwgp gp vss 20f
 cwgn gn vss 20f
 cwop outp vss 30f
@@ -25,7 +28,7 @@ vcm cm 0 0.25
 rsp cm inp 1k
 rsn cm inn 1k
 
-xdut inp inn outp outn iref vdd 0 gp gn gp_net gn_net vcm_gate vcm_drive adc_driver_loop
+xdut inp inn outp outn iref vdd 0 gp gn gp_net gn_net outp_drive outn_drive adc_driver_loop
 cload outp outn 2p
 
 * INJECTION
@@ -33,8 +36,10 @@ vinjp gp gp_net dc 0 ac 1
 vinjn gn gn_net dc 0 ac 1 180
 iinjp 0 gp dc 0 ac 0
 iinjn 0 gn dc 0 ac 0 180
-vinjc vcm_gate vcm_drive dc 0 ac 0
-iinjc 0 vcm_gate dc 0 ac 0
+vinjcp outp outp_drive dc 0 ac 0
+vinjcn outn outn_drive dc 0 ac 0
+iinjcp 0 outp dc 0 ac 0
+iinjcn 0 outn dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -65,20 +70,29 @@ let i1p = ac1.i1p
 let i1n = ac1.i1n
 wrdata loop_dm.dat v1p v1n i1p i1n v2p v2n i2p i2n
 
-* COMMON MODE, voltage then current injection
+* COMMON MODE, voltage then current injection, in phase on both sides
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
-alter @vinjc[acmag] = 1
+alter @vinjcp[acmag] = 1
+alter @vinjcn[acmag] = 1
 ac dec 20 1k 1g
-let v1 = v(vcm_gate)
-let i1 = i(vinjc)
-alter @vinjc[acmag] = 0
-alter @iinjc[acmag] = 1
+let v1p = v(outp)
+let v1n = v(outn)
+let i1p = i(vinjcp)
+let i1n = i(vinjcn)
+alter @vinjcp[acmag] = 0
+alter @vinjcn[acmag] = 0
+alter @iinjcp[acmag] = 1
+alter @iinjcn[acmag] = 1
 ac dec 20 1k 1g
-let v2 = v(vcm_gate)
-let i2 = i(vinjc)
-let v1 = ac3.v1
-let i1 = ac3.i1
-wrdata loop_cm.dat v1 i1 v2 i2
+let v2p = v(outp)
+let v2n = v(outn)
+let i2p = i(vinjcp)
+let i2n = i(vinjcn)
+let v1p = ac3.v1p
+let v1n = ac3.v1n
+let i1p = ac3.i1p
+let i1n = ac3.i1n
+wrdata loop_cm.dat v1p v1n i1p i1n v2p v2n i2p i2n
 .endc
 .end

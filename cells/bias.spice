@@ -14,6 +14,6 @@ xmb1c vbp iref ncas1 vss sg13_lv_nmos w=6u l=0.52u ng=1 m=2 as=2.04p ad=2.04p ps
 xmb1 ncas1 ngate vss vss sg13_lv_nmos w=3u l=1.04u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; 2x unit, 20 uA
 
 * PMOS DIODE
-xmpd vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.52u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u        ; PMOS unit, 4 uA at gm/ID ~12
+xmpd vbp vbp vdd vdd sg13_lv_pmos w=5u l=1.04u ng=1 m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; PMOS unit, 4 uA at gm/ID ~12, 20 uA
 
 .ends bias

@@ -56,7 +56,7 @@ xrb6 rb5 rb6 vss rhigh w=1u l=14u
 xrb7 rb6 vss vss rhigh w=1u l=14u
 
 * ERROR AMPLIFIER
-xtail tail vbp vdd vdd sg13_lv_pmos w=2.5u l=0.52u ng=1 m=15 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; 15 PMOS units, 60 uA, replica of the stage-1 tail
+xtail tail vbp vdd vdd sg13_lv_pmos w=5u l=1.04u ng=1 m=15 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 15 PMOS units, 60 uA, replica of the stage-1 tail
 xsense vcmfb vcs tail tail sg13_lv_pmos w=30u l=0.52u ng=6 as=5.1p ad=5.1p ps=31.0u pd=31.0u   ; gm/ID ~14, low Vgs for headroom at ss_cold
 xref dref vref tail tail sg13_lv_pmos w=30u l=0.52u ng=6 as=5.1p ad=5.1p ps=31.0u pd=31.0u
 * Three units a diode, so that vcmfb, which carries the gates of 18 load

@@ -3,7 +3,10 @@
 .subckt stage1 gp gn o1p o1n vbp vcmfb vdd vss
 
 * TAIL
-xtail tail vbp vdd vdd sg13_lv_pmos w=2.5u l=0.52u ng=1 m=45 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; 45 PMOS units, 180 uA, replica density of the vbp diode
+* L of 1.04 um keeps the tail's output conductance low. The output CM returns
+* through the network to the pair's sources, and a tail with low output
+* resistance turns that path into a positive loop of gain above 1 at ss_cold.
+xtail tail vbp vdd vdd sg13_lv_pmos w=5u l=1.04u ng=1 m=45 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 45 PMOS units, 180 uA, replica density of the vbp diode
 
 * INPUT PAIR
 * Four instances a side for common-centroid layout and for offset, each

@@ -1,0 +1,70 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+
+def _wrdata(path, names, scale, *columns):
+    """Write columns as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for row in zip(scale, *columns):
+        lines.append(" " + "".join(f"{value: .8e} " for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _ngspice(deck, folder):
+    """Run a deck in batch mode inside folder, one thread, and fail on any error."""
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, check=False
+    )
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or "Error" in log:
+        pytest.fail(f"ngspice failed on {deck}:\n{log}")
+    return log
+
+
+def _deck_values(deck):
+    """Numbers given on the .param lines of a test deck."""
+    values = {}
+    for line in Path(deck).read_text().splitlines():
+        if line.startswith(".param"):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                values[name] = float(value)
+    return values
+
+
+def _post(module, folder, *options):
+    return subprocess.run(
+        [sys.executable, "-m", module, str(folder), *options],
+        cwd=ROOT, capture_output=True, text=True, check=False,
+    )
+
+
+@pytest.fixture(scope="session")
+def wrdata():
+    return _wrdata
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    return _ngspice
+
+
+@pytest.fixture(scope="session")
+def deck_values():
+    return _deck_values
+
+
+@pytest.fixture(scope="session")
+def post():
+    return _post
+
+
+@pytest.fixture(scope="session")
+def cases():
+    return ROOT / "tests" / "cases"
