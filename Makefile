@@ -1,0 +1,46 @@
+PYTHON := build/venv/bin/python
+CONFIG := signoff/adc_driver.toml
+BENCHES := op tran ac loop noise offset startup lutgain
+
+.PHONY: setup sizing typical test signoff clean
+
+# PYTHON ENVIRONMENT
+setup: build/venv/.stamp
+
+build/venv/.stamp: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# STOCHASTIC TABLES AND SIZING
+include tiledlut/lut.mk
+
+$(LUT_DIR)/sweep.stamp: build/venv/.stamp
+
+sizing: lut
+	$(PYTHON) -m tiledlut size
+
+# DESIGN CHECKS WITHOUT ROWS
+# make stage2-hd3 (open-loop HD3 of stage 2) and make headroom (|Vds| - Vdsat
+# of every device at tt, ss_cold and ff_hot)
+include benches/checks.mk
+
+# TYPICAL BENCHES
+# Each bench runs once at tt (the offset bench over its 30 mismatch samples),
+# then the rows are printed as one table.
+typical: lut
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@echo
+	@head -n 2 build/signoff/adc_driver.sim.op/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/adc_driver.sim.$$bench/spec/table.md; done
+
+# TESTS
+test: lut
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: lut
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

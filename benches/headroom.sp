@@ -1,0 +1,40 @@
+* Saturation margin of every MOS device at rest
+
+.include ../cells/ota_core.spice
+.include ../cells/adc_driver.spice
+
+* SOURCE AND SUPPLY
+vsup vdd 0 {vdd}
+iref vdd iref 10u
+vcm cm 0 0.25
+rsp cm inp 1k
+rsn cm inn 1k
+
+xdut inp inn outp outn iref vdd 0 adc_driver
+cload outp outn 2p
+
+.save v(vdd) v(outp) v(outn) v(xdut.xcore.o1p) v(xdut.xcore.o1n)
+
+.control
+* Device values are read after the transient, at its last point, so they
+* belong to the rest state and not to an operating point that may have failed.
+tran 10n 20u
+let last = length(time) - 1
+let rest_vdd = v(vdd)[last]
+let rest_outp = v(outp)[last]
+let rest_outn = v(outn)[last]
+let rest_o1p = v(xdut.xcore.o1p)[last]
+let rest_o1n = v(xdut.xcore.o1n)[last]
+print rest_vdd rest_outp rest_outn rest_o1p rest_o1n > rest.txt
+
+* NMOS
+foreach device xbias.xmb0 xbias.xmb1c xbias.xmb1 xcore.xstage1.xldp1 xcore.xstage1.xldn1 xcore.xstage2.xdrvp xcore.xstage2.xdrvn xcore.xcmfb.xdcm xcore.xcmfb.xdref
+  print @n.xdut.{$device}.nsg13_lv_nmos[vgs] @n.xdut.{$device}.nsg13_lv_nmos[vds] @n.xdut.{$device}.nsg13_lv_nmos[vdss] @n.xdut.{$device}.nsg13_lv_nmos[ids] @n.xdut.{$device}.nsg13_lv_nmos[gm] >> devices.txt
+end
+
+* PMOS
+foreach device xbias.xmpd xcore.xstage1.xtail xcore.xstage1.xinp1 xcore.xstage1.xinp2 xcore.xstage1.xinp3 xcore.xstage1.xinp4 xcore.xstage1.xinn1 xcore.xstage1.xinn2 xcore.xstage1.xinn3 xcore.xstage1.xinn4 xcore.xstage2.xldp xcore.xstage2.xldn xcore.xcmfb.xtail xcore.xcmfb.xsense xcore.xcmfb.xref
+  print @n.xdut.{$device}.nsg13_lv_pmos[vgs] @n.xdut.{$device}.nsg13_lv_pmos[vds] @n.xdut.{$device}.nsg13_lv_pmos[vdss] @n.xdut.{$device}.nsg13_lv_pmos[ids] @n.xdut.{$device}.nsg13_lv_pmos[gm] >> devices.txt
+end
+.endc
+.end

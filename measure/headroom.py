@@ -1,0 +1,237 @@
+"""Saturation margin |Vds| - Vdsat of every MOS device at the transient rest."""
+
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from measure import MeasureError, post
+from measure.spicedata import NUMBER
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+TOP = "adc_driver"
+KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+PARAMETERS = ("vgs", "vds", "vdss", "ids", "gm")
+REST = ("rest_vdd", "rest_outp", "rest_outn", "rest_o1p", "rest_o1n")
+LOW_MARGIN = 0.05  # V
+
+# Limits of the rest state, as in the start-up bench.
+REST_CM_LIMIT = 25e-3  # V
+REST_DM_LIMIT = 50e-3  # V
+# A device value read after the transient must match the node levels of the same point.
+AGREEMENT = 1e-3  # V
+
+DEVICE_LINE = re.compile(
+    r"@n\.xdut\.(?P<path>x[\w.]+)\.nsg13_lv_(?P<type>[np]mos)"
+    r"\[(?P<parameter>\w+)\] = (?P<value>\S+)"
+)
+REST_LINE = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
+
+
+@dataclass
+class Device:
+    path: str
+    type: str
+    vgs: float
+    vds: float
+    vdss: float
+    ids: float
+    gm: float
+
+    @property
+    def margin(self):
+        return abs(self.vds) - self.vdss
+
+    @property
+    def gm_over_id(self):
+        return self.gm / abs(self.ids)
+
+
+def _number(path, line_number, text):
+    if not NUMBER.fullmatch(text):
+        raise MeasureError(f"{path}:{line_number}: {text!r} is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{line_number}: {text!r} is not finite")
+    return value
+
+
+def _lines(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, line) for number, line in lines if line]
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+    return lines
+
+
+def read_devices(path):
+    """Devices printed by the headroom bench, keyed by their path below xdut."""
+    values = {}
+    types = {}
+    for number, line in _lines(path):
+        match = DEVICE_LINE.fullmatch(line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: cannot read {line!r}")
+        name, parameter = match["path"], match["parameter"]
+        if parameter not in PARAMETERS:
+            raise MeasureError(f"{path}:{number}: unexpected parameter {parameter!r}")
+        if types.setdefault(name, match["type"]) != match["type"]:
+            raise MeasureError(f"{path}:{number}: {name} printed as both device types")
+        entry = values.setdefault(name, {})
+        if parameter in entry:
+            raise MeasureError(f"{path}:{number}: {name} {parameter} printed twice")
+        entry[parameter] = _number(path, number, match["value"])
+
+    devices = {}
+    for name, entry in values.items():
+        missing = [parameter for parameter in PARAMETERS if parameter not in entry]
+        if missing:
+            raise MeasureError(f"{path}: {name} lacks {', '.join(missing)}")
+        if not entry["ids"] != 0:
+            raise MeasureError(f"{path}: {name} carries no current")
+        devices[name] = Device(name, types[name], **entry)
+    return devices
+
+
+def read_rest(path):
+    rest = {}
+    for number, line in _lines(path):
+        match = REST_LINE.fullmatch(line)
+        if not match or match["name"] not in REST:
+            raise MeasureError(f"{path}:{number}: cannot read {line!r}")
+        rest[match["name"]] = _number(path, number, match["value"])
+    missing = [name for name in REST if name not in rest]
+    if missing:
+        raise MeasureError(f"{path}: {', '.join(missing)} missing")
+    return rest
+
+
+def _subcircuits(folder):
+    """Instances of every subcircuit in the cell files, as (name, subcircuit) pairs."""
+    cells = {}
+    for file in sorted(Path(folder).glob("*.spice")):
+        lines = []
+        for raw in file.read_text().splitlines():
+            line = raw.split(";", 1)[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = cells.setdefault(words[1].lower(), [])
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                nodes = [word for word in words if "=" not in word]
+                current.append((keyword, nodes[-1].lower()))
+    return cells
+
+
+def expected_devices(folder=CELLS, top=TOP):
+    """Every kit MOS instance below the top cell, as path -> type, in netlist order."""
+    cells = _subcircuits(folder)
+    if top not in cells:
+        raise MeasureError(f"{folder}: no subcircuit {top}")
+    devices = {}
+
+    def walk(cell, prefix):
+        for name, subcircuit in cells[cell]:
+            path = prefix + name
+            if subcircuit in KIT_MOS:
+                devices[path] = KIT_MOS[subcircuit]
+            elif subcircuit in cells:
+                walk(subcircuit, path + ".")
+
+    walk(top, "")
+    return devices
+
+
+def check(devices, rest, expected):
+    printed = {name: device.type for name, device in devices.items()}
+    if printed != expected:
+        missing = sorted(set(expected) - set(printed))
+        extra = sorted(set(printed) - set(expected))
+        wrong = sorted(name for name in set(printed) & set(expected)
+                       if printed[name] != expected[name])
+        raise MeasureError(
+            f"printed devices differ from the cells: missing {missing or 'none'}, "
+            f"extra {extra or 'none'}, wrong type {wrong or 'none'}"
+        )
+
+    common = (rest["rest_outp"] + rest["rest_outn"]) / 2 - rest["rest_vdd"] / 2
+    differential = rest["rest_outp"] - rest["rest_outn"]
+    if abs(common) > REST_CM_LIMIT or abs(differential) > REST_DM_LIMIT:
+        raise MeasureError(
+            f"driver is not at rest: output CM {common * 1e3:.1f} mV from VDD/2, "
+            f"differential {differential * 1e3:.1f} mV"
+        )
+
+    for side in "pn":
+        driver = devices[f"xcore.xstage2.xdrv{side}"]
+        for value, node in ((driver.vds, f"rest_out{side}"), (driver.vgs, f"rest_o1{side}")):
+            if abs(value - rest[node]) > AGREEMENT:
+                raise MeasureError(
+                    f"{driver.path} reads {value:.4f} V against {node} {rest[node]:.4f} V, "
+                    "so the device values are not from the transient rest"
+                )
+
+
+def table(devices, label=None):
+    heading = (
+        f"{'device':<24} {'type':<4} {'|Vgs| V':>8} {'|Vds| V':>8} {'Vdsat V':>8} "
+        f"{'margin mV':>10} {'gm/ID':>6} {'2ID/gm V':>9} {'ID uA':>8}"
+    )
+    lines = [f"headroom at {label}"] if label else []
+    lines += [heading, "-" * len(heading)]
+    for device in devices:
+        flag = "  LOW" if device.margin < LOW_MARGIN else ""
+        lines.append(
+            f"{device.path:<24} {device.type:<4} {abs(device.vgs):8.3f} {abs(device.vds):8.3f} "
+            f"{device.vdss:8.3f} {device.margin * 1e3:10.1f} {device.gm_over_id:6.1f} "
+            f"{2 / device.gm_over_id:9.3f} {abs(device.ids) * 1e6:8.1f}{flag}"
+        )
+
+    ranked = sorted(devices, key=lambda device: device.margin)
+    low = [device.path for device in ranked if device.margin < LOW_MARGIN]
+    lines += [
+        "",
+        f"worst_margin_mv = {ranked[0].margin * 1e3:.1f}",
+        f"worst_device = {ranked[0].path}",
+        f"low_count = {len(low)}",
+    ]
+    if low:
+        lines.append(f"low_devices = {' '.join(low)}")
+    return lines
+
+
+def main(arguments):
+    try:
+        folder = post.run_dir(arguments)
+        devices = read_devices(folder / "devices.txt")
+        rest = read_rest(folder / "rest.txt")
+        expected = expected_devices()
+        check(devices, rest, expected)
+    except MeasureError as error:
+        print(f"measure.headroom: error: {error}", file=sys.stderr)
+        return 1
+    ordered = [devices[name] for name in expected]
+    print("\n".join(table(ordered, arguments.label)))
+    return 0
+
+
+if __name__ == "__main__":
+    command = post.parser("measure.headroom", "Saturation margin of every MOS device.")
+    command.add_argument("--label", help="corner name printed above the table")
+    sys.exit(main(command.parse_args()))

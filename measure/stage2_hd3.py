@@ -1,0 +1,49 @@
+"""Open-loop distortion of stage 2 at 0.25 V peak per side."""
+
+import sys
+
+import numpy as np
+
+from measure import MeasureError, post
+from measure.spectrum import harmonics, signed_gain
+from measure.spicedata import read_wrdata
+
+PEAK_PER_SIDE = 0.25  # V
+PEAK_TOLERANCE = 0.03  # relative
+CM_TOLERANCE = 5e-3  # V
+
+
+def measure(arguments):
+    folder = post.run_dir(arguments)
+    table = read_wrdata(folder / "stage2.dat", "time", ["vout", "vsrc", "vocm_err"])
+    result = harmonics(table.scale, table["vout"], arguments.f0, arguments.highest)
+
+    # The figure only counts at the swing and output CM it is defined for.
+    peak = result.amplitude / 2
+    if abs(peak / PEAK_PER_SIDE - 1) > PEAK_TOLERANCE:
+        raise MeasureError(
+            f"output is {peak:.4f} V peak per side, not {PEAK_PER_SIDE} V within "
+            f"{PEAK_TOLERANCE:.0%}"
+        )
+    cm_error = float(np.mean(table["vocm_err"]))
+    if abs(cm_error) > CM_TOLERANCE:
+        raise MeasureError(
+            f"output CM is {cm_error * 1e3:.2f} mV from VDD/2, the servo did not hold it"
+        )
+
+    gain = signed_gain(table.scale, table["vout"], table["vsrc"], arguments.f0)
+    return [
+        ("ol_hd3_db", result.hd_dbc[3]),
+        ("ol_hd2_db", result.hd_dbc[2]),
+        ("ol_thd_db", result.thd_db),
+        ("ol_gain", gain),
+        ("out_peak_v", peak),
+        ("vocm_err_mv", cm_error * 1e3),
+    ]
+
+
+if __name__ == "__main__":
+    command = post.parser("measure.stage2_hd3", "Open-loop HD3 of the stage-2 bench.")
+    command.add_argument("--f0", type=float, default=100e3, help="tone frequency in Hz")
+    command.add_argument("--highest", type=int, default=9, help="highest harmonic in THD")
+    sys.exit(post.main("measure.stage2_hd3", measure, command.parse_args()))

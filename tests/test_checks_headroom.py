@@ -1,0 +1,147 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from measure import MeasureError
+from measure.headroom import expected_devices, read_devices, read_rest
+
+ROOT = Path(__file__).resolve().parents[1]
+VDS, VGS, VDSS = 0.6, 0.4, 0.15
+
+
+def device_lines(devices, skip=None, replace=None):
+    lines = []
+    for path, kind in devices.items():
+        values = {"vgs": VGS, "vds": VDS, "vdss": VDSS, "ids": 1e-5, "gm": 1.2e-4}
+        for parameter, value in values.items():
+            if (path, parameter) == skip:
+                continue
+            text = f"{value:e}"
+            if replace and (path, parameter) == replace[0]:
+                text = replace[1]
+            lines.append(f"@n.xdut.{path}.nsg13_lv_{kind}[{parameter}] = {text}")
+    return "\n".join(lines) + "\n"
+
+
+def rest_lines(vdd=1.2, outp=VDS, outn=VDS, o1p=VGS, o1n=VGS):
+    values = {"rest_vdd": vdd, "rest_outp": outp, "rest_outn": outn,
+              "rest_o1p": o1p, "rest_o1n": o1n}
+    return "\n".join(f"{name} = {value:e}" for name, value in values.items()) + "\n"
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    def write(devices=None, rest=None):
+        (tmp_path / "devices.txt").write_text(devices or device_lines(expected_devices()))
+        (tmp_path / "rest.txt").write_text(rest or rest_lines())
+        return tmp_path
+    return write
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+# CELL WALK
+
+def test_walk_finds_nested_devices(tmp_path):
+    (tmp_path / "top.spice").write_text(
+        "* top\n.subckt top a b\nxleaf a b leaf\n"
+        "xm1 a b 0 0 sg13_lv_pmos w=1u ; comment sg13_lv_nmos\n.ends top\n"
+    )
+    (tmp_path / "leaf.spice").write_text(
+        ".subckt leaf a b\n* xfake a b 0 0 sg13_lv_nmos\nxm2 a b 0 0\n"
+        "+ sg13_lv_nmos w=1u l=1u\nxr a b 0 rppd w=2u l=7u\n.ends leaf\n"
+    )
+    assert expected_devices(tmp_path, "top") == {"xleaf.xm2": "nmos", "xm1": "pmos"}
+
+
+def test_walk_without_top_fails(tmp_path):
+    (tmp_path / "leaf.spice").write_text(".subckt leaf a\n.ends leaf\n")
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        expected_devices(tmp_path, "top")
+
+
+def test_deck_probes_every_device():
+    deck = (ROOT / "benches" / "headroom.sp").read_text()
+    probed = {}
+    for kind in ("nmos", "pmos"):
+        pattern = rf"^foreach device (.+)\n\s+print @n\.xdut\.\{{\$device\}}\.nsg13_lv_{kind}\["
+        for match in re.finditer(pattern, deck, re.MULTILINE):
+            probed.update({path: kind for path in match.group(1).split()})
+    assert probed == expected_devices()
+
+
+# PARSING
+
+def test_good_files(run_folder, post):
+    result = post("measure.headroom", run_folder(), "--label", "tt")
+    assert result.returncode == 0, result.stderr
+    assert "headroom at tt" in result.stdout
+    assert f"worst_margin_mv = {(VDS - VDSS) * 1e3:.1f}" in result.stdout
+    assert "low_count = 0" in result.stdout
+
+
+def test_low_margin_is_flagged(run_folder, post):
+    devices = device_lines(expected_devices(), replace=(("xbias.xmb0", "vdss"), "5.800000e-01"))
+    result = post("measure.headroom", run_folder(devices=devices))
+    assert result.returncode == 0, result.stderr
+    assert "worst_device = xbias.xmb0\n" in result.stdout
+    assert "low_devices = xbias.xmb0\n" in result.stdout
+
+
+def test_missing_parameter_fails(run_folder, post):
+    devices = device_lines(expected_devices(), skip=("xbias.xmb0", "vdss"))
+    assert_fails(post("measure.headroom", run_folder(devices=devices)), "lacks vdss")
+
+
+def test_garbled_value_fails(run_folder, post):
+    devices = device_lines(expected_devices(), replace=(("xbias.xmpd", "vds"), "nan"))
+    assert_fails(post("measure.headroom", run_folder(devices=devices)), "is not a number")
+
+
+def test_garbled_line_fails(run_folder, post):
+    devices = device_lines(expected_devices()) + "Error: no such device\n"
+    assert_fails(post("measure.headroom", run_folder(devices=devices)), "cannot read")
+
+
+def test_missing_device_fails(run_folder, post):
+    devices = expected_devices()
+    del devices["xcore.xcmfb.xtail"]
+    result = post("measure.headroom", run_folder(devices=device_lines(devices)))
+    assert_fails(result, "missing ['xcore.xcmfb.xtail']")
+
+
+def test_empty_file_fails(run_folder, post):
+    assert_fails(post("measure.headroom", run_folder(devices="\n")), "file is empty")
+
+
+def test_missing_files_fail(tmp_path, post):
+    assert_fails(post("measure.headroom", tmp_path), "cannot read")
+
+
+def test_rest_file_incomplete_fails(tmp_path):
+    (tmp_path / "rest.txt").write_text("rest_vdd = 1.200000e+00\n")
+    with pytest.raises(MeasureError, match="missing"):
+        read_rest(tmp_path / "rest.txt")
+
+
+def test_not_at_rest_fails(run_folder, post):
+    rest = rest_lines(outp=0.7, outn=0.7)
+    assert_fails(post("measure.headroom", run_folder(rest=rest)), "not at rest")
+
+
+def test_values_from_another_point_fail(run_folder, post):
+    rest = rest_lines(o1p=VGS + 0.01)
+    assert_fails(post("measure.headroom", run_folder(rest=rest)), "not from the transient rest")
+
+
+def test_read_devices_keeps_types(tmp_path):
+    path = tmp_path / "devices.txt"
+    path.write_text(device_lines({"xa": "nmos", "xb": "pmos"}))
+    devices = read_devices(path)
+    assert devices["xb"].type == "pmos"
+    assert devices["xa"].margin == pytest.approx(VDS - VDSS)

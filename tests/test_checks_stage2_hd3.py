@@ -1,0 +1,74 @@
+import math
+
+import numpy as np
+import pytest
+
+F0 = 100e3
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+@pytest.fixture
+def stage2_file(tmp_path, wrdata):
+    """stage2.dat from an inverting cubic stage: vout = -(g x - c x^3) on a differential x."""
+    def write(peak_per_side=0.25, cm_error=0.0, names=("time", "vout", "vsrc", "vocm_err")):
+        gain, cubic = 14.0, 20.0
+        time = 10e-6 + np.linspace(0, 5 / F0, 25001)
+        # input that gives the asked swing, from fundamental = g A - 3/4 c A^3
+        target = 2 * peak_per_side
+        amplitude = target / gain
+        for _ in range(50):
+            amplitude = target / (gain - 0.75 * cubic * amplitude**2)
+        source = amplitude * np.cos(2 * np.pi * F0 * time)
+        output = -(gain * source - cubic * source**3) + 1e-6 * np.cos(4 * np.pi * F0 * time)
+        common = np.full_like(time, cm_error)
+        wrdata(tmp_path / "stage2.dat", names, time, output, source, common)
+        third = cubic * amplitude**3 / 4
+        return tmp_path, 20 * math.log10(third / target)
+    return write
+
+
+def test_known_cubic(stage2_file, post):
+    folder, expected = stage2_file()
+    result = figures(post("measure.stage2_hd3", folder))
+    assert result["ol_hd3_db"] == pytest.approx(expected, abs=0.01)
+    assert result["out_peak_v"] == pytest.approx(0.25, rel=1e-4)
+    assert result["ol_gain"] < 0
+
+
+def test_wrong_swing_fails(stage2_file, post):
+    folder, _ = stage2_file(peak_per_side=0.2)
+    assert_fails(post("measure.stage2_hd3", folder), "peak per side")
+
+
+def test_output_cm_off_fails(stage2_file, post):
+    folder, _ = stage2_file(cm_error=0.01)
+    assert_fails(post("measure.stage2_hd3", folder), "servo did not hold it")
+
+
+def test_missing_file_fails(tmp_path, post):
+    assert_fails(post("measure.stage2_hd3", tmp_path), "cannot read")
+
+
+def test_wrong_vectors_fail(stage2_file, post):
+    folder, _ = stage2_file(names=("time", "vout", "vsrc", "vcm"))
+    assert_fails(post("measure.stage2_hd3", folder), "header is")
+
+
+def test_garbled_value_fails(stage2_file, post):
+    folder, _ = stage2_file()
+    data = folder / "stage2.dat"
+    lines = data.read_text().splitlines()
+    lines[100] = lines[100].replace("e-", "x-", 1)
+    data.write_text("\n".join(lines) + "\n")
+    assert_fails(post("measure.stage2_hd3", folder), "is not a number")
