@@ -28,7 +28,7 @@ let rest_o1n = v(xdut.xcore.o1n)[last]
 print rest_vdd rest_outp rest_outn rest_o1p rest_o1n > rest.txt
 
 * NMOS
-foreach device xbias.xmb0 xbias.xmb1c xbias.xmb1 xcore.xstage1.xldp1 xcore.xstage1.xldn1 xcore.xstage2.xdrvp xcore.xstage2.xdrvn xcore.xcmfb.xdcm xcore.xcmfb.xdref
+foreach device xbias.xmb0 xbias.xmb1c xbias.xmb1 xcore.xstage1.xldp1 xcore.xstage1.xldp2 xcore.xstage1.xldp3 xcore.xstage1.xldp4 xcore.xstage1.xldp5 xcore.xstage1.xldp6 xcore.xstage1.xldp7 xcore.xstage1.xldp8 xcore.xstage1.xldp9 xcore.xstage1.xldn1 xcore.xstage1.xldn2 xcore.xstage1.xldn3 xcore.xstage1.xldn4 xcore.xstage1.xldn5 xcore.xstage1.xldn6 xcore.xstage1.xldn7 xcore.xstage1.xldn8 xcore.xstage1.xldn9 xcore.xstage2.xdrvp xcore.xstage2.xdrvn xcore.xcmfb.xdcm1 xcore.xcmfb.xdcm2 xcore.xcmfb.xdcm3 xcore.xcmfb.xdref1 xcore.xcmfb.xdref2 xcore.xcmfb.xdref3
   print @n.xdut.{$device}.nsg13_lv_nmos[vgs] @n.xdut.{$device}.nsg13_lv_nmos[vds] @n.xdut.{$device}.nsg13_lv_nmos[vdss] @n.xdut.{$device}.nsg13_lv_nmos[ids] @n.xdut.{$device}.nsg13_lv_nmos[gm] >> devices.txt
 end
 

@@ -8,13 +8,13 @@
 * diode carries no cascode of its own, because Vgs(mb0) at ff_hot is too low to
 * hold two devices in saturation.
 xrcas iref ngate vss rppd w=2u l=154u                                                            ; 20 kohm, 0.2 V at 10 uA
-xmb0 ngate ngate vss vss sg13_lv_nmos w=3u l=1.04u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      ; NMOS unit, 10 uA at gm/ID ~12
+xmb0 ngate ngate vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u   ; NMOS unit, gm/ID 12 at 10 uA
 
 * MIRROR TO THE PMOS DIODE
-xmb1c vbp iref ncas1 vss sg13_lv_nmos w=6u l=0.52u ng=1 m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; cascode, gm/ID ~15
-xmb1 ncas1 ngate vss vss sg13_lv_nmos w=3u l=1.04u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; 2 units, 20 uA
+xmb1c vbp iref ncas1 vss sg13_lv_nmos w=6.68u l=0.52u ng=1 m=2 as=2.27p ad=2.27p ps=14.04u pd=14.04u   ; cascode, gm/ID 19, low Vgs
+xmb1 ncas1 ngate vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 m=2 as=1.06p ad=1.06p ps=6.92u pd=6.92u   ; 2 NMOS units, 20 uA
 
 * PMOS DIODE
-xmpd vbp vbp vdd vdd sg13_lv_pmos w=5u l=1.04u ng=1 m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; PMOS unit, 4 uA at gm/ID ~12, 20 uA
+xmpd vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=1.04u ng=1 m=5 as=1.63p ad=1.63p ps=10.28u pd=10.28u   ; 5 PMOS units of gm/ID 12 at 4 uA
 
 .ends bias

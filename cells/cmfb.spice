@@ -56,12 +56,16 @@ xrb6 rb5 rb6 vss rhigh w=1u l=14u
 xrb7 rb6 vss vss rhigh w=1u l=14u
 
 * ERROR AMPLIFIER
-xtail tail vbp vdd vdd sg13_lv_pmos w=5u l=1.04u ng=1 m=15 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 15 PMOS units, 60 uA, replica of the stage-1 tail
-xsense vcmfb vcs tail tail sg13_lv_pmos w=30u l=0.52u ng=6 as=5.1p ad=5.1p ps=31.0u pd=31.0u   ; gm/ID ~14, low Vgs for headroom at ss_cold
-xref dref vref tail tail sg13_lv_pmos w=30u l=0.52u ng=6 as=5.1p ad=5.1p ps=31.0u pd=31.0u
+xtail tail vbp vdd vdd sg13_lv_pmos w=4.8u l=1.04u ng=1 m=15 as=1.63p ad=1.63p ps=10.28u pd=10.28u   ; 15 PMOS units, 60 uA, replica of the stage-1 tail
+xsense vcmfb vcs tail tail sg13_lv_pmos w=28.56u l=0.52u ng=4 as=4.86p ad=4.86p ps=29.24u pd=29.24u   ; gm/ID 14 at 30 uA, low Vgs for headroom at ss_cold
+xref dref vref tail tail sg13_lv_pmos w=28.56u l=0.52u ng=4 as=4.86p ad=4.86p ps=29.24u pd=29.24u
 * Three units a diode, so that vcmfb, which carries the gates of 18 load
 * units, keeps its pole well above the common-mode crossover.
-xdcm vcmfb vcmfb vss vss sg13_lv_nmos w=3u l=1.04u ng=1 m=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 3 NMOS units, 30 uA, 1:3 to each stage-1 load
-xdref dref dref vss vss sg13_lv_nmos w=3u l=1.04u ng=1 m=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdcm1 vcmfb vcmfb vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u   ; NMOS unit, three a diode for 30 uA, 1:3 to each stage-1 load
+xdcm2 vcmfb vcmfb vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
+xdcm3 vcmfb vcmfb vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
+xdref1 dref dref vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
+xdref2 dref dref vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
+xdref3 dref dref vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
 
 .ends cmfb

@@ -1,0 +1,85 @@
+"""First-stage gain in ngspice minus the table-predicted mean, in dB."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tiledlut import size  # noqa: E402
+
+DECK = """* First-stage gain inside the amplifier
+.include {header}
+.include {netlist}
+.include {root}/cells/ota_core.spice
+.include {root}/cells/adc_driver.spice
+
+vsup vdd 0 {{vdd}}
+iref vdd iref 10u
+vsp sp 0 dc 0.25 ac 0.5
+vsn sn 0 dc 0.25 ac -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+xdut inp inn outp outn iref vdd 0 adc_driver
+cload outp outn 2p
+
+* At 10 Hz the Miller capacitor loads o1 by less than 0.1 % of its own
+* conductance, so the ratio is the DC gain at the amplifier's rest point.
+.control
+ac lin 1 10 10
+let stage_out = v(xdut.xcore.o1p) - v(xdut.xcore.o1n)
+let stage_in = v(xdut.gp) - v(xdut.gn)
+let a1_sim_db = db(stage_out/stage_in)
+print a1_sim_db
+.endc
+.end
+"""
+
+
+def condition(process, temperature):
+    temperature = round(float(temperature))
+    return f"{process}_{'m' if temperature < 0 else ''}{abs(temperature)}"
+
+
+def simulated_gain_db(folder):
+    deck = folder / "lutgain.sp"
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "lutgain.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)|Timestep too small|aborted", log):
+        raise RuntimeError(f"ngspice failed, see {folder / 'lutgain.log'}")
+    found = re.findall(r"(?m)^a1_sim_db\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise RuntimeError(f"no single a1_sim_db in {folder / 'lutgain.log'}")
+    return float(found[0])
+
+
+def predicted_gain_db(name):
+    intents, stages, settings = size.load_design()
+    tables = size.Tables()
+    sized = size.size_devices(intents, settings, tables)
+    stage = next(stage for stage in stages if stage.name == "stage1")
+    return size.stage_gain(stage, sized, name, tables).mean_db
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    name = condition(os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_TEMP"])
+    try:
+        simulated = simulated_gain_db(folder)
+        predicted = predicted_gain_db(name)
+    except Exception as error:
+        print(f"lutgain: {error}", file=sys.stderr)
+        return 1
+    print(f"a1_sim_db = {simulated:.4f}")
+    print(f"a1_table_db = {predicted:.4f}")
+    print(f"a1_err_db = {simulated - predicted:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+import os
+import shutil
+
+import pytest
+
+from tiledlut import fit, sweep
+from tiledlut.table import Table
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+                                reason="needs ngspice and the IHP kit under PDK_ROOT")
+
+# Few samples are enough here: the direct run repeats the table's seed, so both see the
+# same devices and only the interpolation across Vds differs.
+SAMPLES = 20
+VGS_RANGE = (0.3, 0.7)
+MODERATE = range(2, 11, 2)  # Vgs 0.34 to 0.5 V, gm/ID about 8 to 20
+
+
+def build(tmp_path, device, grid, off_grid):
+    runs = [sweep.Run(device, "tt_27", 0.52, width, instances, grid, samples=SAMPLES,
+                      vgs_start=VGS_RANGE[0], vgs_stop=VGS_RANGE[1])
+            for width in sweep.WIDTHS for instances in sweep.PARTITIONS]
+    direct = sweep.Run(device, "tt_27", 0.52, 8.0, 1, (off_grid,), samples=SAMPLES,
+                       vgs_start=VGS_RANGE[0], vgs_stop=VGS_RANGE[1])
+    sweep.sweep(runs + [direct], tmp_path / "runs", report=None)
+    path = tmp_path / f"{device}_tt_27.json"
+    fit.write_table(fit.fit_table(runs, tmp_path / "runs"), path)
+    values = fit.small_signal(sweep.read_run(direct, tmp_path / "runs"), direct.vgs(), direct.vds_step)
+    means = {name: values[name][0].mean(axis=-1) for name in fit.QUANTITIES}
+    return Table.load(path), direct.vgs(), means
+
+
+@pytest.mark.parametrize("device, off_grid", [
+    ("pmos", 0.25), ("pmos", 0.375), ("pmos", 0.575),
+    ("nmos", 0.3), ("nmos", 0.475), ("nmos", 0.65),
+])
+def test_table_against_direct_sweep(tmp_path, device, off_grid):
+    table, vgs, direct = build(tmp_path, device, sweep.VDS[device], off_grid)
+    for index in MODERATE:
+        density = direct["id"][index] / 8.0
+        point = table.point(0.52, off_grid, density=density, finger_width=8.0)
+        assert point.vgs == pytest.approx(vgs[index], abs=0.005)
+        assert point.mean["gm_id"] == pytest.approx(direct["gm_id"][index], rel=0.02)
+        assert point.mean["gds_id"] == pytest.approx(direct["gds_id"][index], rel=0.12)
+
+
+def test_sparse_grid_at_the_pair_point(tmp_path):
+    # A 0.2, 0.5, 0.8 V grid read at the pair's 0.3 V: linear interpolation reads gds
+    # 1.25 to 1.5 times high, the log cubic stays within 15 % near gm/ID 15.
+    table, vgs, direct = build(tmp_path, "pmos", (0.2, 0.5, 0.8), 0.3)
+    for index in (4, 6, 8):  # Vgs 0.38 to 0.46 V
+        density = direct["id"][index] / 8.0
+        point = table.point(0.52, 0.3, density=density, finger_width=8.0)
+        low = table.point(0.52, 0.2, density=density, finger_width=8.0).mean["gds_id"]
+        high = table.point(0.52, 0.5, density=density, finger_width=8.0).mean["gds_id"]
+        linear = low + (high - low) / 3
+        error = point.mean["gds_id"] / direct["gds_id"][index] - 1
+        linear_error = linear / direct["gds_id"][index] - 1
+        assert abs(error) < 0.15
+        assert linear_error > 0.2 and abs(error) < 0.5 * linear_error

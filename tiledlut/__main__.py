@@ -1,0 +1,97 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import check, fit, predict, size, sweep
+from .fit import FitError
+from .size import DesignError
+from .sweep import SweepError
+from .table import TableError
+
+
+def selection(args):
+    return sweep.plan(devices=tuple(args.device), conditions=tuple(args.condition),
+                      lengths=tuple(args.length))
+
+
+def add_selection(parser):
+    parser.add_argument("--device", nargs="+", choices=sweep.DEVICES, default=list(sweep.DEVICES))
+    parser.add_argument("--condition", nargs="+", choices=list(sweep.CONDITIONS), default=list(sweep.CONDITIONS))
+    parser.add_argument("--length", nargs="+", type=float, default=list(sweep.LENGTHS), help="um")
+    parser.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tiledlut")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("sweep", help="run the mismatch sweeps in ngspice")
+    add_selection(command)
+    command.add_argument("-j", "--jobs", type=int, default=sweep.default_jobs())
+
+    command = commands.add_parser("fit", help="fit the sweeps into tables")
+    add_selection(command)
+
+    command = commands.add_parser("size", help="size the devices of the design file and write the report")
+    command.add_argument("--design", type=Path, default=size.DESIGN)
+    command.add_argument("--output", type=Path, default=size.REPORT)
+    command.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+    command.add_argument("--samples", type=int, default=predict.SAMPLES)
+    command.add_argument("--seed", type=int, default=predict.SEED)
+
+    command = commands.add_parser("predict", help="print the stage gain distributions of the design")
+    command.add_argument("--design", type=Path, default=size.DESIGN)
+    command.add_argument("--condition", nargs="+", choices=list(sweep.CONDITIONS), default=["tt_27"])
+    command.add_argument("--stage", nargs="+", default=None)
+    command.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+    command.add_argument("--samples", type=int, default=predict.SAMPLES)
+    command.add_argument("--seed", type=int, default=predict.SEED)
+    command.add_argument("--fixed-vgs", action="store_true",
+                         help="draw gm/ID and gds/ID at fixed Vgs, without holding the drain current")
+    command.add_argument("--json", action="store_true", help="one JSON object a line")
+
+    command = commands.add_parser("spread-check", help="check the spread model against direct mismatch runs")
+    command.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+    command.add_argument("-j", "--jobs", type=int, default=sweep.default_jobs())
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "sweep":
+            sweep.sweep(selection(args), args.lut_dir / "runs", args.jobs)
+        elif args.command == "fit":
+            fit.fit_all(selection(args), args.lut_dir)
+        elif args.command == "size":
+            sized, gains = size.run(args.design, args.output, args.lut_dir, args.samples, args.seed)
+            print(f"size: {len(sized)} devices, report {args.output}")
+            for stage, by_condition in gains.items():
+                for condition, gain in by_condition.items():
+                    print(predict.describe(stage, condition, gain, args.samples, args.seed))
+        elif args.command == "predict":
+            intents, stages, settings = size.load_design(args.design)
+            tables = size.Tables(args.lut_dir)
+            sized = size.size_devices(intents, settings, tables)
+            chosen = [stage for stage in stages if args.stage is None or stage.name in args.stage]
+            for stage in chosen:
+                for condition in args.condition:
+                    gain = size.stage_gain(stage, sized, condition, tables, args.samples, args.seed,
+                                           fixed_current=not args.fixed_vgs)
+                    if args.json:
+                        print(json.dumps({"stage": stage.name, "condition": condition, "mean": gain.mean,
+                                          "sigma": gain.sigma, "mean_db": gain.mean_db,
+                                          "sigma_db": gain.sigma_db, "samples": args.samples,
+                                          "seed": args.seed}))
+                    else:
+                        print(predict.describe(stage.name, condition, gain, args.samples, args.seed))
+        elif args.command == "spread-check":
+            failures = check.spread_check_all(args.lut_dir, args.jobs)
+            if failures:
+                return 1
+    except (SweepError, FitError, TableError, DesignError) as error:
+        print(f"tiledlut: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

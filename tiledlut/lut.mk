@@ -1,0 +1,23 @@
+# STOCHASTIC TABLES
+LUT_PYTHON ?= build/venv/bin/python
+LUT_DIR ?= build/lut
+LUT_JOBS ?=
+LUT_CONDITIONS := tt_27 ss_m40 ss_105 tt_m40 tt_105 ff_m40 ff_105
+LUT_TABLES := $(foreach device,nmos pmos,$(foreach condition,$(LUT_CONDITIONS),$(LUT_DIR)/$(device)_$(condition).json))
+LUT_FLAGS := --lut-dir $(LUT_DIR)
+
+.PHONY: lut lut-spread-check
+
+lut: $(LUT_TABLES)
+
+# Each deck also keeps a done marker with its own hash, so a rerun after an edit
+# repeats only the decks whose text changed.
+$(LUT_DIR)/sweep.stamp: tiledlut/sweep.py
+	$(LUT_PYTHON) -m tiledlut sweep $(LUT_FLAGS) $(if $(LUT_JOBS),-j $(LUT_JOBS))
+	touch $@
+
+$(LUT_TABLES) &: $(LUT_DIR)/sweep.stamp tiledlut/fit.py
+	$(LUT_PYTHON) -m tiledlut fit $(LUT_FLAGS)
+
+lut-spread-check: $(LUT_TABLES)
+	$(LUT_PYTHON) -m tiledlut spread-check $(LUT_FLAGS) $(if $(LUT_JOBS),-j $(LUT_JOBS))

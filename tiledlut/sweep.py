@@ -1,0 +1,270 @@
+import hashlib
+import math
+import os
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# GRID
+DEVICES = ("nmos", "pmos")
+CONDITIONS = {
+    "tt_27": ("tt", 27),
+    "ss_m40": ("ss", -40),
+    "ss_105": ("ss", 105),
+    "tt_m40": ("tt", -40),
+    "tt_105": ("tt", 105),
+    "ff_m40": ("ff", -40),
+    "ff_105": ("ff", 105),
+}
+LENGTHS = (0.13, 0.18, 0.26, 0.39, 0.52, 0.78, 1.04)
+VDS = {
+    "nmos": (0.25, 0.4, 0.55, 0.8),  # output swing ends, loads and diodes near their Vgs
+    "pmos": (0.2, 0.3, 0.45, 0.7),  # input pairs and tails, output load
+}
+WIDTHS = (4.0, 8.0)  # instances of 1 to 8 um, inside the model's 10 um width limit
+PARTITIONS = (1, 4)
+SAMPLES = 100
+SEED = 11
+VGS_STEP = 0.02
+VGS_MAX = 1.2
+VDS_STEP = 0.01
+JUNCTION = 0.29  # um, drain and source extension for as, ad, ps, pd
+
+ROOT = Path(__file__).resolve().parent.parent
+LUT_DIR = ROOT / "build" / "lut"
+MODEL_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
+OSDI = "libs.tech/ngspice/osdi/psp103.osdi"
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SweepError("PDK_ROOT is not set")
+    kit = Path(pdk_root) / "ihp-sg13g2"
+    if not (kit / MODEL_LIB).is_file():
+        raise SweepError(f"model library not found: {kit / MODEL_LIB}")
+    return kit
+
+
+def default_jobs():
+    return max(1, min(os.cpu_count() or 1, 8))
+
+
+@dataclass(frozen=True)
+class Run:
+    device: str
+    condition: str
+    length: float
+    width: float
+    instances: int
+    vds: tuple
+    samples: int = SAMPLES
+    seed: int = SEED
+    vgs_start: float = 0.0
+    vgs_stop: float = VGS_MAX
+    vgs_step: float = VGS_STEP
+    vds_step: float = VDS_STEP
+
+    @property
+    def name(self):
+        name = f"L{self.length:g}_W{self.width:g}_k{self.instances}_n{self.samples}_seed{self.seed}"
+        if (self.vgs_start, self.vgs_stop, self.vgs_step) != (0.0, VGS_MAX, VGS_STEP):
+            name += f"_vgs{self.vgs_start:g}to{self.vgs_stop:g}by{self.vgs_step:g}"
+        if tuple(self.vds) != VDS[self.device] or self.vds_step != VDS_STEP:
+            name += "_vds" + "_".join(f"{vds:g}" for vds in self.vds) + f"by{self.vds_step:g}"
+        return name
+
+    @property
+    def table(self):
+        return f"{self.device}_{self.condition}"
+
+    def vgs(self):
+        count = int(round((self.vgs_stop - self.vgs_start) / self.vgs_step)) + 1
+        return self.vgs_start + self.vgs_step * np.arange(count)
+
+    def output_files(self):
+        return [f"vds{i}_{step}.txt" for i in range(len(self.vds)) for step in ("lo", "hi")]
+
+    def drain_levels(self):
+        # ID at a Vds point is the mean of the two sweeps, which is exact to second order in
+        # the step and saves a third of the run time
+        levels = []
+        for vds in self.vds:
+            levels += [vds - self.vds_step, vds + self.vds_step]
+        return levels
+
+
+def plan(devices=DEVICES, conditions=tuple(CONDITIONS), lengths=LENGTHS):
+    return [Run(device, condition, length, width, instances, VDS[device])
+            for device in devices for condition in conditions for length in lengths
+            for width in WIDTHS for instances in PARTITIONS]
+
+
+def deck(run, kit):
+    corner, temperature = CONDITIONS[run.condition]
+    model = "sg13_lv_nmos" if run.device == "nmos" else "sg13_lv_pmos"
+    w = run.width / run.instances
+    junction = f"as={w * JUNCTION:.6g}p ad={w * JUNCTION:.6g}p ps={2 * (w + JUNCTION):.6g}u pd={2 * (w + JUNCTION):.6g}u"
+
+    lines = [
+        f"* tiledlut {run.table} L={run.length:g}u W={run.width:g}u in {run.instances} instances",
+        f".lib {kit / MODEL_LIB} mos_{corner}_mismatch",
+        f".option seed={run.seed}",
+        f".temp {temperature}",
+        "",
+    ]
+
+    # BIAS
+    # The PMOS source sits at the top rail, so vgs and vds are magnitudes for both types.
+    if run.device == "nmos":
+        lines += ["vgs g 0 0", f"vds d 0 {run.vds[0]}"]
+        source = "0"
+    else:
+        lines += [f"vtop s 0 {VGS_MAX}", "vgs s g 0", f"vds s d {run.vds[0]}"]
+        source = "s"
+    lines.append("")
+
+    # SAMPLES
+    # One ammeter per sample. A sample of k instances is k devices in parallel, each
+    # with its own mismatch draw.
+    for sample in range(run.samples):
+        if run.device == "nmos":
+            lines.append(f"vm{sample} d d{sample} 0")
+        else:
+            lines.append(f"vm{sample} d{sample} d 0")
+        for part in range(run.instances):
+            lines.append(f"x{sample}_{part} d{sample} g {source} {source} {model} "
+                         f"w={w:.6g}u l={run.length:g}u {junction}")
+    lines.append("")
+
+    # ANALYSIS
+    currents = " ".join(f"i(vm{sample})" for sample in range(run.samples))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for level, output in zip(run.drain_levels(), run.output_files()):
+        lines += [
+            f"alter vds dc={level:.6g}",
+            f"dc vgs {run.vgs_start:.6g} {run.vgs_stop:.6g} {run.vgs_step:.6g}",
+            f"wrdata {output} {currents}",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def spiceinit(kit):
+    return f"set num_threads=1\nset ng_nomodcheck\nosdi {kit / OSDI}\n"
+
+
+def run_folder(run, runs_root):
+    return Path(runs_root) / run.table / run.name
+
+
+def read_wrdata(path, samples, vgs):
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: ngspice output is missing")
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise SweepError(f"{path}: ngspice output is truncated (no final newline)")
+    lines = text.splitlines()
+    if not lines:
+        raise SweepError(f"{path}: ngspice output is empty")
+
+    header = lines[0].split()
+    expected = ["v-sweep"] + [f"i(vm{sample})" for sample in range(samples)]
+    if header != expected:
+        raise SweepError(f"{path}: unexpected header, want {samples} currents i(vm0)..i(vm{samples - 1})")
+
+    rows = lines[1:]
+    if len(rows) != len(vgs):
+        raise SweepError(f"{path}: {len(rows)} data rows, expected {len(vgs)} (truncated run?)")
+
+    data = np.empty((len(vgs), samples + 1))
+    for number, row in enumerate(rows, start=2):
+        fields = row.split()
+        if len(fields) != samples + 1:
+            raise SweepError(f"{path}:{number}: {len(fields)} columns, expected {samples + 1}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise SweepError(f"{path}:{number}: not a number ({error})") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SweepError(f"{path}:{number}: non-finite value")
+        data[number - 2] = values
+
+    if not np.allclose(data[:, 0], vgs, rtol=0, atol=1e-9):
+        raise SweepError(f"{path}: sweep points differ from the requested Vgs grid")
+    return data[:, 1:]
+
+
+def read_run(run, runs_root):
+    folder = run_folder(run, runs_root)
+    vgs = run.vgs()
+    currents = np.array([read_wrdata(folder / name, run.samples, vgs) for name in run.output_files()])
+    currents = currents.reshape(len(run.vds), 2, len(vgs), run.samples)
+    if np.any(currents <= 0):
+        index = np.argwhere(currents <= 0)[0]
+        raise SweepError(f"{folder}: non-positive drain current at Vds point {index[0]}, "
+                         f"Vgs {vgs[index[2]]:.3f} V, sample {index[3]}")
+    return currents
+
+
+def deck_hash(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def execute(run, runs_root, kit):
+    folder = run_folder(run, runs_root)
+    text = deck(run, kit)
+    done = folder / "done"
+    if done.is_file() and done.read_text().strip() == deck_hash(text):
+        return run, False
+
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+    (folder / "deck.cir").write_text(text)
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if result.returncode != 0:
+        raise SweepError(f"{folder}: ngspice exited with {result.returncode}, see ngspice.log")
+    for line in (folder / "ngspice.log").read_text(errors="replace").splitlines():
+        if line.lstrip().lower().startswith(("error", "fatal")):
+            raise SweepError(f"{folder}: ngspice reported '{line.strip()}'")
+
+    read_run(run, runs_root)
+    done.write_text(deck_hash(text) + "\n")
+    return run, True
+
+
+def sweep(runs, runs_root=LUT_DIR / "runs", jobs=None, report=print):
+    kit = kit_root()
+    jobs = jobs or default_jobs()
+    folders = [run_folder(run, runs_root) for run in runs]
+    if len(set(folders)) != len(folders):
+        raise SweepError("two runs share one run folder")
+    # longest decks first so the pool drains evenly
+    ordered = sorted(runs, key=lambda run: -run.samples * run.instances * len(run.vds))
+    fresh = 0
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(execute, run, runs_root, kit) for run in ordered]
+        try:
+            for future in futures:
+                run, ran = future.result()
+                fresh += ran
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    if report:
+        report(f"sweep: {len(runs)} decks, {fresh} run, {len(runs) - fresh} up to date, {jobs} jobs")
+    return fresh

@@ -1,0 +1,69 @@
+# Stochastic look-up tables
+
+`tiledlut` sizes the driver's devices by gm/ID from stochastic look-up tables, after Hillebrand et al., "Reliability-Aware Design Method for CMOS Circuits", Sections III to V. Every table point holds distributions rather than single values, so the spread of each device is known before a circuit is simulated. We use the kit's mismatch draw as the only source of spread, so the paper's time axis (aging) is absent.
+
+## Sweep
+
+Each deck holds N separate samples of one device type at one L, width and partition. Every sample has its own ammeter and is made of k parallel instances of W/k, each drawing its own mismatch from the kit's `_mismatch` library section. A deck sweeps |Vgs| at 10 mV below and above each |Vds| point. ID at the point is the mean of the two sweeps, gm/ID is d(ln ID)/dVgs on the Vgs grid, and gds/ID is the drain step over 20 mV.
+
+| item | values |
+|---|---|
+| devices | sg13_lv_nmos, sg13_lv_pmos (PMOS source at the top rail, magnitudes throughout) |
+| conditions | tt_27, ss_m40, ss_105, tt_m40, tt_105, ff_m40, ff_105 |
+| L (um) | 0.13, 0.18, 0.26, 0.39, 0.52, 0.78, 1.04 |
+| NMOS Vds (V) | 0.25, 0.4, 0.55, 0.8 |
+| PMOS abs Vds (V) | 0.2, 0.3, 0.45, 0.7 |
+| Vgs (V) | 0 to 1.2 in 20 mV steps, Vbs = 0 |
+| samples | 100 per point, seed 11 in every deck |
+| widths and partitions | W of 4 and 8 um, each as 1 and as 4 instances |
+
+Every deck uses the same seed, so the configs of one point see common random numbers and their differences are fitted with little noise. Junction areas are given on every instance (as = ad = 0.29 um x W). Decks, logs and raw output go under `build/lut/runs/`, each run folder with a `done` marker that holds the hash of its deck, so a repeated sweep only reruns decks whose text changed. A missing, truncated or garbled output file, a non-finite number, a non-positive current or an ngspice error stops the sweep with the file and line.
+
+The kit's model is valid from 0.15 to 10 um per finger. Past that the PMOS current density collapses (at 27 um it is a fifth of its 10 um value, where NMOS rises by a third), so the sweep stays at instances of 1 to 8 um and wider devices are drawn with fingers.
+
+## Fit
+
+At every point and config, gm/ID, ID and gds/ID are each fitted with a normal and a log-normal distribution by maximum likelihood, and the family with the higher likelihood is kept with its two parameters. The 3x3 correlation of the three is taken between their standardised latent normals (ln x for a log-normal family).
+
+The spread model is fitted per point and quantity from the variance of ln x over the four configs. One instance of width w carries area/(w L) + width/w^2 + instance, the last two from the fixed 4 nm dw and 2 nm dl drawn once per instance. A sample of k instances averages them:
+
+    var(ln x) = area/(W L) + width k/W^2 + instance/k
+
+The three non-negative coefficients are fitted in relative error. Only coefficients are stored, one JSON file per device and condition (`build/lut/nmos_tt_27.json`), with arrays indexed [L][Vds][Vgs][config].
+
+| key | contents |
+|---|---|
+| format | `tiledlut-1` |
+| length, vds, vgs, configs | the grid, configs as width and instances |
+| fit.Q.family, fit.Q.mu, fit.Q.sigma | per point and config, Q one of gm_id, id, gds_id (id in A for the config's width) |
+| correlation | 3x3 per point and config, in the order gm_id, id, gds_id |
+| spread.Q | area (um^2), width (um^2) and instance terms per point |
+
+## Lookup
+
+A device is read at its own current density (ID/W) or at a target gm/ID, at its |Vds|. The configs are blended in 1/w of the device's finger width, which carries the narrow-width shift of the mean. Along Vgs the position is found on the mean curve, across Vds every quantity is linear except gds/ID, which follows a monotone cubic in ln(gds/ID) through the Vds points, and across L the blend is linear in ln L. The spread of the device comes from the spread model at its total W, its L and its number of instances, and its family from the nearest table point.
+
+## Gain prediction
+
+The stage gain gm1/(gds1 + gds2) is drawn with `numpy.random.default_rng(seed)`, where gds2 sums every load device on the output node. Each device's gm/ID and gds/ID are drawn from their families with the tabulated correlation, conditioned on ID at its mean, because a current-biased device moves its Vgs and keeps its ID. The mean and sigma are printed in V/V and dB (`--fixed-vgs` drops the conditioning and gives the wider fixed-Vgs spread).
+
+## Commands
+
+| command | action |
+|---|---|
+| `make lut` | sweep and fit every condition into `build/lut/` |
+| `make lut-spread-check` | the spread model against direct 300-sample runs at widths not in the table |
+| `python -m tiledlut size` | widths for `tiledlut/design.toml`, written to `doc/sizing.md` |
+| `python -m tiledlut predict --condition tt_27 ss_105` | stage gain distributions of the design |
+
+The Makefile fragment is `tiledlut/lut.mk`. `LUT_JOBS` sets the number of parallel ngspice runs (default the core count, at most 8), one thread each.
+
+## Checks
+
+| check | result |
+|---|---|
+| `make lut` on 8 cores | 392 decks in about 3 minutes wall, 21 minutes of CPU |
+| spread model against direct runs (W = 6, 2 and 16 um in 2, 1 and 4 instances, L = 0.13 and 0.52 um, tt_27) | sigma ratio 0.83 to 1.07 over every quantity and Vds; an area term alone reads PMOS gds/ID spread at L = 0.13 um as zero |
+| interpolation against direct sweeps at off-grid Vds (L = 0.52 um, gm/ID 8 to 20) | gm/ID within 2 %, gds/ID within 12 % |
+| the old 0.2, 0.5 and 0.8 V grid read at 0.3 V | gds/ID within 15 %, where linear interpolation reads it 1.25 to 1.5 times high |
+| first-stage gain at tt, table against a direct nominal ngspice sweep of the sized devices | 27.75 dB against 27.70 dB |
