@@ -17,26 +17,28 @@ A fully differential inverting amplifier with a gain of 4 from a 1 kohm-per-side
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/adc_driver.toml` on the schematic (transistors with junction areas and estimated wire loads, no layout extracted yet). The worst corner is given. The rows marked pending stand in `signoff/pending`.
+Every figure below comes from one `signoff run signoff/adc_driver.toml` on the schematic (transistors with junction areas and estimated wire loads, no layout extracted yet), at the five locked corners. The worst corner is named, and the typical figure is given beside it. The rows marked pending stand in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Run | Source |
-|---|---|---|---|---|---|
-| Phase margin, differential loop | 55 deg min | 74.5 deg | ff_hot | loop bench | schematic |
-| Phase margin, common-mode loop | 45 deg min | 60.0 deg | ff_hot | loop bench | schematic |
-| Closed-loop -3 dB bandwidth | 8 MHz min | 20.7 MHz | ss_hot | ac bench | schematic |
-| THD at 100 kHz, 1 Vppd out | -66 dBc max | -75.7 dBc | ss_hot | tran bench | schematic |
-| Output noise, 1 kHz to 10 MHz | 250 uVrms max | 212 uVrms | ss_hot | noise bench | schematic |
-| Input offset sigma, 30 samples | 3 mV max | 1.11 mV | ss_cold | offset bench | schematic |
-| Supply current | 1.8 mA max | 0.884 mA | tt | op bench | schematic |
-| Model HD3 minus transistor HD3 | within 3 dB | not built | tt | model bench | pending |
-| Gain, typical | 3.9 to 4.1 | 3.933 | tt | tran bench | schematic |
-| Gain, resistor spread | 3.6 to 4.4 | 3.73 to 4.12 | ff_cold, ss_hot | tran bench | schematic |
-| Output CM minus VDD/2 | within 25 mV | -5.4 mV | ff_hot | op bench | schematic |
-| Start-up settling | 10 us max | 0.18 us | ff_cold | startup bench | schematic |
-| Open-loop DC gain (stretch) | 66 dB min | 47.9 dB | ff_hot | loop bench | schematic |
-| First-stage gain, table against ngspice (stretch) | within 3 dB | see below | tt | lutgain bench | schematic and tables |
+| Row | Limit | At tt | Worst | Worst corner | Run | Source |
+|---|---|---|---|---|---|---|
+| Phase margin, differential loop | 55 deg min | 80.3 deg | 74.5 deg | ff_hot | loop bench | schematic |
+| Phase margin, common-mode loop | 45 deg min | 65.6 deg | 60.3 deg | ff_hot | loop bench | schematic |
+| Closed-loop -3 dB bandwidth | 8 MHz min | 29.0 MHz | 20.0 MHz | ss_hot | ac bench | schematic |
+| THD at 100 kHz, 1 Vppd out | -66 dBc max | -81.5 dBc | -76.0 dBc | ss_hot | tran bench | schematic |
+| Output noise, 1 kHz to 10 MHz | 250 uVrms max | 176 uVrms | 213 uVrms | ss_hot | noise bench | schematic |
+| Input offset sigma, 30 samples | 3 mV max | 1.05 mV | 1.14 mV | ss_cold | offset bench | schematic |
+| Supply current | 1.8 mA max | 0.826 mA | | tt only | op bench | schematic |
+| Model HD3 minus transistor HD3 | within 3 dB | not built | | tt only | model bench | pending |
+| Gain, typical | 3.9 to 4.1 | 3.932 | | tt only | tran bench | schematic |
+| Gain, resistor spread | 3.6 to 4.4 | 3.932 | 3.730 | ff_cold | tran bench | schematic |
+| Output CM minus VDD/2 | within 25 mV | -4.6 mV | -5.7 mV | ff_hot | op bench | schematic |
+| Start-up settling | 10 us max | 0.18 us | 0.18 us | ff_cold | startup bench | schematic |
+| Open-loop DC gain (stretch) | 66 dB min | 50.2 dB | 47.8 dB | ff_hot | loop bench | schematic |
+| First-stage gain, ngspice minus table (stretch) | within 3 dB | -0.24 dB | | tt only, mean of 30 samples | lutgain bench | schematic and tables |
 
-No row has been judged on an extracted layout, because the core is not drawn yet. The stretch row for DC gain is out of reach of this topology on sg13_lv, whose NMOS devices give an intrinsic gain of only 25 to 30 at L of 1.04 um.
+No row has been judged on an extracted layout, because the core is not drawn yet. The stretch row for DC gain is out of reach of this topology on sg13_lv, whose NMOS devices give an intrinsic gain of only 25 to 30 even at L of 1.04 um, so the two stages give about 27.5 and 23 dB.
+
+The stochastic tables predict a first-stage gain of 27.46 dB at tt (`doc/sizing.md`), and ngspice reads 27.21 dB on average over 30 mismatch samples inside the whole amplifier. `make lut` built all 14 tables (sg13_lv NMOS and PMOS at seven process and temperature conditions, 100 mismatch samples a point) in 3 min 4 s of wall time on 8 cores, using 1274 s of CPU (user plus system), while other simulations shared the machine.
 
 ## Using it
 
@@ -60,6 +62,15 @@ make test       # builds the tables and runs the tests
 | `tiledlut/` | the stochastic look-up tables: sweep, fit, predict and size |
 | `measure/` | FFT, noise integration and loop gain, run as the benches' posts |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | sizing report, design review, design failures |
+| `doc/` | sizing report (generated), design notes and changes to the plan, design review, design failures |
 
 The design has no logic (no trim, clock or enable), so the check's logic items (a bench around a model, a reset test, the OpenROAD flow and a logic fault) do not apply.
+
+## Design checks without rows
+
+| Command | What it runs |
+|---|---|
+| `make stage2-hd3` | stage 2 open loop into its real load, 0.25 V peak a side at 100 kHz, at tt, ss_cold and ss_hot |
+| `make headroom` | abs(Vds) - Vdsat of every device of the amplifier at rest, at tt, ss_cold and ff_hot |
+| `make lut-spread-check` | the tables' predicted spread against direct mismatch runs at widths the tables do not hold |
+| `make sizing` | regenerates `doc/sizing.md` from `tiledlut/design.toml` |
