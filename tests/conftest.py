@@ -68,3 +68,17 @@ def post():
 @pytest.fixture(scope="session")
 def cases():
     return ROOT / "tests" / "cases"
+
+
+def figures(result):
+    """The figures a post printed, after checking that it succeeded."""
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def assert_fails(result, message):
+    """A post that failed prints no figure and names the problem."""
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr

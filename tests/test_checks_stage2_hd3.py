@@ -3,19 +3,9 @@ import math
 import numpy as np
 import pytest
 
+from conftest import assert_fails, figures
+
 F0 = 100e3
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in result.stdout.splitlines())}
-
-
-def assert_fails(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
 
 
 @pytest.fixture

@@ -7,21 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import assert_fails, figures
+
 BOLTZMANN = 1.380649e-23
 F0 = 100e3
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in result.stdout.splitlines())}
-
-
-def assert_fails(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
 
 
 @pytest.fixture
