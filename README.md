@@ -51,7 +51,7 @@ make typical    # builds the tables, runs every bench at tt and prints the table
 make test       # builds the tables and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: the tests, then `signoff run signoff/adc_driver.toml` over every corner, then the pending list.
+`bash .ci/run` is what CI runs: the tables, the tests, then `signoff run signoff/adc_driver.toml` over every corner, then the pending list. On a clean clone with 8 cores it took 278 s in all, of which the spec check was 61 s, and it ended SIGNOFF OPEN, with the model row open.
 
 ## Layout of the project
 
