@@ -1,6 +1,5 @@
 * Closed-loop differential response from the source
 
-.include ../cells/ota_core.spice
 .include ../cells/adc_driver.spice
 
 vsup vdd 0 {vdd}

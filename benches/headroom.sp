@@ -1,6 +1,5 @@
 * Saturation margin of every MOS device at rest
 
-.include ../cells/ota_core.spice
 .include ../cells/adc_driver.spice
 
 * SOURCE AND SUPPLY

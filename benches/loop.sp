@@ -1,34 +1,24 @@
 * Differential and common-mode loop gain by Tian's method
 
-.include ../cells/ota_core.spice
 .include ../cells/adc_driver.spice
 
 * LOOP-BROKEN AMPLIFIER
-* As adc_driver, with injection points at gp and gn for the differential loop
-* and between the stage-2 outputs and their loads for the common-mode loop.
-* The common-mode break must enclose the input pair as well as the CMFB,
-* because the output CM also returns through the network to the pair's tail,
-* a positive inner loop that a break at vcmfb or vcs would leave open.
-.subckt adc_driver_loop inp inn outp outn iref vdd vss gp gn gp_net gn_net outp_drive outn_drive
-xbias iref vbp vdd vss bias
-xnetwork inp inn gp_net gn_net outp outn vss gain_network
-xstage1 gp gn o1p o1n vbp vcmfb vdd vss stage1
-xstage2 o1p o1n outp_drive outn_drive vbp vdd vss stage2
-xcmfb outp outn vcmfb vbp vdd vss cmfb
-cwgp gp vss 20f
-cwgn gn vss 20f
-cwop outp vss 30f
-cwon outn vss 30f
-cwbp vbp vss 15f
-.ends adc_driver_loop
-
+* As adc_driver, with the differential loop broken at gp and gn and the
+* common-mode loop at the core's outputs, between them and all that they
+* drive (sense ports, network and load). The common-mode break must enclose
+* the input pair as well as the CMFB, because the output CM also returns
+* through the network to the pair's tail, a positive inner loop that a break
+* at vcmfb or vcs would leave open. Both breaks lie on ota_core's ports, so
+* they hold for the extracted core.
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 vcm cm 0 0.25
 rsp cm inp 1k
 rsn cm inn 1k
 
-xdut inp inn outp outn iref vdd 0 gp gn gp_net gn_net outp_drive outn_drive adc_driver_loop
+xbias iref vbp vdd 0 bias
+xcore gp gn outp_core outn_core outp outn vbp vdd 0 ota_core
+xnetwork inp inn gp_net gn_net outp outn 0 gain_network
 cload outp outn 2p
 
 * INJECTION
@@ -36,8 +26,8 @@ vinjp gp gp_net dc 0 ac 1
 vinjn gn gn_net dc 0 ac 1 180
 iinjp 0 gp dc 0 ac 0
 iinjn 0 gn dc 0 ac 0 180
-vinjcp outp outp_drive dc 0 ac 0
-vinjcn outn outn_drive dc 0 ac 0
+vinjcp outp outp_core dc 0 ac 0
+vinjcn outn outn_core dc 0 ac 0
 iinjcp 0 outp dc 0 ac 0
 iinjcn 0 outn dc 0 ac 0
 

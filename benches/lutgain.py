@@ -14,7 +14,6 @@ from tiledlut import size  # noqa: E402
 DECK = """* First-stage gain inside the amplifier
 .include {header}
 .include {netlist}
-.include {root}/cells/ota_core.spice
 .include {root}/cells/adc_driver.spice
 
 vsup vdd 0 {{vdd}}

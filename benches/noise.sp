@@ -1,6 +1,5 @@
 * Differential output noise, source and network resistors included
 
-.include ../cells/ota_core.spice
 .include ../cells/adc_driver.spice
 
 vsup vdd 0 {vdd}

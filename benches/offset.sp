@@ -1,6 +1,5 @@
 * Input-referred offset at rest
 
-.include ../cells/ota_core.spice
 .include ../cells/adc_driver.spice
 
 vsup vdd 0 {vdd}

@@ -1,6 +1,5 @@
 * Rest currents and output common mode
 
-.include ../cells/ota_core.spice
 .include ../cells/adc_driver.spice
 
 * SOURCE AND SUPPLY

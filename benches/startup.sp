@@ -1,6 +1,5 @@
 * Start-up after a 5 us supply and reference ramp
 
-.include ../cells/ota_core.spice
 .include ../cells/adc_driver.spice
 
 vsup vdd 0 pwl(0 0 5u {vdd})

@@ -1,6 +1,5 @@
 * THD and gain at 100 kHz, 1 Vppd differential out
 
-.include ../cells/ota_core.spice
 .include ../cells/adc_driver.spice
 
 * SOURCE AND SUPPLY

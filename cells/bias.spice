@@ -3,11 +3,11 @@
 .subckt bias iref vbp vdd vss
 
 * REFERENCE BRANCH
-* The drop across rcas sets the cascode gate iref one I*R above vgn, so the
-* mirror device mb1 sits at about I*R, 0.2 V, above its Vdsat. The reference
+* The drop across rcas sets the cascode gate iref one I*R above ngate, so the
+* mirror device mb1 sits at about I*R, 0.26 V, above its Vdsat. The reference
 * diode carries no cascode of its own, because Vgs(mb0) at ff_hot is too low to
 * hold two devices in saturation.
-xrcas iref ngate vss rppd w=2u l=154u                                                            ; 20 kohm, 0.2 V at 10 uA
+xrcas iref ngate vss rppd w=2u l=200u                                                            ; 26 kohm, 0.26 V at 10 uA
 xmb0 ngate ngate vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u   ; NMOS unit, gm/ID 12 at 10 uA
 
 * MIRROR TO THE PMOS DIODE

@@ -1,17 +1,19 @@
 * Continuous-time common-mode feedback
 
-.subckt cmfb outp outn vcmfb vbp vdd vss
+.subckt cmfb sensep sensen vcmfb vbp vdd vss
 
-* SENSE, vcs = 0.7 x output CM
-* Six rhigh units from each output to vcs and seven from vcs to vss, all the
-* same unit so that only the ratio matters.
-xsp1 outp sp1 vss rhigh w=1u l=14u
+* SENSE, vcs = 0.5 x output CM
+* Six rhigh units from each sense port to vcs and three from vcs to vss, all
+* the same unit so that only the ratio matters. The ratio of 0.5 keeps the
+* error amplifier's sources low enough for its tail to stay 100 mV above
+* Vdsat at ss_cold.
+xsp1 sensep sp1 vss rhigh w=1u l=14u
 xsp2 sp1 sp2 vss rhigh w=1u l=14u
 xsp3 sp2 sp3 vss rhigh w=1u l=14u
 xsp4 sp3 sp4 vss rhigh w=1u l=14u
 xsp5 sp4 sp5 vss rhigh w=1u l=14u
 xsp6 sp5 vcs vss rhigh w=1u l=14u
-xsn1 outn sn1 vss rhigh w=1u l=14u
+xsn1 sensen sn1 vss rhigh w=1u l=14u
 xsn2 sn1 sn2 vss rhigh w=1u l=14u
 xsn3 sn2 sn3 vss rhigh w=1u l=14u
 xsn4 sn3 sn4 vss rhigh w=1u l=14u
@@ -19,21 +21,17 @@ xsn5 sn4 sn5 vss rhigh w=1u l=14u
 xsn6 sn5 vcs vss rhigh w=1u l=14u
 xsg1 vcs sg1 vss rhigh w=1u l=14u
 xsg2 sg1 sg2 vss rhigh w=1u l=14u
-xsg3 sg2 sg3 vss rhigh w=1u l=14u
-xsg4 sg3 sg4 vss rhigh w=1u l=14u
-xsg5 sg4 sg5 vss rhigh w=1u l=14u
-xsg6 sg5 sg6 vss rhigh w=1u l=14u
-xsg7 sg6 vss vss rhigh w=1u l=14u
+xsg3 sg2 vss vss rhigh w=1u l=14u
 
 * SENSE BYPASS
-* The sense node sees about 40 kohm, so with the error amplifier's gate it
+* The sense node sees about 28 kohm, so with the error amplifier's gate it
 * would add a pole near the common-mode crossover. The caps hold the same
-* 0.7 ratio at high frequency, counting the gate of xsense in the lower arm.
-xcsp outp vcs cap_cmim w=11.5u l=11.5u   ; 200 fF
-xcsn outn vcs cap_cmim w=11.5u l=11.5u
-xcsg vcs vss cap_cmim w=7.35u l=7.35u    ; 81 fF, plus ~90 fF of gate
+* 0.5 ratio at high frequency, counting the gate of xsense in the lower arm.
+xcsp sensep vcs cap_cmim w=11.5u l=11.5u   ; 200 fF
+xcsn sensen vcs cap_cmim w=11.5u l=11.5u
+xcsg vcs vss cap_cmim w=14.4u l=14.4u     ; 310 fF, plus ~90 fF of gate
 
-* REFERENCE, vref = 0.35 x VDD
+* REFERENCE, vref = 0.25 x VDD
 xrt1 vdd rt1 vss rhigh w=1u l=14u
 xrt2 rt1 rt2 vss rhigh w=1u l=14u
 xrt3 rt2 rt3 vss rhigh w=1u l=14u
@@ -46,14 +44,14 @@ xrt9 rt8 rt9 vss rhigh w=1u l=14u
 xrt10 rt9 rt10 vss rhigh w=1u l=14u
 xrt11 rt10 rt11 vss rhigh w=1u l=14u
 xrt12 rt11 rt12 vss rhigh w=1u l=14u
-xrt13 rt12 vref vss rhigh w=1u l=14u
+xrt13 rt12 rt13 vss rhigh w=1u l=14u
+xrt14 rt13 rt14 vss rhigh w=1u l=14u
+xrt15 rt14 vref vss rhigh w=1u l=14u
 xrb1 vref rb1 vss rhigh w=1u l=14u
 xrb2 rb1 rb2 vss rhigh w=1u l=14u
 xrb3 rb2 rb3 vss rhigh w=1u l=14u
 xrb4 rb3 rb4 vss rhigh w=1u l=14u
-xrb5 rb4 rb5 vss rhigh w=1u l=14u
-xrb6 rb5 rb6 vss rhigh w=1u l=14u
-xrb7 rb6 vss vss rhigh w=1u l=14u
+xrb5 rb4 vss vss rhigh w=1u l=14u
 
 * ERROR AMPLIFIER
 xtail tail vbp vdd vdd sg13_lv_pmos w=4.8u l=1.04u ng=1 m=15 as=1.63p ad=1.63p ps=10.28u pd=10.28u   ; 15 PMOS units, 60 uA, replica of the stage-1 tail

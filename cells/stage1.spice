@@ -21,8 +21,8 @@ xinn3 o1n gn tail tail sg13_lv_pmos w=26.08u l=0.52u ng=4 as=4.43p ad=4.43p ps=2
 xinn4 o1n gn tail tail sg13_lv_pmos w=26.08u l=0.52u ng=4 as=4.43p ad=4.43p ps=26.76u pd=26.76u
 
 * LOADS
-* Same L and density as the error amplifier diodes and the stage-2 NMOS, so
-* o1 rests at the level of vcmfb at every corner.
+* Same L and density as the error amplifier diodes, so the load current is a
+* fixed ratio of the error amplifier current at every corner.
 xldp1 o1p vcmfb vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u   ; NMOS unit, gm/ID 12 at 10 uA, nine a side for 90 uA
 xldp2 o1p vcmfb vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
 xldp3 o1p vcmfb vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
