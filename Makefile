@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/adc_driver.toml
 BENCHES := op tran ac loop noise offset startup lutgain
 
-.PHONY: setup sizing typical test signoff clean
+.PHONY: setup sizing layout typical test signoff clean
 
 # PYTHON ENVIRONMENT
 setup: build/venv/.stamp
@@ -19,6 +19,12 @@ $(LUT_DIR)/sweep.stamp: build/venv/.stamp
 
 sizing: lut
 	$(PYTHON) -m tiledlut size
+
+# LAYOUT
+# Always redrawn, because a planted fault patches the script in a copy whose
+# GDS may look newer than the patch.
+layout: build/venv/.stamp
+	$(PYTHON) layout/ota_core.py
 
 # DESIGN CHECKS WITHOUT ROWS
 # make stage2-hd3 (open-loop HD3 of stage 2) and make headroom (|Vds| - Vdsat
