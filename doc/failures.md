@@ -21,3 +21,27 @@ After the PMOS sources moved to L 1.04 um, one stage-2 load was still at the old
 ## Reference cascode in triode at ff_hot
 
 The first bias cell had a cascode on the reference diode as well, with mb0's gate on the cascode's drain. Its headroom printout (make headroom) showed the reference cascode at 16 mV above Vdsat at tt and 82 mV into triode at ff_hot. The two devices must share Vgs(mb0), which is only 0.31 V at ff_hot, against two saturation voltages of about 0.17 V each. The reference is now a plain diode, and only the mirror device mb1 is cascoded, with its cascode gate one I*R above the diode. The worst margin of the whole amplifier is now 55 mV (error-amplifier tail at ss_cold), and the bias current is 18.7 uA at tt against 20 uA drawn, from the Vds difference between mb0 and mb1.
+
+## Error-amplifier tail at 50 mV above Vdsat
+
+The headroom printout (benches/run_corner.py with benches/headroom.sp at ss_cold) showed the CMFB error amplifier's tail at |Vds| 0.18 V, 50 mV above Vdsat. Its sources sat at vcs plus a PMOS Vgs of 0.52 V, with vcs at 0.7 of the output CM. The sense divider now takes half of the output CM (six units a side down to vcs, three to vss) and vref is 0.25 VDD. The tail has 153 mV at ss_cold and the pair still has 240 mV.
+
+## Stage-1 loads at 71 mV above Vdsat at ff_hot
+
+With the stage-2 drivers at the load density, o1 rested 32 mV below vcmfb at ff_hot, because the drivers sit at a higher Vds and carried less current a unit once 35 uA a side leaves through the network. The loads then had 71 mV. Doubling the width of the loads and of the error-amplifier diodes, to keep their shared density, gave the loads 101 mV but left the diodes at 70 mV, since a diode's margin shrinks with its density. The loads and diodes went back to one unit, and the stage-2 drivers became denser instead. With 18 driver units and 90 PMOS load units (360 uA a side) the loads reached 130 mV, but THD at ss_hot fell from -76.0 to -71.1 dBc, because the denser drivers lose headroom at the bottom of the swing. 24 driver units give the loads 119 mV at ff_hot and THD of -73.7 dBc at ss_hot (schematic, run_corner at each corner).
+
+## Bias mirror at 65 mV above Vdsat at ff_hot
+
+The cascoded mirror device mb1 had 65 mV at ff_hot, where the 20 kohm cascode resistor drops only 0.2 V less its bcs spread. The resistor is now 26 kohm. mb1 has 111 mV at ff_hot and the cascode mb1c keeps 113 mV at ss_cold.
+
+## Open-loop DC gain, three attempts at the stretch row
+
+The stretch row asks for 66 dB of loaded open-loop gain. The design reads 49.7 dB at tt and 47.7 dB at ff_hot (loop bench, schematic, run_corner). Each attempt below changed one block in a scratch copy and ran the loop bench at tt and ff_hot.
+
+| Attempt | Change | A0 at tt | A0 at ff_hot | Cost |
+|---|---|---|---|---|
+| 1 | stage-2 drivers and PMOS loads at L 2.08 um, W doubled | 51.1 dB | 48.8 dB | PM DM 64 deg at ff_hot (was 76) |
+| 2 | stage-1 loads and error-amplifier diodes at L 2.08 um, W doubled | 50.8 dB | 48.9 dB | PM CM 38.6 deg at ff_hot, below the 45 deg row |
+| 3 | input pair at twice the width, same current | 51.4 dB | 49.2 dB | PM DM 66 deg at ff_hot |
+
+None comes within 15 dB of the row, and each costs phase margin, so the design keeps its sizes. The analysis is in the design notes. The row stays printed as unmet.

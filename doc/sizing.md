@@ -11,8 +11,8 @@ W is the `w=` of one instance, with all its fingers. Matched devices are repeate
 | stage1.xtail | tail, on vbp | pmos | 1.04 | 12 | 180 | 0.3 | 0.483 | 4.90 | 1 | 45 | 220.50 |
 | stage1.xinp | input pair, one side | pmos | 0.52 | 15 | 90 | 0.4 | 0.449 | 26.08 | 4 | 4 | 104.32 |
 | stage1.xldp | load on vcmfb, one side | nmos | 1.04 | 12 | 90 | 0.4 | 0.374 | 3.12 | 1 | 9 | 28.08 |
-| stage2.xdrvp | common source, one side | nmos | 1.04 | 12 | 300 | 0.55 | 0.369 | 3.11 | 1 | 30 | 93.30 |
-| stage2.xldp | load on vbp, one side | pmos | 1.04 | 12 | 300 | 0.6 | 0.483 | 4.74 | 1 | 75 | 355.50 |
+| stage2.xdrvp | common source, one side | nmos | 1.04 | 10.2 | 360 | 0.55 | 0.408 | 3.06 | 1 | 24 | 73.44 |
+| stage2.xldp | load on vbp, one side | pmos | 1.04 | 12 | 360 | 0.6 | 0.483 | 4.74 | 1 | 90 | 426.60 |
 | cmfb.xtail | error amplifier tail, on vbp | pmos | 1.04 | 12 | 60 | 0.2 | 0.482 | 5.14 | 1 | 15 | 77.10 |
 | cmfb.xsense | error amplifier pair, one side | pmos | 0.52 | 14 | 30 | 0.45 | 0.462 | 28.56 | 4 | 1 | 28.56 |
 | cmfb.xdcm | error amplifier diode, vcmfb | nmos | 1.04 | 12 | 30 | 0.4 | 0.374 | 3.12 | 1 | 3 | 9.36 |
@@ -41,10 +41,10 @@ The gain is gm/(gds + gds of the loads), with stage2.xdrvp as input and stage2.x
 
 | condition | signoff corner | mean (V/V) | sigma (V/V) | mean (dB) | sigma (dB) |
 |---|---|---|---|---|---|
-| tt_27 | tt | 15.27 | 0.00154 | 23.68 | 0.000873 |
-| ss_m40 | ss_cold | 17.13 | 0.0018 | 24.68 | 0.000913 |
-| ss_105 | ss_hot | 12.99 | 0.00128 | 22.27 | 0.000858 |
-| tt_m40 |  | 17.38 | 0.00185 | 24.80 | 0.000923 |
-| tt_105 |  | 13.17 | 0.00132 | 22.39 | 0.000869 |
-| ff_m40 | ff_cold | 17.67 | 0.00191 | 24.95 | 0.00094 |
-| ff_105 | ff_hot | 13.40 | 0.00137 | 22.54 | 0.000889 |
+| tt_27 | tt | 15.10 | 0.00186 | 23.58 | 0.00107 |
+| ss_m40 | ss_cold | 16.83 | 0.00209 | 24.52 | 0.00108 |
+| ss_105 | ss_hot | 12.92 | 0.00164 | 22.22 | 0.00111 |
+| tt_m40 |  | 17.04 | 0.00211 | 24.63 | 0.00107 |
+| tt_105 |  | 13.09 | 0.00167 | 22.34 | 0.00111 |
+| ff_m40 | ff_cold | 17.30 | 0.00216 | 24.76 | 0.00108 |
+| ff_105 | ff_hot | 13.29 | 0.00172 | 22.47 | 0.00112 |
