@@ -1,34 +1,40 @@
 PYTHON ?= build/venv/bin/python
 CHECKS_DIR := build/checks
-STAGE2_HD3_CORNERS := tt ss_cold ss_hot
-HEADROOM_CORNERS := tt ss_cold ff_hot
+CHECK_JOBS ?= 4
+RUN_CORNER := $(PYTHON) benches/run_corner.py
 
-.PHONY: stage2-hd3 headroom
+.PHONY: stage2-hd3 headroom crossings
 
 # DESIGN CHECKS WITHOUT ROWS
-# Corners run one after the other, one ngspice thread each. Results collect in
-# a partial file that is renamed only once every corner has passed, so that a
-# failed run never leaves a table that looks complete.
+# The corners and crossings come from simulate/corners.py, which reads the
+# locked ones from the limits file. Runs go up to CHECK_JOBS at a time, one
+# ngspice thread each, and print in a fixed order. Every run is tried, and a
+# target fails at its end if any run failed. Results collect in a partial
+# file that is renamed only once every run has passed, so that a failed
+# target never leaves a table that looks complete.
 stage2-hd3:
 	@mkdir -p $(CHECKS_DIR)
 	@rm -f $(CHECKS_DIR)/stage2_hd3.txt $(CHECKS_DIR)/stage2_hd3.part
-	@for corner in $(STAGE2_HD3_CORNERS); do \
-	  echo "corner = $$corner" >> $(CHECKS_DIR)/stage2_hd3.part; \
-	  $(PYTHON) benches/run_corner.py benches/stage2_hd3.sp --corner $$corner \
-	    --post measure.stage2_hd3 >> $(CHECKS_DIR)/stage2_hd3.part || exit 1; \
-	  echo >> $(CHECKS_DIR)/stage2_hd3.part; \
-	done
-	@mv $(CHECKS_DIR)/stage2_hd3.part $(CHECKS_DIR)/stage2_hd3.txt
-	@cat $(CHECKS_DIR)/stage2_hd3.txt
+	@status=0; \
+	$(RUN_CORNER) benches/stage2_hd3.sp --locked --jobs $(CHECK_JOBS) \
+	  --post measure.stage2_hd3 > $(CHECKS_DIR)/stage2_hd3.part || status=1; \
+	cat $(CHECKS_DIR)/stage2_hd3.part; \
+	[ $$status -eq 0 ] && mv $(CHECKS_DIR)/stage2_hd3.part $(CHECKS_DIR)/stage2_hd3.txt
 
 headroom:
 	@mkdir -p $(CHECKS_DIR)
 	@rm -f $(CHECKS_DIR)/headroom.txt $(CHECKS_DIR)/headroom.part
-	@for corner in $(HEADROOM_CORNERS); do \
-	  $(PYTHON) benches/run_corner.py benches/headroom.sp --corner $$corner \
-	    --post measure.headroom --post-option=--label=$$corner \
-	    >> $(CHECKS_DIR)/headroom.part || exit 1; \
-	  echo >> $(CHECKS_DIR)/headroom.part; \
-	done
-	@mv $(CHECKS_DIR)/headroom.part $(CHECKS_DIR)/headroom.txt
-	@cat $(CHECKS_DIR)/headroom.txt
+	@status=0; \
+	$(RUN_CORNER) benches/headroom.sp --locked --crossings --jobs $(CHECK_JOBS) \
+	  --post measure.headroom > $(CHECKS_DIR)/headroom.part || status=1; \
+	$(PYTHON) -m measure.headroom --summary $(CHECKS_DIR)/headroom.part \
+	  > $(CHECKS_DIR)/headroom.summary || status=1; \
+	cat $(CHECKS_DIR)/headroom.summary >> $(CHECKS_DIR)/headroom.part; \
+	rm -f $(CHECKS_DIR)/headroom.summary; \
+	cat $(CHECKS_DIR)/headroom.part; \
+	[ $$status -eq 0 ] && mv $(CHECKS_DIR)/headroom.part $(CHECKS_DIR)/headroom.txt
+
+# Outside CI. A missed limit is printed for the designer, and only a run
+# that failed fails the target.
+crossings:
+	@$(PYTHON) -m simulate.crossings --out $(CHECKS_DIR)/crossings.txt --jobs $(CHECK_JOBS)

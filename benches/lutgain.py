@@ -2,13 +2,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from simulate import bench, runner  # noqa: E402
 from tiledlut import size  # noqa: E402
 
 DECK = """* First-stage gain inside the amplifier
@@ -46,11 +46,11 @@ def condition(process, temperature):
 def simulated_gain_db(folder):
     deck = folder / "lutgain.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "lutgain.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)|Timestep too small|aborted", log):
-        raise RuntimeError(f"ngspice failed, see {folder / 'lutgain.log'}")
+    init = bench.kit_init(bench.kit_root())
+    try:
+        log = runner.run(folder, deck.name, init=init, log="lutgain.log")
+    except runner.RunError:
+        raise RuntimeError(f"ngspice failed, see {folder / 'lutgain.log'}") from None
     found = re.findall(r"(?m)^a1_sim_db\s*=\s*(\S+)\s*$", log)
     if len(found) != 1:
         raise RuntimeError(f"no single a1_sim_db in {folder / 'lutgain.log'}")

@@ -1,153 +1,85 @@
 #!/usr/bin/env python3
-"""Run one bench deck at one corner outside signoff, and print its post figures."""
+"""Run one bench deck at one or more corners outside sign-off, and print its post figures."""
 
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
-import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "adc_driver.toml"
+sys.path.insert(0, str(ROOT))
+
+from simulate import bench, corners  # noqa: E402
+from simulate.corners import CornerError  # noqa: E402
+from simulate.runner import RunError  # noqa: E402
+
 CHECKS = ROOT / "build" / "checks"
-
-# CORNERS
-# name: (mos, res, cap, vdd, temperature)
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -40),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 1.08, 105),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", 1.32, -40),
-    "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 1.32, 105),
-}
-OPTIONS = "reltol=1e-4 method=gear"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-
-# Lines that mean ngspice gave up, even when it exits with status 0.
-FAILURE = re.compile(
-    r"^\s*(Error|ERROR)\b|error:|Timestep too small|timestep too small|"
-    r"simulation\(s\) aborted|doAnalyses: iteration limit|run simulation\(s\) aborted",
-    re.MULTILINE,
-)
+MOST_JOBS = 4
 
 
-class RunError(Exception):
-    pass
-
-
-def kit_root():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise RunError("PDK_ROOT is not set")
-    kit = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not kit.is_dir():
-        raise RunError(f"{kit} does not exist")
-    return kit
-
-
-def leaf_cells():
-    with open(CONFIG, "rb") as handle:
-        library = tomllib.load(handle)["library"]
-    schematic = library["schematic"]
-    return [ROOT / schematic.format(cell=cell) for cell in library["cells"]]
-
-
-def header(corner, kit):
-    mos, res, cap, vdd, temperature = CORNERS[corner]
-    models = kit / "models"
-    return [
-        f".lib {models / 'cornerMOSlv.lib'} {mos}",
-        f".lib {models / 'cornerRES.lib'} {res}",
-        f".lib {models / 'cornerCAP.lib'} {cap}",
-        f".option {OPTIONS}",
-        f".temp {temperature}",
-        f".param vdd={vdd}",
-    ]
-
-
-def spiceinit(kit):
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {kit / 'osdi' / name}" for name in OSDI]
-    return "\n".join(lines) + "\n"
-
-
-def deck_body(deck):
-    """The deck without its title line, with relative includes made absolute."""
-    lines = deck.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and not Path(match.group(1)).is_absolute():
-            line = f".include {(deck.parent / match.group(1)).resolve()}"
-        body.append(line)
-    return lines[0], body
-
-
-def write_run(deck, corner, folder, kit):
-    title, body = deck_body(deck)
-    mos, res, cap, vdd, temperature = CORNERS[corner]
-    text = [f"{title}, {corner} ({vdd} V, {temperature} C)"]
-    text += header(corner, kit)
-    text += [f".include {cell}" for cell in leaf_cells()]
-    text += body
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(kit))
-    (folder / "run.sp").write_text("\n".join(text) + "\n")
-
-
-def simulate(folder):
-    # HOME points at the run folder, so that no start-up file of the user is read.
-    environment = dict(os.environ, HOME=str(folder))
-    result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-        capture_output=True, text=True, check=False,
-    )
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise RunError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    failure = FAILURE.search(log)
-    if failure:
-        raise RunError(f"ngspice reported {failure.group(0).strip()!r}, see {folder / 'run.log'}")
-
-
-def post(module, folder, options):
-    result = subprocess.run(
-        [sys.executable, "-m", module, str(folder), *options],
-        cwd=ROOT, capture_output=True, text=True, check=False,
-    )
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0 or not result.stdout.strip():
-        raise RunError(f"{module} failed on {folder}")
-    (folder / "result.txt").write_text(result.stdout)
-    return result.stdout
+def one(deck, name, post, post_options):
+    """What the run printed, or the reason it failed."""
+    try:
+        corner = corners.corner(name)
+        result = bench.run(deck, corner, CHECKS / deck.stem / name, post, post_options)
+    except (RunError, CornerError, OSError) as error:
+        return None, f"run_corner: {deck.name} at {name}: {error}"
+    return result.post, None
 
 
 def main():
     command = argparse.ArgumentParser(description=__doc__)
     command.add_argument("deck", type=Path)
-    command.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    command.add_argument("--corner", action="append", default=[],
+                         help="locked corner or crossing, repeatable")
+    command.add_argument("--locked", action="store_true", help="every locked corner")
+    command.add_argument("--crossings", action="store_true", help="every crossing")
     command.add_argument("--post", help="measure module run on the run folder")
     command.add_argument("--post-option", action="append", default=[],
                          help="option passed to the post module, repeatable")
+    command.add_argument("--jobs", type=int, default=1,
+                         help=f"runs at once, one ngspice thread each, at most {MOST_JOBS}")
     arguments = command.parse_args()
 
-    deck = arguments.deck.resolve()
-    folder = CHECKS / deck.stem / arguments.corner
     try:
-        kit = kit_root()
-        shutil.rmtree(folder, ignore_errors=True)
-        write_run(deck, arguments.corner, folder, kit)
-        simulate(folder)
-        if arguments.post:
-            sys.stdout.write(post(arguments.post, folder, arguments.post_option))
-    except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        print(f"run_corner: {deck.name} at {arguments.corner}: {error}", file=sys.stderr)
+        names = list(arguments.corner)
+        if arguments.locked:
+            names += [corner.name for corner in corners.locked()]
+        if arguments.crossings:
+            names += [corner.name for corner in corners.crossings()]
+        for name in names:
+            corners.corner(name)
+    except CornerError as error:
+        print(f"run_corner: {error}", file=sys.stderr)
         return 1
-    return 0
+    if not names:
+        command.error("give --corner, --locked or --crossings")
+    if not 1 <= arguments.jobs <= MOST_JOBS:
+        command.error(f"--jobs is 1 to {MOST_JOBS}")
+
+    # RUNS
+    # Results are printed in the order asked, whichever run ends first. With
+    # more than one corner each result is headed by its corner, and a failed
+    # run is told in its place on stdout.
+    deck = arguments.deck.resolve()
+    names = list(dict.fromkeys(names))
+    status = 0
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        runs = [pool.submit(one, deck, name, arguments.post, arguments.post_option)
+                for name in names]
+        for name, run in zip(names, runs):
+            printed, failed = run.result()
+            if failed:
+                status = 1
+            if len(names) == 1:
+                sys.stdout.write(printed or "")
+                if failed:
+                    print(failed, file=sys.stderr)
+            else:
+                print(f"corner = {name}")
+                print(f"run failed: {failed}" if failed else printed.rstrip("\n"))
+                print(flush=True)
+    return status
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ TOP = "adc_driver"
 KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 PARAMETERS = ("vgs", "vds", "vdss", "ids", "gm")
 REST = ("rest_vdd", "rest_outp", "rest_outn", "rest_o1p", "rest_o1n")
-LOW_MARGIN = 0.05  # V
+LOW_MARGIN = 0.1  # V
 
 # Limits of the rest state, as in the start-up bench.
 REST_CM_LIMIT = 25e-3  # V
@@ -27,6 +27,8 @@ DEVICE_LINE = re.compile(
     r"\[(?P<parameter>\w+)\] = (?P<value>\S+)"
 )
 REST_LINE = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
+RESULT_LINE = re.compile(r"(?P<name>corner|run failed|worst_margin_mv|worst_device|low_count)"
+                         r"(?: = |: )(?P<value>.+)")
 
 
 @dataclass
@@ -216,7 +218,68 @@ def table(devices, label=None):
     return lines
 
 
+def summary(path):
+    """One line a run and the worst over all, from the printout of run_corner over corners.
+
+    A run that failed, or that printed no worst device, fails the summary.
+    """
+    runs = []
+    for number, line in _lines(path):
+        match = RESULT_LINE.fullmatch(line)
+        if not match:
+            continue
+        name, value = match["name"], match["value"].strip()
+        if name == "corner":
+            runs.append({"corner": value})
+        elif not runs:
+            raise MeasureError(f"{path}:{number}: {name} before any corner line")
+        elif name in runs[-1]:
+            raise MeasureError(f"{path}:{number}: {name} twice for {runs[-1]['corner']}")
+        else:
+            runs[-1][name] = value
+    if not runs:
+        raise MeasureError(f"{path}: no corner line")
+
+    heading = f"{'run':<18} {'worst device':<24} {'margin mV':>10} {'low':>4}"
+    lines = [heading, "-" * len(heading)]
+    failed = []
+    for run in runs:
+        if "run failed" in run:
+            failed.append(run["corner"])
+            lines.append(f"{run['corner']:<18} failed: {run['run failed']}")
+            continue
+        missing = [key for key in ("worst_margin_mv", "worst_device", "low_count") if key not in run]
+        if missing:
+            raise MeasureError(f"{path}: {run['corner']} lacks {', '.join(missing)}")
+        try:
+            run["margin"] = float(run["worst_margin_mv"])
+        except ValueError:
+            raise MeasureError(f"{path}: {run['corner']} worst_margin_mv "
+                               f"{run['worst_margin_mv']!r} is not a number") from None
+        if not math.isfinite(run["margin"]):
+            raise MeasureError(f"{path}: {run['corner']} worst_margin_mv is not finite")
+        lines.append(f"{run['corner']:<18} {run['worst_device']:<24} {run['margin']:10.1f} "
+                     f"{run['low_count']:>4}")
+
+    done = [run for run in runs if "margin" in run]
+    if done:
+        worst = min(done, key=lambda run: run["margin"])
+        lines.append(f"worst over {len(done)} runs: {worst['worst_device']} at {worst['corner']}, "
+                     f"{worst['margin']:.1f} mV, flagged under {LOW_MARGIN * 1e3:.0f} mV")
+    if failed:
+        lines.append(f"failed runs: {' '.join(failed)}")
+    return lines, not failed
+
+
 def main(arguments):
+    if arguments.summary:
+        try:
+            lines, passed = summary(arguments.summary)
+        except MeasureError as error:
+            print(f"measure.headroom: error: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0 if passed else 1
     try:
         folder = post.run_dir(arguments)
         devices = read_devices(folder / "devices.txt")
@@ -234,4 +297,6 @@ def main(arguments):
 if __name__ == "__main__":
     command = post.parser("measure.headroom", "Saturation margin of every MOS device.")
     command.add_argument("--label", help="corner name printed above the table")
+    command.add_argument("--summary", type=Path,
+                         help="printout of run_corner over corners, summed up instead of a run folder")
     sys.exit(main(command.parse_args()))

@@ -145,3 +145,43 @@ def test_read_devices_keeps_types(tmp_path):
     devices = read_devices(path)
     assert devices["xb"].type == "pmos"
     assert devices["xa"].margin == pytest.approx(VDS - VDSS)
+
+
+# THRESHOLD
+
+def test_margin_under_100_mv_is_flagged(run_folder, post):
+    devices = device_lines(expected_devices(), replace=(("xcore.xcmfb.xtail", "vdss"), "5.200000e-01"))
+    result = post("measure.headroom", run_folder(devices=devices))
+    assert result.returncode == 0, result.stderr
+    assert "worst_margin_mv = 80.0\n" in result.stdout
+    assert "low_devices = xcore.xcmfb.xtail\n" in result.stdout
+    assert re.search(r"^xcore\.xcmfb\.xtail .* 80\.0 .*  LOW$", result.stdout, re.MULTILINE)
+
+
+# SUMMARY OVER RUNS
+
+def test_summary_names_the_worst_run(cases, post):
+    result = post("measure.headroom", "--summary", cases / "headroom_printout.txt")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert re.fullmatch(r"tt +xbias\.xmb1 +139\.5 +0", lines[2])
+    assert re.fullmatch(r"ss_hot +xbias\.xmb1c +90\.6 +1", lines[3])
+    assert lines[-1].startswith("worst over 2 runs: xbias.xmb1c at ss_hot, 90.6 mV")
+
+
+def test_summary_with_a_failed_run_fails(cases, post):
+    result = post("measure.headroom", "--summary", cases / "headroom_printout_failed.txt")
+    assert result.returncode != 0
+    assert "ff_wcs             failed: run_corner: headroom.sp at ff_wcs" in result.stdout
+    assert result.stdout.splitlines()[-1] == "failed runs: ff_wcs"
+
+
+def test_summary_of_nothing_fails(tmp_path, post):
+    (tmp_path / "headroom.part").write_text("worst_margin_mv = 90.6\n")
+    assert_fails(post("measure.headroom", "--summary", tmp_path / "headroom.part"), "before any corner")
+
+
+def test_summary_of_a_run_without_result_fails(tmp_path, post):
+    (tmp_path / "headroom.part").write_text("corner = tt\n\n")
+    assert_fails(post("measure.headroom", "--summary", tmp_path / "headroom.part"),
+                 "tt lacks worst_margin_mv")

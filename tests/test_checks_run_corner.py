@@ -1,7 +1,13 @@
 import importlib.util
+import math
+import sys
+import tomllib
 from pathlib import Path
 
 import pytest
+
+from simulate import bench, corners
+from simulate.runner import RunError
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("run_corner", ROOT / "benches" / "run_corner.py")
@@ -9,38 +15,80 @@ run_corner = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run_corner)
 
 
+# DECK
+
 def test_relative_includes_become_absolute(tmp_path):
     deck = tmp_path / "benches" / "bench.sp"
     deck.parent.mkdir()
     deck.write_text("* title\n.include ../cells/ota_core.spice\n.include /abs/x.spice\nr1 a 0 1k\n")
-    title, body = run_corner.deck_body(deck)
+    title, body = bench.deck_body(deck)
     assert title == "* title"
     assert body[0] == f".include {tmp_path / 'cells' / 'ota_core.spice'}"
     assert body[1:] == [".include /abs/x.spice", "r1 a 0 1k"]
 
 
 def test_header_for_corner(tmp_path):
-    lines = run_corner.header("ss_hot", tmp_path)
+    lines = bench.header(corners.corner("ss_hot"), tmp_path, "reltol=1e-4")
     assert f".lib {tmp_path / 'models' / 'cornerMOSlv.lib'} mos_ss" in lines
     assert f".lib {tmp_path / 'models' / 'cornerRES.lib'} res_wcs" in lines
+    assert ".option reltol=1e-4" in lines
     assert ".temp 105" in lines
     assert ".param vdd=1.08" in lines
 
 
-@pytest.mark.parametrize("log", [
-    "Error: no such device or model name n.xdut.xbad\n",
-    "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n",
-    "run simulation(s) aborted\n",
-])
-def test_failed_logs_are_caught(log):
-    assert run_corner.FAILURE.search(log)
+def test_header_for_crossing(tmp_path):
+    lines = bench.header(corners.corner("ss_bcs"), tmp_path, "")
+    assert f".lib {tmp_path / 'models' / 'cornerCAP.lib'} cap_bcs" in lines
+    assert ".temp -40" in lines
 
 
-def test_clean_log_passes():
-    assert not run_corner.FAILURE.search("No. of Data Rows : 2008\nswing_pp = 9.8e-01\n")
+def test_cells_come_from_the_library_list():
+    with open(bench.CONFIG, "rb") as handle:
+        library = tomllib.load(handle)["library"]
+    cells = bench.library_cells()
+    assert [cell.stem for cell in cells] == library["cells"]
+    assert all(cell.is_file() for cell in cells)
+
+
+def test_missing_cell_fails(tmp_path):
+    config = tmp_path / "adc_driver.toml"
+    config.write_text('[library]\ncells = ["nocell"]\nschematic = "cells/{cell}.spice"\n')
+    with pytest.raises(RunError, match="no cell file"):
+        bench.library_cells(config)
 
 
 def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(run_corner.RunError, match="does not exist"):
-        run_corner.kit_root()
+    with pytest.raises(RunError, match="does not exist"):
+        bench.kit_root()
+
+
+# RUNS
+
+def test_unknown_corner_fails(monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["run_corner", "benches/op.sp", "--corner", "ss_warm"])
+    assert run_corner.main() == 1
+    assert "unknown corner 'ss_warm'" in capsys.readouterr().err
+
+
+def test_rest_point_at_a_crossing(tmp_path):
+    result = bench.run(ROOT / "benches" / "op.sp", corners.corner("ff_hot_lowvdd"), tmp_path / "op")
+    figures = result.figures(["idd_ma", "vocm_err_mv"])
+    assert all(math.isfinite(value) for value in figures.values())
+    deck = (tmp_path / "op" / "run.sp").read_text()
+    assert ".param vdd=1.08" in deck and "mos_ff" in deck and "res_bcs" in deck
+    assert "set num_threads=1" in (tmp_path / "op" / ".spiceinit").read_text()
+    with pytest.raises(RunError, match="no settle_us"):
+        result.figures(["settle_us"])
+
+
+def test_corners_print_in_order_and_a_failure_counts(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(run_corner, "CHECKS", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["run_corner", str(ROOT / "benches" / "op.sp"), "--corner", "tt",
+                                      "--corner", "ff_wcs", "--post", "nokit.post", "--jobs", "2"])
+    assert run_corner.main() == 1
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "corner = tt"
+    assert printed[1].startswith("run failed: run_corner: op.sp at tt:")
+    assert printed[3] == "corner = ff_wcs"
+    assert (tmp_path / "op" / "ff_wcs" / "run.log").is_file()

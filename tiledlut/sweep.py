@@ -2,12 +2,14 @@ import hashlib
 import math
 import os
 import shutil
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from simulate import runner
+from simulate.runner import RunError
 
 # GRID
 DEVICES = ("nmos", "pmos")
@@ -159,7 +161,7 @@ def deck(run, kit):
 
 
 def spiceinit(kit):
-    return f"set num_threads=1\nset ng_nomodcheck\nosdi {kit / OSDI}\n"
+    return ["set ng_nomodcheck", f"osdi {kit / OSDI}"]
 
 
 def run_folder(run, runs_root):
@@ -230,17 +232,15 @@ def execute(run, runs_root, kit):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit(kit))
     (folder / "deck.cir").write_text(text)
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if result.returncode != 0:
-        raise SweepError(f"{folder}: ngspice exited with {result.returncode}, see ngspice.log")
-    for line in (folder / "ngspice.log").read_text(errors="replace").splitlines():
-        if line.lstrip().lower().startswith(("error", "fatal")):
-            raise SweepError(f"{folder}: ngspice reported '{line.strip()}'")
+    try:
+        runner.run(folder, "deck.cir", init=spiceinit(kit), outputs=run.output_files(), log="ngspice.log")
+    except RunError as error:
+        if error.returncode is not None:
+            raise SweepError(f"{folder}: ngspice exited with {error.returncode}, see ngspice.log") from None
+        if error.line is not None:
+            raise SweepError(f"{folder}: ngspice reported '{error.line}'") from None
+        raise SweepError(f"{folder / error.missing[0]}: ngspice output is missing") from None
 
     read_run(run, runs_root)
     done.write_text(deck_hash(text) + "\n")
