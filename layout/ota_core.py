@@ -1,0 +1,499 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = [  # cut, size, space, enclosure below, enclosure above
+    ("Via1", 0.19, 0.29, 0.05, 0.05),
+    ("Via2", 0.19, 0.29, 0.05, 0.05),
+    ("Via3", 0.19, 0.29, 0.05, 0.05),
+    ("Via4", 0.19, 0.29, 0.05, 0.05),
+    ("TopVia1", 0.42, 0.42, 0.10, 0.42),
+]
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ota_core")
+pcells = {}
+
+
+# LAYOUT HELPERS
+
+def nm(value):
+    return round(value * 200) * 5
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def hwire(layer, y, x1, x2, width):
+    box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width):
+    box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def via(level, x, y, columns=1, rows=1):
+    """Cut array of level 1 (Via1) to 5 (TopVia1) centred on (x, y), with its pads on both metals."""
+    cut, size, space, below, above = CUTS[level - 1]
+    width, height = columns * size + (columns - 1) * space, rows * size + (rows - 1) * space
+    x0, y0 = x - width / 2, y - height / 2
+    for column in range(columns):
+        for row in range(rows):
+            left, bottom = x0 + column * (size + space), y0 + row * (size + space)
+            box(cut, left, bottom, left + size, bottom + size)
+    box(METALS[level - 1], x0 - below, y0 - below, x0 + width + below, y0 + height + below)
+    box(METALS[level], x0 - above, y0 - above, x0 + width + above, y0 + height + above)
+
+
+def stack(x, y, low, high, columns=1, rows=1):
+    """Vias from metal low to metal high (Metal1 is 1), with pads of legal area on the metals between."""
+    for level in range(low, high):
+        via(level, x, y, columns, rows)
+        if low < level:
+            side = 0.4 if level < 5 else 0.7
+            box(METALS[level - 1], x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+    if high == 6:
+        box("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
+def strap(x, y1, y2, lands, width=0.8):
+    """Vertical Metal3 strap, landing on Metal2 with two columns of Via2 at each (y, rows) in lands."""
+    vwire("Metal3", x, y1, y2, width)
+    for y, rows in lands:
+        via(2, x, y, 2, rows)
+
+
+def label(net, layer, x, y, half=0.2):
+    number = LAYERS[layer][0]
+    top.shapes(layout.layer(number, 2)).insert(db.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half)))
+    top.shapes(layout.layer(number, 25)).insert(db.Text(net, db.Trans(db.Point(nm(x), nm(y)))))
+
+
+def place(name, x, y, **parameters):
+    key = (name, *sorted(parameters.items()))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", parameters)
+    top.insert(db.CellInstArray(pcells[key].cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
+
+
+def length(value):
+    return f"{round(value, 4):g}u"
+
+
+class Transistor:
+    """One MOS PCell: its fingers and its source and drain strips."""
+
+    def __init__(self, kind, finger, gate, fingers, x, y):
+        place(kind, x, y, w=length(finger * fingers), l=length(gate), ng=str(fingers))
+        self.gate, self.x, self.y = gate, x, y
+        pitch = gate + 0.38
+        self.strips = [x + 0.15 + k * pitch for k in range(fingers + 1)]
+        self.gates = [x + 0.34 + gate / 2 + k * pitch for k in range(fingers)]
+        self.right, self.top = x + fingers * pitch + 0.30, y + finger
+
+
+def alternate(fingers, source, drain):
+    return [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+
+
+def unit_row(kind, finger, gate, x, y, parts, buses, gap=0.6):
+    """PCells side by side from x, each part (fingers, net of every strip); each strip lands on its net's Metal2 bus."""
+    devices = []
+    for fingers, nets in parts:
+        device = Transistor(kind, finger, gate, fingers, x, y)
+        for strip, net in zip(device.strips, nets):
+            y1, y2 = buses[net]
+            via(1, strip, (y1 + y2) / 2, 1, 2)
+        devices.append(device)
+        x = device.right + gap
+    return devices
+
+
+def gate_bar(devices, side):
+    """Poly bar over (side 1) or under (side -1) the fingers, contacted to a Metal1 strip. Returns the strip's centre."""
+    gates = [x for device in devices for x in device.gates]
+    half = devices[0].gate / 2
+    edge = devices[0].top + 0.18 if side > 0 else devices[0].y - 0.58
+    box("GatPoly", gates[0] - half, edge, gates[-1] + half, edge + 0.40)
+    for x in gates:
+        box("Cont", x - 0.08, edge + 0.12, x + 0.08, edge + 0.28)
+    box("Metal1", gates[0] - half, edge + 0.07, gates[-1] + half, edge + 0.33)
+    return edge + 0.20
+
+
+def gate_line(devices, side, x1=None, x2=None):
+    """Gate bar with a Metal2 line over it and a Via1 on every finger. Returns the line's centre."""
+    y = gate_bar(devices, side)
+    gates = [x for device in devices for x in device.gates]
+    half = devices[0].gate / 2
+    hwire("Metal2", y, gates[0] - half if x1 is None else x1, gates[-1] + half if x2 is None else x2, 0.40)
+    for x in gates:
+        via(1, x, y)
+    return y
+
+
+def dummy(device):
+    """Gate of a one-finger dummy tied to its own left strip."""
+    y = gate_bar([device], 1)
+    left = device.strips[0]
+    box("Metal1", left - 0.08, device.top - 0.2, left + 0.08, y + 0.13)
+    box("Metal1", left - 0.08, y - 0.13, device.gates[0], y + 0.13)
+
+
+def tie_row(kind, x1, x2, y, metal2=True):
+    """1 um ptap1 or ntap1 strip from x1 to x2 with its bottom at y, and a Metal2 strap over it."""
+    place(kind, x1, y, w=length(x2 - x1), l="1u")
+    if metal2:
+        box("Metal2", x1 + 0.23, y, x2 - 0.23, y + 1.0)
+        x = x1 + 0.6
+        while x < x2 - 0.5:
+            via(1, x, y + 0.5, 1, 2)
+            x += 2.0
+
+
+def pair_row(x, y, finger, order, drains, source, bus_height):
+    """Matched devices between one-finger dummies; order names each device's drain (A, B) and its fingers."""
+    buses, bottom = {}, y + 0.2
+    for net in (source, *drains.values()):
+        buses[net] = (bottom, bottom + bus_height)
+        bottom += bus_height + 0.4
+    parts = [(1, [source, source])]
+    parts += [(fingers, alternate(fingers, source, drains[role])) for role, fingers in order]
+    parts += [(1, [source, source])]
+    row = unit_row("pmos", finger, 0.52, x, y, parts, buses)
+    for y1, y2 in buses.values():
+        box("Metal2", x, y1, row[-1].right, y2)
+    dummy(row[0])
+    dummy(row[-1])
+    box("pSD", x - 0.18, y - 0.30, row[-1].right + 0.18, y + finger + 0.30)
+    roles = {"A": [], "B": []}
+    for (role, _), device in zip(order, row[1:-1]):
+        roles[role].append(device)
+    return roles, buses
+
+
+def pair_gates(devices, side, x1=None, x2=None):
+    """Gate bars of one side of a pair, each with its own Via1s, under one Metal2 line."""
+    for device in devices:
+        y = gate_bar([device], side)
+        for x in device.gates:
+            via(1, x, y)
+    half = devices[0].gate / 2
+    hwire("Metal2", y, devices[0].gates[0] - half if x1 is None else x1, devices[-1].gates[-1] + half if x2 is None else x2, 0.40)
+    return y
+
+
+def resistor_heads(x, bottom, body, width):
+    """Centres of the bottom and top Metal1 heads of a resistor PCell placed at (x, bottom)."""
+    return (x + width / 2, bottom - 0.28), (x + width / 2, bottom + body + 0.28)
+
+
+# NMOS ROW
+# Stage-2 drivers outside, the error-amplifier diodes beside the stage-1
+# loads, which share one ABAB PCell so that both sides see the same gradient.
+
+NMOS_FINGER, NMOS_L = 3.12, 1.04
+VSS_BUS, LOW_BUS, HIGH_BUS, DRAIN_BUS = (0.10, 0.90), (1.16, 1.96), (2.22, 3.02), (1.16, 3.02)
+O1_LANE, VCMFB_LANE, DREF_LANE = 4.30, 5.20, 6.10
+
+stage1_loads = [("o1p" if k % 4 == 0 else "o1n") if k % 2 == 0 else "vss" for k in range(19)]
+dp, dcm, loads, dref, dn = unit_row("nmos", NMOS_FINGER, NMOS_L, -53.07, 0, [
+    (24, alternate(24, "vss", "outp")),
+    (3, alternate(3, "vss", "vcmfb")),
+    (18, stage1_loads),
+    (3, alternate(3, "dref", "vss")),
+    (24, alternate(24, "vss", "outn")),
+], {"vss": VSS_BUS, "outp": DRAIN_BUS, "outn": DRAIN_BUS, "vcmfb": DRAIN_BUS, "dref": DRAIN_BUS, "o1p": LOW_BUS, "o1n": HIGH_BUS})
+
+box("Metal2", -59.0, VSS_BUS[0], 59.0, VSS_BUS[1])
+box("Metal2", -57.0, DRAIN_BUS[0], dp.right, DRAIN_BUS[1])
+box("Metal2", dn.x, DRAIN_BUS[0], 57.0, DRAIN_BUS[1])
+box("Metal2", loads.x, LOW_BUS[0], loads.right, LOW_BUS[1])
+box("Metal2", loads.x, HIGH_BUS[0], loads.right, HIGH_BUS[1])
+box("Metal2", dcm.x, DRAIN_BUS[0], dcm.right, 3.70)  # diode, drain bus up to the gate line
+box("Metal2", dref.x, DRAIN_BUS[0], dref.right, 3.70)
+
+# gate lines and the lanes above them
+gate_line([dp], 1)
+gate_line([dcm, loads], 1)
+gate_line([dref], 1)
+gate_line([dn], 1)
+box("Metal2", dp.gates[0] - 0.52, 3.30, dp.gates[-1] + 0.52, O1_LANE + 0.3)
+box("Metal2", dn.gates[0] - 0.52, 3.30, dn.gates[-1] + 0.52, O1_LANE + 0.3)
+hwire("Metal2", O1_LANE, dp.gates[-1], -2.4, 0.6)
+hwire("Metal2", O1_LANE, 2.4, dn.gates[0], 0.6)
+hwire("Metal2", VCMFB_LANE, 10.1, 66.2, 0.6)
+hwire("Metal2", DREF_LANE, 15.4, 67.7, 0.6)
+strap(10.5, 3.3, VCMFB_LANE + 0.3, [(3.5, 1), (VCMFB_LANE, 1)])
+strap(sum(dref.gates) / 3, 3.3, DREF_LANE + 0.3, [(3.5, 1), (DREF_LANE, 1)])
+
+# substrate ties under and over the row
+tie_row("ptap1", -58.0, 58.0, -2.0)
+box("Metal2", -59.0, -2.2, 59.0, -0.8)
+for x in range(-50, 51, 10):
+    box("Metal2", x - 0.5, -0.8, x + 0.5, VSS_BUS[0])
+tie_row("ptap1", -58.0, 100.0, 6.8, metal2=False)
+
+
+# STAGE-1 INPUT PAIR
+# ABBA over BAAB. Gates of A (gp) leave upwards and those of B (gn)
+# downwards; the sources, the dummies and the NWell are all on tail.
+
+PAIR_FINGER = 6.52
+ROW_TWO, ROW_ONE = 10.45, 18.47
+PAIR_DRAINS = {"A": "o1p", "B": "o1n"}
+
+row_one, buses_one = pair_row(-10.5, ROW_ONE, PAIR_FINGER, [("A", 4), ("B", 4), ("B", 4), ("A", 4)], PAIR_DRAINS, "tail", 1.76)
+row_two, buses_two = pair_row(-10.5, ROW_TWO, PAIR_FINGER, [("B", 4), ("A", 4), ("A", 4), ("B", 4)], PAIR_DRAINS, "tail", 1.76)
+gp_lines = [pair_gates(row["A"], 1, x1=-12.2) for row in (row_two, row_one)]
+gn_lines = [pair_gates(row["B"], -1, x2=12.2) for row in (row_two, row_one)]
+strap(-11.8, gp_lines[0] - 0.2, gp_lines[1] + 0.2, [(y, 1) for y in gp_lines])
+strap(11.8, gn_lines[0] - 0.2, gn_lines[1] + 0.2, [(y, 1) for y in gn_lines])
+
+tie_row("ntap1", -10.5, 10.5, 8.6)
+box("NWell", -11.0, 8.3, 11.0, 25.9)
+
+for x, low in ((-8.5, LOW_BUS), (-3.0, LOW_BUS), (3.0, HIGH_BUS), (8.5, HIGH_BUS)):
+    net = "o1p" if x < 0 else "o1n"
+    strap(x, low[0], buses_one[net][1], [(sum(low) / 2, 2), (O1_LANE, 1), (sum(buses_two[net]) / 2, 2), (sum(buses_one[net]) / 2, 2)])
+
+
+# PMOS CURRENT SOURCES
+# Stage-2 loads on both sides and the stage-1 tail between them, all on
+# vbp, in three rows in one NWell at vdd. The CMFB tail extends the lowest
+# row past the right trunks.
+
+PMOS_FINGER, PMOS_L = 4.8, 1.04
+ROWS = [28.1, 33.84, 39.58]
+TAP_TOP = 45.2
+vbp_lines = []
+for n, y in enumerate(ROWS):
+    vdd_bus, drain_bus = (y + 0.25, y + 2.15), (y + 2.65, y + 4.55)
+    buses = {"vdd": vdd_bus, "outp": drain_bus, "tail": drain_bus, "outn": drain_bus, "tail2": drain_bus}
+    row = unit_row("pmos", PMOS_FINGER, PMOS_L, -54.3, y, [
+        (30, alternate(30, "vdd", "outp")),
+        (15, alternate(15, "vdd", "tail")),
+        (30, alternate(30, "vdd", "outn")),
+    ], buses)
+    left, tail, right = row
+    box("Metal2", -57.0, drain_bus[0], left.right, drain_bus[1])
+    box("Metal2", tail.x, drain_bus[0], tail.right, drain_bus[1])
+    box("Metal2", right.x, drain_bus[0], 57.0, drain_bus[1])
+    if n == 0:
+        cmfb_tail, = unit_row("pmos", PMOS_FINGER, PMOS_L, 64.0, y, [(15, alternate(15, "vdd", "tail2"))], buses)
+        box("Metal2", cmfb_tail.x, drain_bus[0], cmfb_tail.right, drain_bus[1])
+        box("Metal2", -54.3, vdd_bus[0], cmfb_tail.right, vdd_bus[1])
+        vbp_lines.append(gate_line(row, 1, x2=cmfb_tail.gates[-1] + 0.52))
+        gate_bar([cmfb_tail], 1)
+        for x in cmfb_tail.gates:
+            via(1, x, vbp_lines[0])
+    else:
+        box("Metal2", -54.3, vdd_bus[0], 54.3, vdd_bus[1])
+        vbp_lines.append(gate_line(row, 1))
+box("pSD", -54.48, ROWS[0] - 0.30, 54.48, ROWS[-1] + PMOS_FINGER + 0.30)
+tie_row("ntap1", -54.3, 54.3, TAP_TOP)
+box("NWell", -54.8, 27.7, 54.8, 46.5)
+
+for x in (-11.1, 11.1):
+    strap(x, vbp_lines[0] - 0.2, vbp_lines[-1] + 0.2, [(y, 1) for y in vbp_lines])
+for x in (-50.0, -43.0, -36.0, -29.0, -22.0, -15.0, -9.0, -3.0, 3.0, 9.0, 15.0, 22.0, 29.0, 36.0, 43.0, 50.0):
+    strap(x, ROWS[0] + 0.25, TAP_TOP + 1.0, [(y + 1.2, 2) for y in ROWS] + [(TAP_TOP + 0.5, 2)])
+for x in (-6.0, 0.0, 6.0):
+    strap(x, 8.6, ROWS[-1] + 4.55, [(9.1, 2), (sum(buses_two["tail"]) / 2, 2), (sum(buses_one["tail"]) / 2, 2)]
+          + [(y + 3.6, 2) for y in ROWS])
+
+# substrate ties between the pair's NWell and this one
+tie_row("ptap1", -58.0, 58.0, 26.3, metal2=False)
+
+
+# COMPENSATION
+# Rz below the middle of its Cc, Cc over the loads of its own side. Each
+# top plate leaves on TopMetal1 to its output trunk.
+
+CC_SIDE, CC_BOTTOM, RZ_BOTTOM = 31.6, 47.6, 11.0
+for sign in (-1, 1):
+    x = 33.0 * sign
+    place("rppd", x - 1.0, RZ_BOTTOM, w="2u", l="12u", b="0")
+    (xb, yb), (xt, yt) = resistor_heads(x - 1.0, RZ_BOTTOM, 12.0, 2.0)
+    stack(xb, yb, 1, 3)
+    strap(xb, O1_LANE, yb, [(O1_LANE, 1)])
+    stack(xt, yt, 1, 4)
+    vwire("Metal4", xt, yt, 46.6, 0.8)
+    cap_x = -49.0 if sign < 0 else 17.4
+    place("cmim", cap_x, CC_BOTTOM, w=length(CC_SIDE), l=length(CC_SIDE))
+    box("Metal5", xt - 1.0, 45.6, xt + 1.0, CC_BOTTOM - 0.4)
+    via(4, xt, 46.2, 2, 2)
+    trunk = 56.5 * sign
+    box("TopMetal1", trunk + 0.82 * sign, 60.0, cap_x + (1.0 if sign < 0 else CC_SIDE - 1.0), 62.0)
+    stack(trunk, 61.0, 3, 6)
+    vwire("Metal3", trunk, DRAIN_BUS[0], 61.4, 1.0)
+    for y in [sum(DRAIN_BUS) / 2] + [y + 3.6 for y in ROWS]:
+        via(2, trunk, y, 2, 2)
+
+
+# CMFB
+# Error amplifier under its tail, the dividers over the tail, the sense caps
+# on top and csg beside the amplifier.
+
+SENSE_FINGER = 7.14
+CMFB_ROW = 10.45
+amplifier, cmfb_buses = pair_row(65.1, CMFB_ROW, SENSE_FINGER, [("A", 2), ("B", 2), ("B", 2), ("A", 2)],
+                                 {"A": "vcmfb", "B": "dref"}, "tail2", 1.98)
+vcs_y = pair_gates(amplifier["A"], 1, x2=81.0)
+vref_y = pair_gates(amplifier["B"], -1)
+tie_row("ntap1", 65.1, 78.9, 8.6)
+box("NWell", 64.5, 8.3, 79.5, 18.5)
+vcmfb_bus, dref_bus, tail2_bus = (sum(cmfb_buses[net]) / 2 for net in ("vcmfb", "dref", "tail2"))
+strap(65.8, VCMFB_LANE - 0.3, vcmfb_bus + 0.4, [(VCMFB_LANE, 1), (vcmfb_bus, 2)])
+strap(67.3, DREF_LANE - 0.3, dref_bus + 0.4, [(DREF_LANE, 1), (dref_bus, 2)])
+for x in (73.5, 76.5):
+    strap(x, 8.6, ROWS[0] + 4.55, [(9.1, 2), (tail2_bus, 2), (ROWS[0] + 3.6, 2)])
+
+# the tail's own NWell and tie
+tie_row("ntap1", 64.0, 85.6, 33.72)
+box("NWell", 63.4, 27.7, 86.2, 35.1)
+strap(83.0, ROWS[0] + 0.25, 34.72, [(ROWS[0] + 1.2, 2), (34.22, 2)])
+
+# dividers, folded at alternate ends, with a dummy unit at both ends of each row
+PITCH, UNIT = 1.9, 14.0
+REF_BOTTOM, SENSE_BOTTOM = 36.8, 52.8
+
+
+def divider(bottom, count):
+    heads = []
+    for n in range(count):
+        x = 61.0 + n * PITCH
+        place("rhigh", x, bottom, w="1u", l=length(UNIT), b="0")
+        heads.append(resistor_heads(x, bottom, UNIT, 1.0))
+    for n in (0, count - 1):
+        (x, y1), (_, y2) = heads[n]
+        vwire("Metal1", x, y1, y2, 0.3)
+    return heads
+
+
+def fold(heads, first, last, start_top):
+    """Units first..last in series, joined alternately at the top and the bottom."""
+    end = 1 if start_top else 0
+    for n in range(first, last):
+        end = 1 - end
+        (x1, y), (x2, _) = heads[n][end], heads[n + 1][end]
+        box("Metal1", x1 - 0.48, y - 0.13, x2 + 0.48, y + 0.13)
+
+
+reference_heads = divider(REF_BOTTOM, 22)
+fold(reference_heads, 1, 5, False)     # rb5..rb1, vss at the bottom of unit 1
+fold(reference_heads, 5, 6, False)     # vref at the top of units 5 and 6
+fold(reference_heads, 6, 20, True)     # rt15..rt1, vdd at the bottom of unit 20
+sense_heads = divider(SENSE_BOTTOM, 17)
+fold(sense_heads, 1, 6, False)         # sp1..sp6, sensep at the bottom of unit 1
+fold(sense_heads, 6, 9, True)          # sg1..sg3, vcs at the bottom of unit 6, vss at the top of unit 9
+fold(sense_heads, 10, 15, False)       # sn6..sn1, vcs at the bottom of unit 10, sensen at the bottom of unit 15
+
+# reference ends
+(x0, y), (x1, _) = reference_heads[0][0], reference_heads[1][0]
+via(1, x0, y)
+via(1, x1, y)
+hwire("Metal2", y, 58.0, x1 + 0.2, 0.4)
+via(2, 58.5, y, 2, 1)
+(x20, y), (x21, _) = reference_heads[20][0], reference_heads[21][0]
+via(1, x20, y)
+via(1, x21, y)
+hwire("Metal2", y, x20 - 0.2, x21 + 0.2, 0.4)
+box("Metal2", x20 - 0.2, 33.72, x20 + 0.2, y)
+box("Metal2", cmfb_tail.right - 1.0, 33.72, x20 + 0.2, 34.72)
+vref_x = (reference_heads[5][1][0] + reference_heads[6][1][0]) / 2
+stack(vref_x, reference_heads[5][1][1], 1, 3)
+vwire("Metal3", vref_x, vref_y - 0.2, reference_heads[5][1][1] + 0.2, 0.8)
+via(2, vref_x, vref_y, 2, 1)
+
+# sense ends
+(x0, y), (x9, _) = sense_heads[0][1], sense_heads[9][1]
+via(1, x0, y)
+via(1, x9, y)
+via(1, sense_heads[16][1][0], y)
+hwire("Metal2", y, 58.0, sense_heads[16][1][0] + 0.2, 0.4)
+via(2, 58.5, y, 2, 1)
+(x6, y), (vcs_x, _) = sense_heads[6][0], sense_heads[10][0]
+via(1, x6, y)
+hwire("Metal2", y, x6 - 0.2, vcs_x + 0.2, 0.4)
+stack(vcs_x, y, 1, 3)
+vwire("Metal3", vcs_x, vcs_y - 0.2, 68.0, 0.8)
+via(2, vcs_x, vcs_y, 2, 1)
+
+# sense caps, bottom plates joined as vcs
+CAP_BOTTOM, CSP_X, CSN_X = 68.6, 62.4, 79.5
+place("cmim", CSP_X, CAP_BOTTOM, w="11.5u", l="11.5u")
+place("cmim", CSN_X, CAP_BOTTOM, w="11.5u", l="11.5u")
+box("Metal5", CSP_X + 11.5, CAP_BOTTOM + 4.0, CSN_X, CAP_BOTTOM + 6.0)
+box("Metal5", vcs_x - 1.0, 67.0, vcs_x + 1.0, CAP_BOTTOM)
+stack(vcs_x, 67.4, 3, 5)
+for x, y in (sense_heads[1][0], sense_heads[15][0]):
+    box("TopMetal1", x - 1.0, 66.0, x + 1.0, CAP_BOTTOM + 2.0)
+    stack(x, 66.9, 3, 6)
+    vwire("Metal3", x, y - 0.2, 67.1, 0.6)
+    stack(x, y, 1, 3)
+
+# csg beside the amplifier, bottom plate on the ptap row
+CSG_X, CSG_Y = 85.0, 8.5
+place("cmim", CSG_X, CSG_Y, w="14.4u", l="14.4u")
+box("TopMetal1", vcs_x - 0.82, 19.0, CSG_X + 1.0, 21.0)
+stack(vcs_x, 20.0, 3, 6)
+box("Metal5", 92.0, 7.0, 94.0, CSG_Y)
+stack(93.0, 7.3, 1, 5)
+
+
+# TRUNKS AND TIES
+# vss up both outer edges, the right one on to the dividers
+
+for sign in (-1, 1):
+    x = 58.5 * sign
+    vwire("Metal3", x, -2.2, 27.3 if sign < 0 else 67.5, 1.0)
+    for y, low in ((-1.5, 2), (sum(VSS_BUS) / 2, 2), (7.3, 1), (26.8, 1)):
+        stack(x, y, low, 3, 2, 2)
+    box("Metal1", x + 0.5 * sign, 6.83, x - 1.5 * sign, 7.77)
+    box("Metal1", x + 0.5 * sign, 26.33, x - 1.5 * sign, 27.27)
+
+
+# PORTS
+
+label("vss", "Metal2", 0.0, -1.5)
+label("vdd", "Metal2", 0.0, TAP_TOP + 0.5)
+label("vbp", "Metal3", -11.1, 38.0)
+label("gp", "Metal3", -11.8, 21.0)
+label("gn", "Metal3", 11.8, 14.0)
+label("outp", "Metal3", -56.5, 20.0)
+label("outn", "Metal3", 56.5, 20.0)
+label("sensep", "Metal3", sense_heads[1][0][0], 60.0)
+label("sensen", "Metal3", sense_heads[15][0][0], 60.0)
+
+
+# LATCH-UP DISTANCE
+# Every part of every N+ Activ outside NWell must lie within 20 um of a
+# substrate tie. The kit's LU.b asks that of some part only.
+
+region = {name: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))) for name in ("Activ", "pSD", "NWell")}
+n_active = region["Activ"] - region["pSD"] - region["NWell"]
+ties = (region["Activ"] & region["pSD"]) - region["NWell"]
+disc = db.Polygon([db.Point(nm(19.99 * math.cos(math.pi * k / 64)), nm(19.99 * math.sin(math.pi * k / 64))) for k in range(128)])
+far = n_active - ties.minkowski_sum(disc)
+if not far.is_empty():
+    sys.exit(f"N+ Activ beyond 20 um of a substrate tie at {far.bbox().to_dtype(layout.dbu)}")
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/ota_core.gds")
+bbox = top.dbbox()
+print(f"wrote build/gds/ota_core.gds, {bbox.width():.1f} x {bbox.height():.1f} um")

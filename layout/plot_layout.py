@@ -1,0 +1,22 @@
+import os
+
+import klayout.lay as lay
+
+GDS = "build/gds/ota_core.gds"
+PNG = "doc/layout.png"
+LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+HIDDEN = {(63, 0), (51, 0), (52, 0), (40, 0)}  # device text and marker layers
+
+view = lay.LayoutView()
+view.load_layout(GDS, True)
+view.load_layer_props(LAYER_PROPERTIES)
+view.max_hier()
+for layer in view.each_layer():
+    if (layer.source_layer, layer.source_datatype) in HIDDEN:
+        layer.visible = False
+view.set_config("background-color", "#ffffff")
+view.set_config("text-visible", "false")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(PNG, 1400, 740)
+print(f"wrote {PNG}, {os.path.getsize(PNG) // 1024} kB")
