@@ -18,7 +18,7 @@ W is the `w=` of one instance, with all its fingers. Matched devices are repeate
 | cmfb.xdcm | error amplifier diode, vcmfb | nmos | 1.04 | 12 | 30 | 0.4 | 0.374 | 3.12 | 1 | 3 | 9.36 |
 | bias.xmb0 | reference diode | nmos | 1.04 | 12 | 10 | 0.4 | 0.374 | 3.12 | 1 | 1 | 3.12 |
 | bias.xmb1 | mirror to the vbp diode | nmos | 1.04 | 12 | 20 | 0.25 | 0.379 | 3.16 | 1 | 2 | 6.32 |
-| bias.xmb1c | mirror cascode | nmos | 0.52 | 19 | 20 | 0.4 | 0.297 | 6.68 | 1 | 2 | 13.36 |
+| bias.xmb1c | mirror cascode | nmos | 0.52 | 23 | 20 | 0.4 | 0.258 | 7.22 | 1 | 4 | 28.88 |
 | bias.xmpd | vbp diode | pmos | 1.04 | 12 | 20 | 0.45 | 0.483 | 4.79 | 1 | 5 | 23.95 |
 
 ## Gain of stage1
