@@ -34,7 +34,7 @@ include benches/checks.mk
 # TYPICAL BENCHES
 # Each bench runs once at tt (the offset bench over its 30 mismatch samples),
 # then the rows are printed as one table.
-typical: lut
+typical: lut layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 	@echo
 	@head -n 2 build/signoff/adc_driver.sim.op/spec/table.md
@@ -45,8 +45,9 @@ test: lut
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: lut
+signoff: lut layout
 	signoff run $(CONFIG)
+	signoff run signoff/ota_core.toml
 
 clean:
 	rm -rf build
