@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import check, fit, predict, size, sweep
+from . import check, fit, predict, size, sweep, table
 from .fit import FitError
 from .size import DesignError
 from .sweep import SweepError
@@ -20,6 +20,18 @@ def add_selection(parser):
     parser.add_argument("--condition", nargs="+", choices=list(sweep.CONDITIONS), default=list(sweep.CONDITIONS))
     parser.add_argument("--length", nargs="+", type=float, default=list(sweep.LENGTHS), help="um")
     parser.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+
+
+def intrinsic(args):
+    """Mean gds/ID and intrinsic gain gm/gds at each swept length, from the tables."""
+    print(f"gm/ID {args.gm_id:g} /V, Vds {args.vds:g} V, 4 um fingers")
+    print(f"{'device':8s} {'condition':10s} {'L um':>6s} {'gds/ID /V':>10s} {'gm/gds':>7s}")
+    for device in args.device:
+        for condition in args.condition:
+            lut = table.load(device, condition, args.lut_dir)
+            for length in sweep.LENGTHS:
+                gds_id = lut.point(length, args.vds, gm_id=args.gm_id).mean["gds_id"]
+                print(f"{device:8s} {condition:10s} {length:6.2f} {gds_id:10.3f} {args.gm_id / gds_id:7.1f}")
 
 
 def main(argv=None):
@@ -55,6 +67,13 @@ def main(argv=None):
     command.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
     command.add_argument("-j", "--jobs", type=int, default=sweep.default_jobs())
 
+    command = commands.add_parser("intrinsic", help="print gds/ID and gm/gds against length at one gm/ID and Vds")
+    command.add_argument("--device", nargs="+", choices=sweep.DEVICES, default=list(sweep.DEVICES))
+    command.add_argument("--condition", nargs="+", choices=list(sweep.CONDITIONS), default=["tt_27"])
+    command.add_argument("--gm-id", type=float, default=12.0)
+    command.add_argument("--vds", type=float, default=0.55)
+    command.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+
     args = parser.parse_args(argv)
     try:
         if args.command == "sweep":
@@ -83,6 +102,8 @@ def main(argv=None):
                                           "seed": args.seed}))
                     else:
                         print(predict.describe(stage.name, condition, gain, args.samples, args.seed))
+        elif args.command == "intrinsic":
+            intrinsic(args)
         elif args.command == "spread-check":
             failures = check.spread_check_all(args.lut_dir, args.jobs)
             if failures:
