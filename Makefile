@@ -27,8 +27,10 @@ layout: build/venv/.stamp
 	$(PYTHON) layout/ota_core.py
 
 # DESIGN CHECKS WITHOUT ROWS
-# make stage2-hd3 (open-loop HD3 of stage 2) and make headroom (|Vds| - Vdsat
-# of every device at tt, ss_cold and ff_hot)
+# make stage2-hd3 (open-loop HD3 of stage 2 at the five locked corners),
+# make headroom (|Vds| - Vdsat of every device at the five corners and the
+# four crossings) and make crossings (the shortest bench of each block at the
+# crossings, outside CI)
 include benches/checks.mk
 
 # TYPICAL BENCHES

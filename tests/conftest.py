@@ -1,4 +1,6 @@
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+
+from simulate import runner  # noqa: E402  (after the path is set)
 
 
 def _wrdata(path, names, scale, *columns):
@@ -18,14 +22,20 @@ def _wrdata(path, names, scale, *columns):
 
 
 def _ngspice(deck, folder):
-    """Run a deck in batch mode inside folder, one thread, and fail on any error."""
-    result = subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, check=False
-    )
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or "Error" in log:
-        pytest.fail(f"ngspice failed on {deck}:\n{log}")
-    return log
+    """Run a deck through the project's one runner, and fail the test on any error."""
+    try:
+        return runner.run(folder, Path(deck).resolve())
+    except runner.RunError as error:
+        pytest.fail(f"ngspice failed on {deck}: {error}")
+
+
+def _kit():
+    """A test that needs the simulator or the kit fails, never skips, when either is missing."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed on this machine")
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        pytest.fail("PDK_ROOT does not hold ihp-sg13g2")
 
 
 def _deck_values(deck):
@@ -53,6 +63,11 @@ def wrdata():
 @pytest.fixture(scope="session")
 def ngspice():
     return _ngspice
+
+
+@pytest.fixture
+def kit():
+    _kit()
 
 
 @pytest.fixture(scope="session")

@@ -1,13 +1,11 @@
-import os
-import shutil
 
 import pytest
 
 from tiledlut import fit, sweep
 from tiledlut.table import Table
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                                reason="needs ngspice and the IHP kit under PDK_ROOT")
+# These run ngspice on the kit, and fail where either is missing.
+pytestmark = pytest.mark.usefixtures("kit")
 
 # Few samples are enough here: the direct run repeats the table's seed, so both see the
 # same devices and only the interpolation across Vds differs.

@@ -1,4 +1,3 @@
-import os
 import shutil
 from pathlib import Path
 
@@ -98,8 +97,7 @@ def test_wrong_kit(monkeypatch, tmp_path):
         sweep.kit_root()
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                    reason="needs ngspice and PDK_ROOT")
+@pytest.mark.usefixtures("kit")
 def test_failed_ngspice_run_is_an_error(monkeypatch, tmp_path):
     run = sweep.Run("nmos", "tt_27", 0.52, 4.0, 1, (0.4,), samples=3, vgs_start=0.4, vgs_stop=0.46)
     real_deck = sweep.deck

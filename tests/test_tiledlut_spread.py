@@ -1,13 +1,11 @@
-import os
-import shutil
 
 import pytest
 
 from tiledlut import check, fit, sweep
 from tiledlut.table import Table
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                                reason="needs ngspice and the IHP kit under PDK_ROOT")
+# These run ngspice on the kit, and fail where either is missing.
+pytestmark = pytest.mark.usefixtures("kit")
 
 # At L = 0.13 um the fixed per-instance dl and dw draws are a large part of the spread.
 LENGTH = 0.13
