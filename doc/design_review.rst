@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it and were given only the requirements and the plan. Each case below was
 worked by hand against the plan, and the plan was changed before sizing. A
-second review of the plan added cases S1 and S2. The test or run named in the
-last column is the one that now covers the case.
+second review of the plan added cases S1 and S2, and a review of the first
+circuit, read as netlists and run at all five corners, added R9 to R16. The
+test or run named in the last column is the one that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +47,8 @@ last column is the one that now covers the case.
      - The whole stage-1 load is under CM control and the error-amplifier
        tail is a replica of the stage-1 tail. Start-up settles to its own rest
        value, which must lie within 25 mV of VDD/2.
-     - ``output_cm`` and ``startup`` rows at every corner; fault F1 (not
-       built yet)
+     - ``output_cm`` and ``startup`` rows at every corner; fault F1 in
+       ``signoff/adc_driver.toml`` (must fail ``output_cm``)
    * - R5
      - Noise at ss_hot of 261 uVrms with a 14 nV/rtHz amplifier.
      - serious
@@ -87,7 +88,80 @@ last column is the one that now covers the case.
        wide-metal spacing rules, where the specification asks for a second
        measurement of both in a script of our own.
      - moderate
-     - To be settled with the layout. A short KLayout script must measure
-       both rules on the drawn core, with one passing and one failing shape
-       per rule.
-     - listed as pending until the core is drawn
+     - ``layout/kit_rules.py`` measures LU.b by distance and the wide-metal
+       spacing rules on the drawn core, with one passing and one failing
+       shape per rule in ``tests/cases/``.
+     - ``kit_rules.py`` on the core in CI; ``tests/test_layout_kit_rules.py``
+   * - R9
+     - The loop bench rebuilt the core from its blocks and broke the CM loop
+       between stage 2 and its loads, inside the core, so once the core is
+       one extracted netlist the loop rows would still be judged on the
+       schematic.
+     - serious
+     - The CMFB sense resistors and bypass capacitors end on the core's own
+       ports ``sensep`` and ``sensen``, joined to the outputs in
+       ``adc_driver``. The bench instantiates ``ota_core`` and breaks the DM
+       loop at gp and gn and the CM loop at the core's edge, with no private
+       wire loads.
+     - ``pm_dm`` and ``pm_cm`` rows on the extracted core at every corner
+       (CI); ``make crossings`` on the schematic
+   * - R10
+     - A0 is 48 to 52 dB, not the budgeted 60 dB, and the typical gain row
+       reads 3.932 against 3.9, a margin that extraction could take away.
+     - serious
+     - Budget rewritten as 48 dB at every corner and 30 dB of loop gain at
+       300 kHz at ss_hot. Three attempts at A0 are recorded; the typical
+       gain is watched on the extracted core, never mended by trimming Rf.
+     - ``function_tt`` row on the extracted core; ``a0_db`` and ``t300k_db``
+       printed by the loop bench at every corner; the gds/ID analysis in the
+       design notes
+   * - R11
+     - The error amplifier's tail had 50 mV above Vdsat at ss_cold, and
+       nothing checked the crossings.
+     - moderate
+     - Sense at half the output CM, vref at 0.25 VDD; the bias cascode and
+       resistor resized so that every device keeps 100 mV at the five
+       corners and the four crossings.
+     - ``make headroom`` (nine runs); ``pm_cm`` and ``output_cm`` at the
+       crossings in ``make crossings``
+   * - R12
+     - The table prediction holds each device's current fixed, so its gain
+       sigma reads well under a mismatch run's where a mirror sets the
+       current.
+     - moderate
+     - The table tool is to propagate the bias current's own spread and
+       print both sigmas.
+     - not built yet: the next work order (the model and the prediction's
+       spread) carries it; ``lut_gain`` stretch row meanwhile
+   * - R13
+     - signoff replaces only a listed cell that has a layout with its
+       extraction; with the leaves listed and the core included by the decks,
+       every row would go on simulating the schematic core.
+     - serious
+     - ``ota_core`` is the listed cell with its layout and
+       ``parasitics = "c"``; stage1, stage2 and cmfb are included by its
+       schematic; every row bench names ``cell = ["ota_core"]``.
+     - each bench's netlist in the run says the core was extracted by Magic
+       (README); the rows at every corner in CI
+   * - R14
+     - A fault's copy keeps the GDS already built, so F1 and F3 would
+       simulate or compare the correct layout and escape.
+     - serious
+     - F1 and F3 rebuild with ``build = "make layout"``; F3 sits in
+       ``signoff/ota_core.toml`` with ``fails = "lvs"``. F1 was run once by
+       hand: the output CM went to 1.178 V of 1.2 V at tt.
+     - faults check of both configurations in CI
+   * - R15
+     - CI ran only the driver's configuration, while DRC, LVS, the area and
+       the core's row live in the core's.
+     - serious
+     - ``.ci/run`` runs every configuration in ``signoff/``.
+     - CI
+   * - R16
+     - The kit deck tests LU.b by interaction, which passes a whole N+ shape
+       if any part of it is near a tie.
+     - moderate
+     - ``layout/kit_rules.py`` tests by distance (N+ Activ less the ties
+       grown by 20 um must be empty), with N+ Activ as the deck defines it.
+     - ``kit_rules.py`` on the core in CI; the failing case of a long N+ row
+       tied at one end in ``tests/cases/``

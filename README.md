@@ -17,28 +17,34 @@ A fully differential inverting amplifier with a gain of 4 from a 1 kohm-per-side
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/adc_driver.toml` on the schematic (transistors with junction areas and estimated wire loads, no layout extracted yet), at the five locked corners. The worst corner is named, and the typical figure is given beside it. The rows marked pending stand in `signoff/pending`.
+Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, 572 s on 8 cores), whose `signoff run signoff/adc_driver.toml` ran every bench at the five locked corners. In every one of its 210 simulations the netlist that signoff wrote for the core says `ota_core, extracted by Magic` (capacitance extraction of `build/gds/ota_core.gds`); the bias and the gain network are not drawn and stay schematic, with junction areas, which is why signoff's own table marks the rows "on the schematic". The same netlist header was first checked in one `signoff sim signoff/adc_driver.toml op --corner tt`. The worst corner is named, with the typical figure beside it. The rows marked pending stand in `signoff/pending`.
 
-| Row | Limit | At tt | Worst | Worst corner | Run | Source |
+| Row | Limit | At tt | Worst | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
-| Phase margin, differential loop | 55 deg min | 80.3 deg | 74.5 deg | ff_hot | loop bench | schematic |
-| Phase margin, common-mode loop | 45 deg min | 65.6 deg | 60.3 deg | ff_hot | loop bench | schematic |
-| Closed-loop -3 dB bandwidth | 8 MHz min | 29.0 MHz | 20.0 MHz | ss_hot | ac bench | schematic |
-| THD at 100 kHz, 1 Vppd out | -66 dBc max | -81.5 dBc | -76.0 dBc | ss_hot | tran bench | schematic |
-| Output noise, 1 kHz to 10 MHz | 250 uVrms max | 176 uVrms | 213 uVrms | ss_hot | noise bench | schematic |
-| Input offset sigma, 30 samples | 3 mV max | 1.05 mV | 1.14 mV | ss_cold | offset bench | schematic |
-| Supply current | 1.8 mA max | 0.826 mA | | tt only | op bench | schematic |
-| Model HD3 minus transistor HD3 | within 3 dB | not built | | tt only | model bench | pending |
-| Gain, typical | 3.9 to 4.1 | 3.932 | | tt only | tran bench | schematic |
-| Gain, resistor spread | 3.6 to 4.4 | 3.932 | 3.730 | ff_cold | tran bench | schematic |
-| Output CM minus VDD/2 | within 25 mV | -4.6 mV | -5.7 mV | ff_hot | op bench | schematic |
-| Start-up settling | 10 us max | 0.18 us | 0.18 us | ff_cold | startup bench | schematic |
-| Open-loop DC gain (stretch) | 66 dB min | 50.2 dB | 47.8 dB | ff_hot | loop bench | schematic |
-| First-stage gain, ngspice minus table (stretch) | within 3 dB | -0.24 dB | | tt only, mean of 30 samples | lutgain bench | schematic and tables |
+| Phase margin, differential loop | 55 deg min | 82.1 deg | 76.2 deg | ff_hot | loop | extracted core |
+| Phase margin, common-mode loop | 45 deg min | 69.2 deg | 66.3 deg | ff_hot | loop | extracted core |
+| Closed-loop -3 dB bandwidth | 8 MHz min | 28.5 MHz | 19.8 MHz | ss_hot | ac | extracted core |
+| THD at 100 kHz, 1 Vppd out | -66 dBc max | -80.7 dBc | -73.7 dBc | ss_hot | tran | extracted core |
+| Output noise, 1 kHz to 10 MHz | 250 uVrms max | 176 uVrms | 213 uVrms | ss_hot | noise | extracted core |
+| Input offset sigma, 30 samples | 3 mV max | 1.01 mV | 1.07 mV | ss_cold | offset | extracted core |
+| Supply current | 1.8 mA max | 0.963 mA | | tt only | op | extracted core |
+| Model HD3 minus transistor HD3 | within 3 dB | not built | | tt only | model | pending |
+| Gain, typical | 3.9 to 4.1 | 3.933 | | tt only | tran | extracted core |
+| Gain, resistor spread | 3.6 to 4.4 | 3.933 | 3.731 | ff_cold | tran | extracted core |
+| Output CM minus VDD/2 | within 25 mV | 2.8 mV | 5.4 mV | ss_hot | op | extracted core |
+| Start-up settling | 10 us max | 0.17 us | 0.18 us | ff_hot | startup | extracted core |
+| Open-loop DC gain (stretch) | 66 dB min | 50.3 dB | 48.3 dB | ff_hot | loop | extracted core |
+| First-stage gain, ngspice minus table (stretch) | within 3 dB | -0.25 dB | | tt only, mean of 30 samples | lutgain | extracted core and tables |
 
-No row has been judged on an extracted layout, because the core is not drawn yet. The stretch row for DC gain is out of reach of this topology on sg13_lv, whose NMOS devices give an intrinsic gain of only 25 to 30 even at L of 1.04 um, so the two stages give about 27.5 and 23 dB.
+Loop gain at 300 kHz, printed by the loop bench in the same run, is 31.6 dB at ss_hot (33.9 dB at tt). The stretch row for DC gain is out of reach of this topology on sg13_lv, whose NMOS devices give an intrinsic gain of about 31 at L of 1.04 um; The design notes (section "Open-loop DC gain against the stretch row") give the analysis, and the design failures ("Open-loop DC gain, three attempts at the stretch row") the three attempts.
 
-The stochastic tables predict a first-stage gain of 27.46 dB at tt (`doc/sizing.md`), and ngspice reads 27.21 dB on average over 30 mismatch samples inside the whole amplifier. `make lut` built all 14 tables (sg13_lv NMOS and PMOS at seven process and temperature conditions, 100 mismatch samples a point) in 3 min 4 s of wall time on 8 cores, using 1274 s of CPU (user plus system), while other simulations shared the machine.
+The same CI run's `signoff run signoff/ota_core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, capacitance extracted, area 13355 um2 (161.1 um by 82.9 um), and the core's own row, its open-loop unity-gain frequency into 2 pF alone, read 140.8 MHz at tt, 181.5 MHz at ss_cold and 106.3 MHz at ff_hot against 80 MHz (open-loop gain 55.2, 55.8 and 54.1 dB), on the extracted core. Planted fault F3 failed LVS there, and F1 failed output_cm in the driver's run, with the output CM at a rail at every corner (-638 mV to +635 mV from half the supply).
+
+The stochastic tables predict a first-stage gain of 27.46 dB at tt (sizing report, "Gain of stage1"), and ngspice reads 27.21 dB on average over 30 mismatch samples inside the whole amplifier. `make lut` built all 14 tables (sg13_lv NMOS and PMOS at seven process and temperature conditions, 100 mismatch samples a point) in 3 min 4 s of wall time on 8 cores, using 1274 s of CPU (user plus system), while other simulations shared the machine.
+
+The drawn core, from `layout/plot_layout.py`:
+
+![The OTA core as drawn by layout/ota_core.py](doc/layout.png)
 
 ## Using it
 
@@ -47,21 +53,24 @@ The kit must lie under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), with ngspice 45 and 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make typical    # builds the tables, runs every bench at tt and prints the table of rows
+make typical    # builds the tables and the layout, runs every bench at tt on the extracted core and prints the table of rows
 make test       # builds the tables and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: the tables, the tests, then `signoff run signoff/adc_driver.toml` over every corner, then the pending list. On a clean clone with 8 cores it took 278 s in all, of which the spec check was 61 s, and it ended SIGNOFF OPEN, with the model row open.
+`bash .ci/run` is what CI runs: the tables, the layout, the tests, `layout/kit_rules.py` on the drawn core, then `signoff run` on every configuration in `signoff/` (the driver over every corner, the core with its DRC, LVS, extraction and row), then the pending list. On a clean clone with 8 cores it took 572 s in all, of which the driver's spec check was 340 s, and it ended SIGNOFF OPEN for the driver, with the model row open, and SIGNOFF PASS for the core.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block: bias, stage1, stage2, cmfb, gain_network, and the levels ota_core and adc_driver |
+| `layout/` | `ota_core.py`, which draws the core from the kit's PCells (`make layout`, to `build/gds/ota_core.gds`); `kit_rules.py`, our own measurement of LU.b and the wide-metal spacing rules; `plot_layout.py`, which draws `doc/layout.png` |
+| `simulate/` | the one corner table reader (from the limits file, with the four crossings) and the one ngspice runner that our scripts use |
 | `benches/` | plain ngspice decks, one for each row |
 | `tiledlut/` | the stochastic look-up tables: sweep, fit, predict and size |
 | `measure/` | FFT, noise integration and loop gain, run as the benches' posts |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the driver's configuration, the core's configuration, the locked limits and the pending list |
+| `tests/` | the tests, their cases in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `doc/` | sizing report (generated), design notes and changes to the plan, design review, design failures |
 
 The design has no logic (no trim, clock or enable), so the check's logic items (a bench around a model, a reset test, the OpenROAD flow and a logic fault) do not apply.
@@ -70,7 +79,10 @@ The design has no logic (no trim, clock or enable), so the check's logic items (
 
 | Command | What it runs |
 |---|---|
-| `make stage2-hd3` | stage 2 open loop into its real load, 0.25 V peak a side at 100 kHz, at tt, ss_cold and ss_hot |
-| `make headroom` | abs(Vds) - Vdsat of every device of the amplifier at rest, at tt, ss_cold and ff_hot |
+| `make stage2-hd3` | stage 2 open loop into its real load, 0.25 V peak a side at 100 kHz, at the five locked corners |
+| `make headroom` | abs(Vds) - Vdsat of every device of the amplifier at rest, at the five locked corners and the four crossings; flags any under 100 mV |
+| `make crossings` | the shortest bench of each block at the four crossings (ff hot at 1.08 V, ss cold at 1.32 V, ss with bcs passives, ff with wcs passives), against the rows; outside CI, results in the design notes, section "Crossings" |
+| `make layout` | draws the core to `build/gds/ota_core.gds` |
+| `python -m tiledlut intrinsic` | gds/ID and gm/gds against length from the tables |
 | `make lut-spread-check` | the tables' predicted spread against direct mismatch runs at widths the tables do not hold |
 | `make sizing` | regenerates `doc/sizing.md` from `tiledlut/design.toml` |

@@ -1,29 +1,76 @@
 # Design notes
 
-The circuit follows the architecture's five blocks. Where the design moved away from the plan, the change and its reason are below. Figures are from the schematic, in the `signoff run` recorded in the README unless another run is named.
+The circuit follows the architecture's five blocks. Where the design moved away from the plan, the change and its reason are below. Each figure names the run that made it and whether it comes from the schematic or the extracted core; the rows' figures at every corner are in the README, from the CI run named there.
 
 ## Changes to the plan
 
 - **PMOS current sources at L 1.04 um.** The vbp diode, both tails and the stage-2 loads share one PMOS unit (W 4.8 um, L 1.04 um, gm/ID 12 at 4 uA). At L 0.52 um the stage-1 tail's output conductance closed a positive common-mode loop through the feedback network and the pair's sources, of gain above 1 at ss_cold (see the failures note).
-- **Common-mode loop broken at the outputs.** The loop bench injects the CM signal in phase between the stage-2 outputs and their loads, and not at the error amplifier's vcs input. A break at vcs or vcmfb leaves the inner loop through the input pair closed, and its Tian loop gain then holds a right-half-plane pole. The output break encloses both loops.
+- **Sense ports on the core.** The CMFB sense resistors and their bypass capacitors end on the core's own ports `sensep` and `sensen`, which `adc_driver` joins to `outp` and `outn`. The loop bench can then break the common-mode loop at the core's edge, between the core's outputs and all that they drive (sense ports, network and load), and the differential loop at gp and gn, on the extracted core. The break encloses both the CMFB loop and the inner loop through the input pair, whose Tian loop gain held a right-half-plane pole when the break sat at vcs.
+- **Sense at half the output CM.** Six rhigh units a side from the sense ports to vcs and three from vcs to vss give vcs = 0.5 of the output CM, and vref is 0.25 VDD (15 units over 5). At 0.7 the error amplifier's tail had 50 mV above Vdsat at ss_cold; it now has 149.9 mV at ss_cold (`make headroom`, schematic). The bypass capacitors (200 fF from each sense port to vcs, 310 fF from vcs to vss, with about 90 fF of gate) hold the same ratio above the divider's corner.
 - **Error amplifier at 60 uA.** Each error-amplifier diode is three NMOS units, and the mirror ratio to each stage-1 load is 1:3 instead of 1:9. This keeps the pole at vcmfb, which carries 18 load gates, well above the CM crossover near 30 MHz. The plan budgeted 50 uA for the error amplifier.
-- **Sense bypass capacitors.** cap_cmim capacitors of 200 fF from each output to vcs, and 81 fF from vcs to vss, hold the 0.7 sense ratio at high frequency. Without them the 40 kohm sense node added a pole near the CM crossover.
-- **Rz of 1.6 kohm.** The nulling resistor is well above 1/gm2 (about 280 ohm), which puts a left-half-plane zero near 90 MHz. It raised the margins from 71 to 80 degrees (DM) and from 50 to 65 degrees (CM) at tt.
-- **Bias reference without its own cascode.** The reference is a plain NMOS diode under a 20 kohm rppd resistor, and the cascode gate of the mirror is taken from the top of the resistor. Vgs of the diode at ff_hot (0.31 V) cannot hold two devices in saturation.
-- **DC gain near 50 dB.** The plan asked for 60 dB at ss_hot, with A1 near 35 dB. The tables give NMOS gds/ID of 0.32 to 0.38 per volt at gm/ID 10 to 12 even at L 1.04 um, so A1 is 27.5 dB and A2 23 dB. The THD row still holds with 10 dB of margin at ss_hot, because the second stage's open-loop HD3 is about -42 dBc and Cc encloses it.
-- **Stage-1 loads of 28 um2 a side.** The noise budget asked for 30 um2. The loads are nine NMOS units of 3.12 um by 1.04 um. The noise row reads 213 uVrms at ss_hot against 250.
+- **Stage-2 drivers denser than the loads.** Each side has 24 NMOS units at 15 uA (360 uA) under 90 PMOS units at 4 uA. With the drivers at the stage-1 load density, o1 rested below vcmfb and the stage-1 loads had 71 mV above Vdsat at ff_hot. 24 units keep the loads 119.5 mV or more above Vdsat at every corner and crossing (ff_hot is the least, `make headroom`, schematic) and hold THD at ss_hot at -73.7 dBc (failures note, "Stage-1 loads").
+- **Rz of 1.6 kohm.** The nulling resistor is well above 1/gm2, which puts a left-half-plane zero near 90 MHz. It raised both loops' margins by about 10 degrees at tt.
+- **Bias reference without its own cascode.** The reference is a plain NMOS diode under a 21.6 kohm rppd resistor, and the cascode gate of the mirror is taken from the top of the resistor. Vgs of the diode at ff_hot (0.31 V) cannot hold two devices in saturation. The resistor and the cascode's four units share the window between the cascode at ss_hot (103.3 mV) and the mirror device at ff_hot and 1.08 V (106.8 mV) (`make headroom`, schematic).
+- **No estimated wire loads.** The schematic and every bench carried estimated wire capacitances at gp, gn, the outputs and vbp while nothing was drawn. They are gone: every row bench now simulates the core's extraction, and no bench keeps a private copy of a load that the extraction already holds.
+- **DC gain near 50 dB.** The plan asked for 60 dB at ss_hot. The budget is now 48 dB of loaded open-loop gain at every corner and 30 dB of loop gain at 300 kHz at ss_hot. The analysis is below.
+- **Stage-1 loads of 28 um2 a side.** The noise budget asked for 30 um2. The loads are nine NMOS units of 3.12 um by 1.04 um. The noise row reads 213 uVrms at ss_hot against 250 on the extracted core (CI run in the README).
 
 ## Device units
 
 | Unit | Type | W (um) | L (um) | Current | gm/ID | Used in |
 |---|---|---|---|---|---|---|
-| NMOS unit | sg13_lv_nmos | 3.12 | 1.04 | 10 uA | 12 | bias mirror, stage-1 loads (9 a side), error-amplifier diodes (3 each), stage-2 drivers (30 a side) |
-| PMOS unit | sg13_lv_pmos | 4.8 | 1.04 | 4 uA | 12 | vbp diode (5), stage-1 tail (45), error-amplifier tail (15), stage-2 loads (75 a side) |
+| NMOS unit | sg13_lv_nmos | 3.12 | 1.04 | 10 uA | 12 | bias reference (1) and mirror (2), stage-1 loads (9 a side), error-amplifier diodes (3 each); at 15 uA in the stage-2 drivers (24 a side) |
+| PMOS unit | sg13_lv_pmos | 4.8 | 1.04 | 4 uA | 12 | vbp diode (5), stage-1 tail (45), error-amplifier tail (15), stage-2 loads (90 a side) |
 | Input device | sg13_lv_pmos | 26.08, 4 fingers | 0.52 | 22.5 uA | 15 | four a side in stage 1 |
+| Error-amplifier input | sg13_lv_pmos | 28.56, 4 fingers | 0.52 | 30 uA | 14 | one a side in the CMFB |
+| Bias cascode | sg13_lv_nmos | 7.22 | 0.52 | 5 uA | 23 | four in the bias mirror |
 
 Matched devices (the input pair, the stage-1 loads and the error-amplifier diodes) are repeated instances. The current-source groups and the stage-2 devices are one kit device each with `m=`, which draws one mismatch sample for the group, scaled by its whole area.
 
-## Open points
+## Open-loop DC gain against the stretch row
 
-- The error-amplifier tail has 50 mV above Vdsat at ss_cold (make headroom), short of the plan's 0.2 V of |Vds|.
-- The CM loop bench breaks the loop between the stage-2 outputs and their loads, inside ota_core. Once ota_core is extracted as one netlist, that break is no longer reachable from its ports, and the bench will need another way in.
+The stretch row asks for 66 dB of loaded open-loop gain. On the extracted core at tt the loop bench reads 50.3 dB (`make typical`), and on the schematic 47.6 dB at ff_hot with 1.08 V (`make crossings`). Three attempts in the architecture (stage-2 length, stage-1 load length, input-pair width) are recorded in the failures note; none gained more than 1.7 dB, each cost phase margin at ff_hot, and one took pm_cm below its row.
+
+The reason is the output conductance of sg13_lv. `python -m tiledlut intrinsic --condition tt_27 ff_105 ss_105` prints the tables' mean gds/ID at gm/ID 12 and Vds 0.55 V:
+
+| L (um) | NMOS gds/ID tt_27 (1/V) | NMOS gm/gds tt_27 | NMOS gds/ID ff_105 | PMOS gds/ID tt_27 | PMOS gm/gds tt_27 |
+|---|---|---|---|---|---|
+| 0.13 | 0.717 | 16.7 | 0.843 | 0.694 | 17.3 |
+| 0.26 | 0.586 | 20.5 | 0.660 | 0.241 | 49.8 |
+| 0.52 | 0.472 | 25.4 | 0.515 | 0.130 | 92.3 |
+| 1.04 | 0.382 | 31.4 | 0.410 | 0.079 | 151.9 |
+
+The NMOS devices, which are the stage-1 loads and the stage-2 drivers, fall only as about L^-0.3 and give an intrinsic gain of 31 at the tables' longest length. Stage 1 is then gm1/(gds_pair + gds_load) = 15/(0.13 + 0.38) = 29 (29 dB). Stage 2 has its 360 uA driver at gm/ID near 10, loaded by its own gds (0.38 + 0.08 per volt of ID, 166 uS) and by the feedback network's 9 kohm a side (111 uS): 3.6 mS / 277 uS = 13 (22 dB). The network alone limits stage 2 to gm2 times 9 kohm, 32 (30 dB), even with ideal devices. 66 dB would need about 15 dB more, which only cascodes give, and a cascode in either stage leaves no headroom at 1.08 V with the headroom rule of 100 mV above Vdsat. The row stays printed as unmet, and no binding row's margin is traded for it.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block once on the schematic at the four crossings that the corner table defines as moves of the locked corners. The table below is from that run with the current design (20 runs, none failed). Every binding row holds at every crossing; only the stretch row dc_gain is missed, as at the locked corners.
+
+| Crossing | From | PM DM (deg) | PM CM (deg) | Gain | THD (dBc) | Output CM (mV) | Start-up (us) | A0 (dB) | Headroom (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, 105 C, 1.08 V | ff_hot | 76.9 | 67.3 | 3.736 | -73.7 | 4.6 | 0.16 | 47.6 | 101.8 |
+| ss, -40 C, 1.32 V | ss_cold | 87.2 | 71.4 | 4.114 | -84.5 | 1.4 | 0.19 | 52.6 | 161.3 |
+| ss, -40 C, bcs passives | ss_cold | 79.1 | 68.2 | 3.727 | -79.8 | 4.0 | 0.16 | 51.0 | 116.4 |
+| ff, 105 C, wcs passives | ff_hot | 84.1 | 70.1 | 4.127 | -80.5 | 2.7 | 0.18 | 49.3 | 102.1 |
+
+Before the bias resistor was shortened the same target passed too, with the bias cascode at 90.6 mV at ss_hot; `make headroom`, which runs the locked corners beside the crossings, found it, and the failures note has the fix. The thinnest crossing is ff at 1.08 V: the error-amplifier diode xdcm1 keeps 101.8 mV, and the gain falls to 3.736 against the 3.6 limit.
+
+## Stage-2 open-loop HD3
+
+`make stage2-hd3` drives stage 2 alone into its real load with 0.25 V peak a side at 100 kHz (schematic):
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Open-loop HD3 (dBc) | -45.3 | -42.9 | -40.4 | -47.2 | -47.2 |
+
+With 31.6 dB of loop gain at 300 kHz at ss_hot (loop bench, extracted core, CI run in the README), the closed loop divides this to the THD row's -73.7 dBc there.
+
+## Planted fault F1 by hand
+
+With F1's patch applied in a copy of the project and the layout redrawn, `signoff sim signoff/adc_driver.toml op --corner tt` on the extracted core read an output common mode of 1.178 V from a 1.2 V supply (output_cm 578 mV against the 25 mV limit) and a supply current of 0.455 mA: the output CM runs to the top rail, as the fault's positive CM loop should make it. In the CI run named in the README, the fault's own run failed output_cm at all five corners, from -638 mV (ff_hot, the bottom rail) to +635 mV, and F3 failed LVS on the core, which reported o1p and o1n as one net.
+
+## Layout of the core
+
+`layout/ota_core.py` draws the core from the kit's PCells (161.1 um by 82.9 um, 13355 um2, by its own printout). The NMOS row holds the stage-2 drivers outside, then the error-amplifier diodes, with the stage-1 loads interdigitated between them; the input pair is two rows, ABBA over BAAB, with dummies at both ends; the PMOS sources are three rows on one vbp line; Cc and Rz are mirrored about the centre line; the CMFB error amplifier, its rhigh dividers and its capacitors stand to the right. `doc/layout.png` is drawn from the GDS by `layout/plot_layout.py`.
+
+The kit's DRC deck tests the wide-metal spacing rules only between a wide shape and a narrow one, so two wide shapes near each other pass it. `layout/kit_rules.py` measures those rules and LU.b by distance on the core, and CI runs it.

@@ -34,6 +34,10 @@ With the stage-2 drivers at the load density, o1 rested 32 mV below vcmfb at ff_
 
 The cascoded mirror device mb1 had 65 mV at ff_hot, where the 20 kohm cascode resistor drops only 0.2 V less its bcs spread. The resistor is now 26 kohm. mb1 has 111 mV at ff_hot and the cascode mb1c keeps 113 mV at ss_cold.
 
+## Bias cascode at 91 mV above Vdsat at ss_hot
+
+With the 26 kohm resistor, `make headroom` then put the cascode mb1c at 90.6 mV at ss_hot, where the wcs resistor drops 0.29 V and vbp sits only 0.59 V above ground, while mb1 had 101 mV at ff_hot and 1.08 V. The two share one window, and the resistor alone cannot move margin to one without taking it from the other. Two units of mb0 and four of mb1 (a lower Vdsat for both) were tried first: the reference diode's own margin fell to 70 mV at ff_hot, since a diode's margin shrinks with its density. The cascode went to four units at gm/ID 23 instead, which lowers its Vdsat at ss_hot by 10 mV, and the resistor to 21.6 kohm (166 um). mb1c keeps 103.3 mV at ss_hot and mb1 106.8 mV at ff_hot and 1.08 V (`make headroom`, schematic).
+
 ## Open-loop DC gain, three attempts at the stretch row
 
 The stretch row asks for 66 dB of loaded open-loop gain. The design reads 49.7 dB at tt and 47.7 dB at ff_hot (loop bench, schematic, run_corner). Each attempt below changed one block in a scratch copy and ran the loop bench at tt and ff_hot.
@@ -45,3 +49,7 @@ The stretch row asks for 66 dB of loaded open-loop gain. The design reads 49.7 d
 | 3 | input pair at twice the width, same current | 51.4 dB | 49.2 dB | PM DM 66 deg at ff_hot |
 
 None comes within 15 dB of the row, and each costs phase margin, so the design keeps its sizes. The analysis is in the design notes. The row stays printed as unmet.
+
+## Stage-2 HD3 bench stopped on "timestep too small"
+
+`make stage2-hd3` stopped at ss_hot on "timestep too small" at o1n, 80 ps into its first transient, after the stage-2 resizing. The resizing to 24 driver units let ss_hot run, but after the bias resistor went to 22 kohm the same stop came back at ff_cold. Gear or trapezoidal integration, a tighter charge tolerance, a smaller step ceiling and maxord 2 all stopped at the same point, and so did gmin at 1e-15. A 1 Tohm shunt on every node (`.option rshunt=1e12`) let the failing ff_cold run through. Removing the bench's estimated wire loads alone also let it run; with the loads removed, the five corners gave the same HD3 to four digits with and without the shunt (tt -45.28, ss_cold -42.94, ss_hot -40.43, ff_cold -47.23, ff_hot -47.20 dBc). The bench keeps both: the shunt against the next stop, and no wire loads, which the extracted core carries instead.
