@@ -67,7 +67,7 @@ With 31.6 dB of loop gain at 300 kHz at ss_hot (loop bench, extracted core, CI r
 
 ## Planted fault F1 by hand
 
-With F1's patch applied in a copy of the project and the layout redrawn, `signoff sim signoff/adc_driver.toml op --corner tt` on the extracted core read an output common mode of 1.178 V from a 1.2 V supply (output_cm 578 mV against the 25 mV limit) and a supply current of 0.455 mA: the output CM runs to the top rail, as the fault's positive CM loop should make it. In the CI run named in the README, the fault's own run failed output_cm at all five corners, from -638 mV (ff_hot, the bottom rail) to +635 mV, and F3 failed LVS on the core, which reported o1p and o1n as one net.
+With F1's patch applied in a copy of the project and the layout redrawn, `signoff sim signoff/adc_driver.toml op --corner tt` on the extracted core read an output common mode of 1.178 V from a 1.2 V supply (output_cm 578 mV against the 25 mV limit) and a supply current of 0.455 mA: the output CM runs to the top rail, as the fault's positive CM loop should make it. In the CI run named in the README, the fault's own run failed output_cm at all five corners, from -638 mV (ff_hot, the bottom rail) to +635 mV, and F3 failed LVS on the core: o1p and o1n were unmatched, and one layout net held both Rz ends and both drivers' gates.
 
 ## Layout of the core
 
