@@ -29,7 +29,7 @@ Matched devices (the input pair, the stage-1 loads and the error-amplifier diode
 
 ## Open-loop DC gain against the stretch row
 
-The stretch row asks for 66 dB of loaded open-loop gain. On the extracted core at tt the loop bench reads 50.3 dB (`make typical`), and on the schematic 47.6 dB at ff_hot with 1.08 V (`make crossings`). Three attempts in the architecture (stage-2 length, stage-1 load length, input-pair width) are recorded in the failures note; none gained more than 1.7 dB, each cost phase margin at ff_hot, and one took pm_cm below its row.
+The stretch row asks for 66 dB of loaded open-loop gain. On the extracted core the loop bench reads 50.3 dB at tt and 48.3 dB at ff_hot (CI run in the README), and on the schematic 47.6 dB at ff_hot with 1.08 V (`make crossings`). Three attempts in the architecture (stage-2 length, stage-1 load length, input-pair width) are recorded in the failures note; none gained more than 1.7 dB, each cost phase margin at ff_hot, and one took pm_cm below its row.
 
 The reason is the output conductance of sg13_lv. `python -m tiledlut intrinsic --condition tt_27 ff_105 ss_105` prints the tables' mean gds/ID at gm/ID 12 and Vds 0.55 V:
 
@@ -67,7 +67,7 @@ With 31.6 dB of loop gain at 300 kHz at ss_hot (loop bench, extracted core, CI r
 
 ## Planted fault F1 by hand
 
-With F1's patch applied in a copy of the project and the layout redrawn, `signoff sim signoff/adc_driver.toml op --corner tt` on the extracted core read an output common mode of 1.178 V from a 1.2 V supply (output_cm 578 mV against the 25 mV limit) and a supply current of 0.455 mA: the output CM runs to the top rail, as the fault's positive CM loop should make it. In the CI run named in the README, the fault's own run failed output_cm at all five corners, from -638 mV (ff_hot, the bottom rail) to +635 mV, and F3 failed LVS on the core: o1p and o1n were unmatched, and one layout net held both Rz ends and both drivers' gates.
+With F1's patch applied in a copy of the project and the layout redrawn (the bias resistor then at 170 um, before its last trim to 166 um), `signoff sim signoff/adc_driver.toml op --corner tt` on the extracted core read an output common mode of 1.178 V from a 1.2 V supply (output_cm 578 mV against the 25 mV limit) and a supply current of 0.455 mA: the output CM runs to the top rail, as the fault's positive CM loop should make it. In the CI run named in the README, the fault's own run failed output_cm at all five corners, from -638 mV (ff_hot, the bottom rail) to +635 mV, and F3 failed LVS on the core: o1p and o1n were unmatched, and one layout net held both Rz ends and both drivers' gates.
 
 ## Layout of the core
 
