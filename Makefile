@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/adc_driver.toml
 BENCHES := op tran ac loop noise offset startup lutgain
 
-.PHONY: setup sizing layout typical test signoff clean
+.PHONY: setup sizing layout model typical test signoff clean
 
 # PYTHON ENVIRONMENT
 setup: build/venv/.stamp
@@ -26,6 +26,13 @@ sizing: lut
 layout: build/venv/.stamp
 	$(PYTHON) layout/ota_core.py
 
+# BEHAVIOURAL MODEL
+model: build/model/adc_driver.osdi
+
+build/model/adc_driver.osdi: model/adc_driver.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # DESIGN CHECKS WITHOUT ROWS
 # make stage2-hd3 (open-loop HD3 of stage 2 at the five locked corners),
 # make headroom (|Vds| - Vdsat of every device at the five corners and the
@@ -33,21 +40,26 @@ layout: build/venv/.stamp
 # crossings, outside CI)
 include benches/checks.mk
 
+# DATASHEET CURVES
+# make plots runs the benches behind the datasheet's curves on the extracted
+# core, one at a time, and draws them.
+include doc/plots.mk
+
 # TYPICAL BENCHES
 # Each bench runs once at tt (the offset bench over its 30 mismatch samples),
 # then the rows are printed as one table.
-typical: lut layout
+typical: lut layout model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 	@echo
 	@head -n 2 build/signoff/adc_driver.sim.op/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/adc_driver.sim.$$bench/spec/table.md; done
 
 # TESTS
-test: lut
+test: lut model
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: lut layout
+signoff: lut layout model
 	signoff run $(CONFIG)
 	signoff run signoff/ota_core.toml
 

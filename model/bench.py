@@ -1,0 +1,232 @@
+"""Fits the behavioural model at a corner and compares its HD3 with the transistors'."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.spectrum import harmonics  # noqa: E402
+from measure.spicedata import read_wrdata  # noqa: E402
+from model import fit  # noqa: E402
+from simulate import bench, runner  # noqa: E402
+
+OSDI = ROOT / "build" / "model" / "adc_driver.osdi"
+
+# Compensation as drawn, and stage 2 at its sizing (24 drivers at 360 uA and
+# gm/ID 10.2, gds/ID 0.46 /V with its PMOS load). The fit moves the first
+# stage and c1 around them.
+FIXED = {"cc": 1.5e-12, "rz": 1.6e3, "gm2": 3.67e-3, "g2": 166e-6, "c2": 50e-15}
+
+TONE = 100e3
+OUTPUT_PEAK = 0.5     # V differential, 1 Vppd
+CUBIC_SPAN = 0.8      # V differential output over which the static polynomial is fitted
+NOISE_GAIN = 5.0      # 1 + Rf / (Rs + Rin)
+
+# DECK PARTS
+
+TRANSISTORS = """iref vdd iref 10u
+xbias iref vbp vdd 0 bias
+xcore gp gn outp outn outp outn vbp vdd 0 ota_core
+"""
+
+MODEL = """.model behaviour adc_driver_model {parameters}
+ndriver gp gn outp outn vdd 0 behaviour
+"""
+
+HEAD = """* {title}
+.include {header}
+.include {netlist}
+vsup vdd 0 {{vdd}}
+{amplifier}cload outp outn 2p
+"""
+
+# The DC path of the feedback stays closed through 1 GH, and the AC drive
+# reaches gp and gn through 1 F, so the network loads the outputs but feeds
+# nothing back above a few microhertz.
+OPEN_LOOP = """vsp sp 0 0.25
+vsn sn 0 0.25
+rsp sp inp 1k
+rsn sn inn 1k
+xnetwork inp inn gpn gnn outp outn 0 gain_network
+lbreakp gpn gp 1g
+lbreakn gnn gn 1g
+cdrivep gp acp 1
+cdriven gn acn 1
+vacp acp 0 dc 0 ac 0.5
+vacn acn 0 dc 0 ac -0.5
+.control
+ac dec 50 10 2g
+let loop = (v(outp) - v(outn)) / (v(gp) - v(gn))
+set wr_singlescale
+set wr_vecnames
+wrdata @DATA@ loop
+.endc
+.end
+"""
+
+STATIC = """vdm dm 0 0
+bsp sp 0 v = 0.25 + 0.5 * v(dm)
+bsn sn 0 v = 0.25 - 0.5 * v(dm)
+rsp sp inp 1k
+rsn sn inn 1k
+xnetwork inp inn gp gn outp outn 0 gain_network
+.options reltol=1e-6 vntol=1e-10
+.control
+dc vdm -0.6 0.6 0.005
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata @DATA@ vout
+.endc
+.end
+"""
+
+TONE_DECK = """.param amp=0.0625
+vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {{amp}} 100k)
+vsn sn 0 dc 0.25 ac -0.5 sin(0.25 {{-amp}} 100k)
+rsp sp inp 1k
+rsn sn inn 1k
+xnetwork inp inn gp gn outp outn 0 gain_network
+.control
+ac lin 1 100k 100k
+let gain_small = mag(v(outp) - v(outn))
+let amp_new = 0.25 / gain_small
+alterparam amp = $&amp_new
+reset
+tran 2n 60u 10u 2n
+linearize v(outp) v(outn)
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata @DATA@ vout
+.endc
+.end
+"""
+
+
+class Simulator:
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.init = bench.kit_init(bench.kit_root()) + [f"osdi {OSDI}"]
+        self.runs = 0
+
+    def run(self, name, body, parameters=None):
+        if parameters is None:
+            amplifier = TRANSISTORS
+        else:
+            text = " ".join(f"{key}={value:.6g}" for key, value in sorted(parameters.items()))
+            amplifier = MODEL.format(parameters=text)
+        deck = self.folder / f"{name}.sp"
+        output = f"{name}.dat"
+        deck.write_text(HEAD.format(title=name.replace("_", " "), header=self.header,
+                                    netlist=self.netlist, amplifier=amplifier) + body.replace("@DATA@", output))
+        self.runs += 1
+        runner.run(self.folder, deck.name, init=self.init, outputs=[output], log=f"{name}.log")
+        return self.folder / output
+
+    def open_loop(self, name, parameters=None):
+        table = read_wrdata(self.run(name, OPEN_LOOP, parameters),
+                            "frequency", ["loop"], complex_values=True)
+        return fit.open_loop(table.scale, table["loop"])
+
+    def static(self, name, parameters=None):
+        table = read_wrdata(self.run(name, STATIC, parameters), "v-sweep", ["vout"])
+        return table.scale, table["vout"]
+
+    def hd3(self, name, parameters=None):
+        table = read_wrdata(self.run(name, TONE_DECK, parameters), "time", ["vout"])
+        return harmonics(table.scale, table["vout"], TONE).hd_dbc[3]
+
+
+# FIT
+
+def fit_linear(simulator, a0_db, unity_hz, margin_deg):
+    def figures(values):
+        a0, unity, margin = simulator.open_loop("model_open_loop", FIXED | values)
+        return [a0, math.log10(unity), margin]
+
+    load = 1 / 10e3
+    gm1 = 2 * math.pi * unity_hz * FIXED["cc"]
+    g1 = gm1 * FIXED["gm2"] / (FIXED["g2"] + load) / 10 ** (a0_db / 20)
+    return fit.match(figures, ["gm1", "g1", "c1"], [gm1, g1, 1e-12],
+                     [a0_db, math.log10(unity_hz), margin_deg], [0.1, 0.005, 1.0])
+
+
+def fit_static(simulator, linear, target_cubic, target_swing):
+    """k3 and vlim that give the model the transistors' static cubic and swing."""
+    def mismatch(point):
+        parameters = FIXED | linear | {"k3": point[1], "vlim": math.exp(point[0])}
+        x, y = simulator.static("model_static", parameters)
+        b1, b3 = fit.odd_polynomial(x, y, CUBIC_SPAN)
+        return [(b3 / b1 - target_cubic) / (0.002 * abs(target_cubic)),
+                (fit.ends(x, y) - target_swing) / (0.0005 * target_swing)]
+
+    # Start where stage 2 alone, without a cubic, limits at the transistors'
+    # swing into its own conductance and the network's 10 kohm a side.
+    load = FIXED["g2"] + 1 / 10e3
+    log_vlim = math.log(target_swing / 2 * load / FIXED["gm2"])
+    log_vlim = fit.root(lambda value: mismatch([value, 0.0])[1], log_vlim, log_vlim + 0.1, 20.0)
+    floor = 1 / (3 * math.exp(log_vlim) ** 2)
+    k3 = fit.root(lambda value: mismatch([log_vlim, value])[0], 0.0, 0.1 * floor, 25.0)
+
+    # Then both together, because they interact through the limit.
+    log_vlim, k3 = fit.newton(mismatch, [log_vlim, k3], [0.002, 0.002 * floor])
+    vlim = math.exp(log_vlim)
+    if k3 <= -1 / (3 * vlim**2):
+        raise fit.FitError(f"k3 of {k3:.3g} /V^2 folds the stage-2 curve back below {vlim:.3g} V")
+    return {"k3": k3, "vlim": vlim}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        if not OSDI.is_file():
+            raise fit.FitError(f"{OSDI} is missing, run make model")
+        simulator = Simulator(folder)
+
+        a0_db, unity_hz, margin_deg = simulator.open_loop("transistors_open_loop")
+        x, y = simulator.static("transistors_static")
+        b1, b3 = fit.odd_polynomial(x, y, CUBIC_SPAN)
+        static_swing = fit.swing(x, y)
+        offset = y[abs(x).argmin()] / NOISE_GAIN
+        transistor_hd3 = simulator.hd3("transistors_tone")
+
+        linear = fit_linear(simulator, a0_db, unity_hz, margin_deg)
+        linear["vos"] = offset
+        nonlinear = fit_static(simulator, linear, b3 / b1, static_swing)
+        parameters = FIXED | linear | nonlinear
+
+        model_a0, model_unity, model_margin = simulator.open_loop("model_open_loop", parameters)
+        mx, my = simulator.static("model_static", parameters)
+        model_b1, model_b3 = fit.odd_polynomial(mx, my, CUBIC_SPAN)
+        model_swing = fit.swing(mx, my)
+        model_hd3 = simulator.hd3("model_tone", parameters)
+    except (fit.FitError, runner.RunError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    figures = [
+        ("a0_db", a0_db), ("model_a0_db", model_a0),
+        ("unity_mhz", unity_hz / 1e6), ("model_unity_mhz", model_unity / 1e6),
+        ("margin_deg", margin_deg), ("model_margin_deg", model_margin),
+        ("static_cubic", b3 / b1), ("model_static_cubic", model_b3 / model_b1),
+        ("swing_v", static_swing), ("model_swing_v", model_swing),
+        ("gm1_ms", parameters["gm1"] * 1e3), ("g1_us", parameters["g1"] * 1e6),
+        ("c1_ff", parameters["c1"] * 1e15), ("k3", parameters["k3"]),
+        ("vlim_mv", parameters["vlim"] * 1e3), ("vos_uv", round(parameters["vos"] * 1e6, 3)),
+        ("hd3_db", transistor_hd3), ("model_hd3_db", model_hd3),
+        ("hd3_err_db", model_hd3 - transistor_hd3), ("runs", simulator.runs),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

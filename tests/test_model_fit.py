@@ -1,0 +1,184 @@
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from model import bench, fit
+from model.fit import FitError
+from simulate.runner import RunError
+
+ROOT = bench.ROOT
+
+
+# STATIC CUBIC
+
+def transfer(b1, b3, clip=None):
+    x = np.arange(-0.6, 0.6001, 0.005)
+    y = b1 * x + b3 * x**3
+    if clip is not None:
+        y = np.clip(y, -clip, clip)
+    return x, y
+
+
+def test_known_cubic_comes_back():
+    x, y = transfer(3.93, -0.041)
+    b1, b3 = fit.odd_polynomial(x, y, 0.8)
+    assert b1 == pytest.approx(3.93, rel=1e-3)
+    assert b3 == pytest.approx(-0.041, rel=0.01)
+
+
+def test_sign_of_the_cubic_is_kept():
+    x, y = transfer(3.93, 0.041)
+    assert fit.odd_polynomial(x, y, 0.8)[1] == pytest.approx(0.041, rel=0.01)
+
+
+def test_cubic_twice_as_large_reads_6_db_higher():
+    x, y = transfer(3.93, -0.041)
+    single = fit.hd3_from_cubic(*fit.odd_polynomial(x, y, 0.8), 0.125)
+    x, y = transfer(3.93, -0.082)
+    double = fit.hd3_from_cubic(*fit.odd_polynomial(x, y, 0.8), 0.125)
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_even_order_does_not_leak_into_the_cubic():
+    x, y = transfer(3.93, -0.041)
+    y = y + 0.02 * x**2
+    assert fit.odd_polynomial(x, y, 0.8)[1] == pytest.approx(-0.041, rel=0.01)
+
+
+def test_too_few_points_fail():
+    x, y = transfer(3.93, -0.041)
+    with pytest.raises(FitError, match="12 needed"):
+        fit.odd_polynomial(x[::40], y[::40], 0.8)
+
+
+def test_garbled_transfer_fails():
+    x, y = transfer(3.93, -0.041)
+    y[10] = np.nan
+    with pytest.raises(FitError, match="not finite"):
+        fit.odd_polynomial(x, y, 0.8)
+
+
+def test_swing_of_a_clipped_transfer():
+    x, y = transfer(3.93, 0.0, clip=1.14)
+    assert fit.swing(x, y) == pytest.approx(1.14, rel=0.01)
+
+
+def test_swing_without_clipping_fails():
+    x, y = transfer(3.93, -0.041)
+    with pytest.raises(FitError, match="clipping"):
+        fit.swing(x, y)
+
+
+# OPEN LOOP
+
+def two_pole(a0_db, first, second, sign=1):
+    frequency = np.logspace(1, 9.3, 500)
+    s = 2j * np.pi * frequency
+    response = sign * 10 ** (a0_db / 20) / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+    return frequency, response
+
+
+def test_two_pole_figures():
+    frequency, response = two_pole(50.0, 400e3, 300e6)
+    a0, unity, margin = fit.open_loop(frequency, response)
+    gain = lambda f: 10 ** 2.5 / abs((1 + 1j * f / 400e3) * (1 + 1j * f / 300e6))
+    expected_unity = fit.root(lambda log_f: math.log(gain(10 ** log_f)), 8.0, 8.1, 1e-9)
+    expected_unity = 10 ** expected_unity
+    assert a0 == pytest.approx(50.0, abs=0.01)
+    assert unity == pytest.approx(expected_unity, rel=0.03)
+    expected_margin = 180 - math.degrees(math.atan(unity / 400e3) + math.atan(unity / 300e6))
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+
+
+def test_inverting_response_reads_alike():
+    frequency, response = two_pole(50.0, 400e3, 300e6)
+    assert fit.open_loop(frequency, -response) == pytest.approx(fit.open_loop(frequency, response), rel=1e-6)
+
+
+def test_response_that_never_crosses_fails():
+    frequency, response = two_pole(50.0, 400e3, 300e6)
+    with pytest.raises(FitError, match="never falls"):
+        fit.open_loop(frequency[:100], response[:100])
+
+
+def test_garbled_response_fails():
+    frequency, response = two_pole(50.0, 400e3, 300e6)
+    response[50] = np.inf
+    with pytest.raises(FitError, match="not finite"):
+        fit.open_loop(frequency, response)
+
+
+# SEARCHES
+
+def test_secant_finds_a_root():
+    assert fit.root(lambda x: x**3 - 2, 1.0, 1.5, 1e-9) == pytest.approx(2 ** (1 / 3), rel=1e-6)
+
+
+def test_parameter_search_matches_known_figures():
+    def figures(values):
+        return [values["a"] * values["b"], values["a"] / values["b"]]
+    found = fit.match(figures, ["a", "b"], [1.0, 1.0], [6.0, 1.5], [1e-4, 1e-4])
+    assert found["a"] == pytest.approx(3.0, rel=1e-3)
+    assert found["b"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_parameter_search_that_cannot_match_fails():
+    with pytest.raises(FitError, match="residual"):
+        fit.match(lambda values: [values["a"], values["a"]], ["a"], [1.0], [1.0, 4.0], [0.01, 0.01])
+
+
+# MODEL IN NGSPICE
+
+@pytest.fixture(scope="module")
+def simulator(tmp_path_factory):
+    if not bench.OSDI.is_file():
+        subprocess.run(["make", "model"], cwd=ROOT, check=True)
+    folder = tmp_path_factory.mktemp("model")
+    kit = bench.bench.kit_root() / "models"
+    (folder / "header.spice").write_text(
+        f".lib {kit / 'cornerRES.lib'} res_typ\n.lib {kit / 'cornerCAP.lib'} cap_typ\n.temp 27\n.param vdd=1.2\n")
+    (folder / "cells.spice").write_text((ROOT / "cells" / "gain_network.spice").read_text())
+    patch = pytest.MonkeyPatch()
+    patch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    patch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    yield bench.Simulator(folder)
+    patch.undo()
+
+
+LINEAR = {"gm1": 1.32e-3, "g1": 55.6e-6, "c1": 1.13e-12, "vos": 0.0}
+
+
+@pytest.mark.usefixtures("kit")
+def test_known_model_cubic_and_limit_come_back(simulator):
+    known = {"k3": 150.0, "vlim": 0.04}
+    x, y = simulator.static("known", bench.FIXED | LINEAR | known)
+    b1, b3 = fit.odd_polynomial(x, y, bench.CUBIC_SPAN)
+    found = bench.fit_static(simulator, LINEAR, b3 / b1, fit.swing(x, y))
+
+    # The tanh adds its own -1 / (3 vlim^2), so the small-signal cubic is the net of both.
+    net = lambda values: values["k3"] - 1 / (3 * values["vlim"] ** 2)
+    assert net(found) == pytest.approx(net(known), rel=0.01)
+    assert found["vlim"] == pytest.approx(known["vlim"], rel=0.01)
+
+
+@pytest.mark.usefixtures("kit")
+def test_known_model_linear_figures_come_back(simulator):
+    a0, unity, margin = simulator.open_loop("known_open_loop", bench.FIXED | LINEAR)
+    found = bench.fit_linear(simulator, a0, unity, margin)
+    for name in ("gm1", "g1", "c1"):
+        assert found[name] == pytest.approx(LINEAR[name], rel=0.05)
+
+
+@pytest.mark.usefixtures("kit")
+def test_missing_simulator_output_fails(simulator):
+    broken = bench.STATIC.replace("wrdata @DATA@ vout", "")
+    with pytest.raises(RunError, match="wrote no"):
+        simulator.run("no_output", broken, bench.FIXED | LINEAR | {"k3": 0.0, "vlim": 0.04})
+
+
+@pytest.mark.usefixtures("kit")
+def test_garbled_model_parameter_fails(simulator):
+    with pytest.raises(RunError):
+        simulator.static("garbled", bench.FIXED | LINEAR | {"k3": 0.0, "vlim": -0.04})
