@@ -21,5 +21,11 @@ meas ac bw_hz when response_db=$&corner_db fall=last
 let bw_mhz = bw_hz/1e6
 let peaking_db = peak_db - response_db[0]
 print bw_mhz peaking_db
+
+* The source is 1 V differential, so vout is the closed-loop gain itself.
+set wr_singlescale
+set wr_vecnames
+let vout = v(outp) - v(outn)
+wrdata ac.dat vout
 .endc
 .end
