@@ -1,5 +1,6 @@
-"""First-stage gain in ngspice minus the table-predicted mean, in dB."""
+"""First-stage gain in ngspice beside the table-predicted mean and sigma, in dB."""
 
+import math
 import os
 import re
 import sys
@@ -62,21 +63,32 @@ def predicted_gain_db(name):
     tables = size.Tables()
     sized = size.size_devices(intents, settings, tables)
     stage = next(stage for stage in stages if stage.name == "stage1")
-    return size.stage_gain(stage, sized, name, tables).mean_db
+    gain = size.stage_gain(stage, sized, name, tables)
+    return gain.mean_db, gain.sigma_db
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    name = condition(os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_TEMP"])
     try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        name = condition(os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_TEMP"])
         simulated = simulated_gain_db(folder)
-        predicted = predicted_gain_db(name)
+        predicted, sigma = predicted_gain_db(name)
+        if not all(map(math.isfinite, (simulated, predicted, sigma))) or sigma <= 0:
+            raise RuntimeError(f"no finite gain and positive sigma: {simulated}, {predicted}, {sigma}")
+    except KeyError as error:
+        print(f"lutgain: {error} is not set, run the bench from signoff", file=sys.stderr)
+        return 1
     except Exception as error:
         print(f"lutgain: {error}", file=sys.stderr)
         return 1
-    print(f"a1_sim_db = {simulated:.4f}")
-    print(f"a1_table_db = {predicted:.4f}")
-    print(f"a1_err_db = {simulated - predicted:.4f}")
+
+    # a1_z is the sample's distance from the predicted mean in predicted sigmas, so its
+    # sigma over the samples is the simulated sigma over the predicted one.
+    print(f"a1_sim_db = {simulated:.5f}")
+    print(f"a1_table_db = {predicted:.5f}")
+    print(f"a1_table_sigma_db = {sigma:.5f}")
+    print(f"a1_err_db = {simulated - predicted:.5f}")
+    print(f"a1_z = {(simulated - predicted) / sigma:.4f}")
     return 0
 
 

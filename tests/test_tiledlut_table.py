@@ -135,7 +135,7 @@ def test_wide_finger_is_refused(table):
 def test_gain_mean_and_spread(table):
     pair = table.device(0.5, 40.0, 4, 0.5, 90e-6, fingers=2)
     load = table.device(1.0, 6.0, 1, 0.5, 90e-6)
-    gain = predict.stage_gain(pair, 90e-6, [(load, 90e-6)], count=200000, seed=3)
+    gain = predict.stage_gain(predict.Biased(pair, 90e-6), [predict.Biased(load, 90e-6)], count=200000, seed=3)
     expected = pair["gm_id"].mean() / (pair["gds_id"].mean() + load["gds_id"].mean())
     assert gain.mean == pytest.approx(expected, rel=2e-3)
     assert gain.mean_db == pytest.approx(20 * math.log10(expected), abs=0.02)
@@ -143,13 +143,14 @@ def test_gain_mean_and_spread(table):
 
 def test_gain_spread_follows_the_correlation(table):
     # With the drain current held, gm/ID and gds/ID keep the partial correlation given ID.
+    # One half circuit, so that nothing is averaged.
     def expected(corr, device):
         s_gm, s_gds = device["gm_id"].sigma, device["gds_id"].sigma
         rho = corr[0, 2] - corr[0, 1] * corr[2, 1]
         return math.sqrt(s_gm**2 * (1 - corr[0, 1]**2) + s_gds**2 * (1 - corr[2, 1]**2) - 2 * rho * s_gm * s_gds)
 
     device = table.device(0.5, 8.0, 2, 0.5, 20e-6)
-    gain = predict.stage_gain(device, 20e-6, [], count=400000, seed=5)
+    gain = predict.stage_gain(predict.Biased(device, 20e-6), [], count=400000, seed=5, halves=1)
     measured = np.log(gain.samples).std()
     assert measured == pytest.approx(expected(CORRELATION, device), rel=0.01)
 
@@ -157,16 +158,114 @@ def test_gain_spread_follows_the_correlation(table):
     data = synthetic()
     data["correlation"] = np.broadcast_to(flipped, np.shape(data["correlation"])).tolist()
     other = Table(data).device(0.5, 8.0, 2, 0.5, 20e-6)
-    flipped_gain = predict.stage_gain(other, 20e-6, [], count=400000, seed=5)
+    flipped_gain = predict.stage_gain(predict.Biased(other, 20e-6), [], count=400000, seed=5, halves=1)
     assert np.log(flipped_gain.samples).std() == pytest.approx(expected(flipped, other), rel=0.01)
     assert abs(np.log(flipped_gain.samples).std() / measured - 1) > 0.1
 
 
 def test_gain_is_reproducible(table):
     device = table.device(0.5, 8.0, 2, 0.5, 20e-6)
-    first = predict.stage_gain(device, 20e-6, [], count=1000, seed=9)
-    second = predict.stage_gain(device, 20e-6, [], count=1000, seed=9)
+    first = predict.stage_gain(predict.Biased(device, 20e-6), [], 0.0, 0.03, count=1000, seed=9)
+    second = predict.stage_gain(predict.Biased(device, 20e-6), [], 0.0, 0.03, count=1000, seed=9)
     assert np.array_equal(first.samples, second.samples)
+
+
+
+# BIAS CURRENT SPREAD
+
+DEVICES = {
+    "ref": ("nmos", 1.0, 12, 10, 0.4, 1),
+    "mirror": ("nmos", 1.0, 12, 20, 0.3, 2),
+    "tail": ("pmos", 1.0, 12, 180, 0.3, 45),
+    "pair": ("pmos", 0.5, 15, 90, 0.4, 4),
+    "load": ("nmos", 1.0, 12, 90, 0.4, 9),
+    "driver": ("nmos", 1.0, 10, 360, 0.5, 24),
+}
+STAGE = 'name = "stage1"\ninput = "pair"\nloads = ["load"]\nmirror = ["ref", "mirror", "tail"]\n'
+
+
+def write_design(folder, stage=STAGE):
+    text = '[sizing]\ncondition = "tt_27"\n'
+    for name, (kind, length, gm_id, current, vds, instances) in DEVICES.items():
+        text += (f'\n[[device]]\nname = "{name}"\ntype = "{kind}"\nlength = {length}\ngm_id = {gm_id}\n'
+                 f'id_ua = {current}\nvds = {vds}\ninstances = {instances}\n')
+    path = folder / "design.toml"
+    path.write_text(text + "\n[[stage]]\n" + stage)
+    return path
+
+
+@pytest.fixture(scope="module")
+def lut_dir(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lut")
+    for device in ("nmos", "pmos"):
+        (folder / f"{device}_tt_27.json").write_text(json.dumps(synthetic(device)))
+    return folder
+
+
+def designed(folder, lut_dir, stage=STAGE):
+    intents, stages, settings = size.load_design(write_design(folder, stage))
+    tables = size.Tables(lut_dir)
+    return stages[0], size.size_devices(intents, settings, tables), tables
+
+
+def test_bias_spread_follows_the_mirror_chain(tmp_path, lut_dir):
+    stage, sized, tables = designed(tmp_path, lut_dir)
+    spread = size.stage_gain(stage, sized, "tt_27", tables, count=200000, seed=2)
+    fixed = size.stage_gain(stage, sized, "tt_27", tables, count=200000, seed=2, fixed_current=True)
+
+    # gds/ID of the synthetic table does not move with the current, so ln(gain) follows
+    # ln(gm/ID) of the pair alone, by its slope against ln(ID).
+    def device(name, scale=1.0):
+        item = next(item for item in sized if item.intent.name == name)
+        return tables(item.intent.device, "tt_27").device(item.intent.length, item.total_width, item.intent.instances,
+                                                          item.intent.vds, item.intent.current * scale, item.fingers)
+
+    step = 0.02
+    slope = math.log(device("pair", math.exp(step))["gm_id"].mean()
+                     / device("pair", math.exp(-step))["gm_id"].mean()) / (2 * step)
+    chain = math.sqrt(sum(predict.log_variance(device(name)["id"]) for name in ("ref", "mirror", "tail")))
+    expected = math.hypot(slope * chain, np.log(fixed.samples).std())
+    assert np.log(spread.samples).std() == pytest.approx(expected, rel=0.03)
+    assert spread.mean == pytest.approx(fixed.mean, rel=2e-3)
+
+
+def test_bias_spread_is_wider_than_fixed_current(tmp_path, lut_dir):
+    stage, sized, tables = designed(tmp_path, lut_dir, STAGE + 'rest = "driver"\npair = true\n')
+    spread = size.stage_gain(stage, sized, "tt_27", tables, count=20000, seed=4)
+    fixed = size.stage_gain(stage, sized, "tt_27", tables, count=20000, seed=4, fixed_current=True)
+    assert np.all(np.isfinite(spread.samples))
+    assert math.isfinite(spread.sigma_db) and spread.sigma_db > 2 * fixed.sigma_db
+
+
+def test_design_stage1_spread_is_wider_than_fixed_current():
+    # The built tables and the design file itself: a missing table fails here.
+    intents, stages, settings = size.load_design()
+    tables = size.Tables()
+    sized = size.size_devices(intents, settings, tables)
+    stage = next(stage for stage in stages if stage.name == "stage1")
+    spread = size.stage_gain(stage, sized, "tt_27", tables)
+    fixed = size.stage_gain(stage, sized, "tt_27", tables, fixed_current=True)
+    assert math.isfinite(spread.mean_db) and math.isfinite(spread.sigma_db)
+    assert spread.sigma_db > 2 * fixed.sigma_db
+
+
+@pytest.mark.parametrize("stage, message", [
+    (STAGE.replace('"tail"]', '"nothing"]'), "unknown devices"),
+    (STAGE.replace('["ref", "mirror", "tail"]', "3"), "not written as a stage"),
+    (STAGE.replace('["ref", "mirror", "tail"]', "[1, 2]"), "anything but strings"),
+    (STAGE.replace('input = "pair"\n', ""), "lacks 'input'"),
+    (STAGE + 'rest = "nothing"\n', "unknown devices"),
+    (STAGE.replace('"tail"]', '"load", "pair"]'), "more than one device of a half"),
+])
+def test_garbled_stage_fails(tmp_path, stage, message):
+    with pytest.raises(size.DesignError, match=message):
+        size.load_design(write_design(tmp_path, stage))
+
+
+def test_missing_table_fails(tmp_path, lut_dir):
+    stage, sized, _ = designed(tmp_path, lut_dir)
+    with pytest.raises(TableError, match="table file is missing"):
+        size.stage_gain(stage, sized, "ss_105", size.Tables(lut_dir))
 
 
 # SIZING REPORT
@@ -194,7 +293,7 @@ def test_size_report(tmp_path):
     assert any(line.startswith("| pair | input | pmos | 0.5 | 15 | 90 | 0.3 |") for line in text)
     assert set(gains["stage1"]) == set(size.CONDITIONS)
     # gds/ID scales with the corner here and gm/ID does not, so the slow corner gains most
-    assert gains["stage1"]["ss_m40"].mean > gains["stage1"]["tt_27"].mean > gains["stage1"]["ff_105"].mean
+    assert gains["stage1"]["ss_m40"][0].mean > gains["stage1"]["tt_27"][0].mean > gains["stage1"]["ff_105"][0].mean
 
 
 def test_design_names_unknown_device(tmp_path):

@@ -59,8 +59,6 @@ def main(argv=None):
     command.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
     command.add_argument("--samples", type=int, default=predict.SAMPLES)
     command.add_argument("--seed", type=int, default=predict.SEED)
-    command.add_argument("--fixed-vgs", action="store_true",
-                         help="draw gm/ID and gds/ID at fixed Vgs, without holding the drain current")
     command.add_argument("--json", action="store_true", help="one JSON object a line")
 
     command = commands.add_parser("spread-check", help="check the spread model against direct mismatch runs")
@@ -84,8 +82,8 @@ def main(argv=None):
             sized, gains = size.run(args.design, args.output, args.lut_dir, args.samples, args.seed)
             print(f"size: {len(sized)} devices, report {args.output}")
             for stage, by_condition in gains.items():
-                for condition, gain in by_condition.items():
-                    print(predict.describe(stage, condition, gain, args.samples, args.seed))
+                for condition, (gain, fixed) in by_condition.items():
+                    print(predict.describe(stage, condition, gain, fixed, args.samples, args.seed))
         elif args.command == "predict":
             intents, stages, settings = size.load_design(args.design)
             tables = size.Tables(args.lut_dir)
@@ -93,15 +91,16 @@ def main(argv=None):
             chosen = [stage for stage in stages if args.stage is None or stage.name in args.stage]
             for stage in chosen:
                 for condition in args.condition:
-                    gain = size.stage_gain(stage, sized, condition, tables, args.samples, args.seed,
-                                           fixed_current=not args.fixed_vgs)
+                    gain = size.stage_gain(stage, sized, condition, tables, args.samples, args.seed)
+                    fixed = size.stage_gain(stage, sized, condition, tables, args.samples, args.seed,
+                                            fixed_current=True)
                     if args.json:
                         print(json.dumps({"stage": stage.name, "condition": condition, "mean": gain.mean,
                                           "sigma": gain.sigma, "mean_db": gain.mean_db,
-                                          "sigma_db": gain.sigma_db, "samples": args.samples,
-                                          "seed": args.seed}))
+                                          "sigma_db": gain.sigma_db, "sigma_fixed_current_db": fixed.sigma_db,
+                                          "samples": args.samples, "seed": args.seed}))
                     else:
-                        print(predict.describe(stage.name, condition, gain, args.samples, args.seed))
+                        print(predict.describe(stage.name, condition, gain, fixed, args.samples, args.seed))
         elif args.command == "intrinsic":
             intrinsic(args)
         elif args.command == "spread-check":

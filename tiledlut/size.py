@@ -1,6 +1,9 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from . import predict
 from .sweep import CONDITIONS, LUT_DIR, ROOT
@@ -17,6 +20,8 @@ SIGNOFF_CORNERS = {
     "tt_m40": "",
     "tt_105": "",
 }
+SPREAD_REACH = 5.0  # bias current read over +-5 sigma, flat beyond
+SPREAD_POINTS = 11
 
 
 class DesignError(RuntimeError):
@@ -55,6 +60,13 @@ class Stage:
     input: str
     loads: list
     conductance: float
+    mirror: list  # reference to the device that sets the stage's current
+    rest: str | None  # the output node rests at this device's Vgs
+    pair: bool  # the input's source is a tail node, one Vgs from its gate
+
+    @property
+    def devices(self):
+        return [self.input, *self.loads]
 
 
 def load_design(path=DESIGN):
@@ -96,11 +108,22 @@ def load_design(path=DESIGN):
         raise DesignError(f"{path}: device names must be unique")
     stages = []
     for entry in data.get("stage", []):
-        stage = Stage(entry["name"], entry["input"], list(entry.get("loads", [])),
-                      float(entry.get("conductance_s", 0.0)))
-        unknown = {stage.input, *stage.loads} - names
+        try:
+            stage = Stage(entry["name"], entry["input"], list(entry.get("loads", [])),
+                          float(entry.get("conductance_s", 0.0)), list(entry.get("mirror", [])),
+                          entry.get("rest"), bool(entry.get("pair", False)))
+        except KeyError as error:
+            raise DesignError(f"{path}: stage {entry.get('name', '?')} lacks {error}") from None
+        except (TypeError, ValueError):
+            raise DesignError(f"{path}: stage {entry.get('name', '?')} is not written as a stage") from None
+        named = [stage.input, *stage.loads, *stage.mirror] + ([stage.rest] if stage.rest is not None else [])
+        if not all(isinstance(name, str) for name in named):
+            raise DesignError(f"{path}: stage {stage.name} names its devices by anything but strings")
+        unknown = set(named) - names
         if unknown:
             raise DesignError(f"{path}: stage {stage.name} names unknown devices {sorted(unknown)}")
+        if len(set(stage.mirror) & set(stage.devices)) > 1:
+            raise DesignError(f"{path}: stage {stage.name} has more than one device of a half in its mirror")
         stages.append(stage)
     return intents, stages, (grid, max_finger)
 
@@ -130,18 +153,58 @@ def size_devices(intents, settings, tables):
     return sized
 
 
-def stage_gain(stage, sized, condition, tables, count=predict.SAMPLES, seed=predict.SEED, fixed_current=True):
+def stage_gain(stage, sized, condition, tables, count=predict.SAMPLES, seed=predict.SEED, fixed_current=False):
+    """The stage's differential gain at one condition.
+
+    Both halves carry the current of the stage's mirror chain. Each mirror adds the spread of
+    its input and output devices' ID at fixed Vgs, and the devices of the stage follow the mean
+    gm/ID and gds/ID of the table to the drawn current. With fixed_current every drain current
+    stays at its bias and only the devices' own gm/ID and gds/ID spread.
+    """
     by_name = {item.intent.name: item for item in sized}
 
-    def device(name):
+    def device(name, scale=1.0, shift=0.0):
         item = by_name[name]
         table = tables(item.intent.device, condition)
         return table.device(item.intent.length, item.total_width, item.intent.instances,
-                            item.intent.vds, item.intent.current, item.fingers), item.intent.current
+                            item.intent.vds + shift, item.intent.current * scale, item.fingers)
 
-    input_device, input_current = device(stage.input)
-    loads = [device(name) for name in stage.loads]
-    return predict.stage_gain(input_device, input_current, loads, stage.conductance, count, seed, fixed_current)
+    def biased(name, held=False):
+        return predict.Biased(device(name), by_name[name].intent.current, held)
+
+    if fixed_current:
+        return predict.stage_gain(biased(stage.input), [biased(name) for name in stage.loads], stage.conductance,
+                                  0.0, count, seed)
+
+    shared = [name for name in stage.mirror if name not in stage.devices]
+    bias_sigma = math.sqrt(sum(predict.log_variance(device(name)["id"]) for name in shared))
+    own = sum(predict.log_variance(device(name)["id"]) for name in stage.mirror if name in stage.devices)
+    reach = SPREAD_REACH * math.sqrt(bias_sigma**2 + own)
+    log_current = np.linspace(-reach, reach, SPREAD_POINTS) if reach > 0 else np.zeros(1)
+
+    # The output node follows the Vgs of the device it rests on, and a pair's common source
+    # follows its own Vgs, so the |Vds| of the stage's devices move with the current.
+    def vgs_shift(name):
+        return np.array([device(name, math.exp(step)).point.vgs for step in log_current]) - device(name).point.vgs
+
+    output = np.zeros(len(log_current))
+    if stage.rest is not None:
+        output = vgs_shift(stage.rest) * (1 if by_name[stage.rest].intent.device == "nmos" else -1)
+    source = np.zeros(len(log_current))
+    if stage.pair:
+        source = vgs_shift(stage.input) * (-1 if by_name[stage.input].intent.device == "nmos" else 1)
+
+    def along(name, held):
+        drain = output - (source if name == stage.input else 0.0)
+        shifts = drain if by_name[name].intent.device == "nmos" else -drain
+        nominal = device(name)
+        points = [device(name, math.exp(step), shift) for step, shift in zip(log_current, shifts)]
+        return predict.Biased(nominal, by_name[name].intent.current, held, log_current,
+                              np.log([point["gm_id"].mean() / nominal["gm_id"].mean() for point in points]),
+                              np.log([point["gds_id"].mean() / nominal["gds_id"].mean() for point in points]))
+
+    parts = [along(name, name in stage.mirror) for name in stage.devices]
+    return predict.stage_gain(parts[0], parts[1:], stage.conductance, bias_sigma, count, seed)
 
 
 def report(sized, stages, gains, design_path, count, seed, max_finger):
@@ -185,17 +248,40 @@ def report(sized, stages, gains, design_path, count, seed, max_finger):
             f"## Gain of {stage.name}",
             "",
             f"The gain is gm/(gds + gds of the loads), with {stage.input} as input and "
-            f"{', '.join(stage.loads)} on the output node{load}. Every device keeps its width, current and "
-            "|Vds|, and is read at its own current density in each condition's table. The draw holds each "
-            "drain current at its bias, so the spread comes from gm/ID and gds/ID given ID "
+            f"{', '.join(stage.loads)} on the output node{load}, averaged over the two half circuits. Every "
+            "device keeps its width and is read at its own current density in each condition's table "
             f"({count} samples, seed {seed}).",
             "",
-            "| condition | signoff corner | mean (V/V) | sigma (V/V) | mean (dB) | sigma (dB) |",
-            "|---|---|---|---|---|---|",
         ]
-        for condition, gain in gains[stage.name].items():
+        if stage.mirror:
+            shared = [name for name in stage.mirror if name not in stage.devices]
+            held = [name for name in stage.mirror if name in stage.devices]
+            text = [f"Most of the spread comes from the stage's bias current, set by the mirror chain "
+                    f"{', '.join(stage.mirror)}. Each device in the chain adds the spread of its ID at fixed Vgs, "
+                    "and the devices of the stage follow the table's mean gm/ID and gds/ID to the drawn current."]
+            if held:
+                text.append(f"{', '.join(held)} holds its Vgs, so its own mismatch sets the current of its half"
+                            + (f" on top of what {', '.join(shared)} share." if shared else "."))
+            moved = [f"the output node follows the Vgs of {stage.rest}"] if stage.rest else []
+            moved += [f"the source of {stage.input} follows its own Vgs"] if stage.pair else []
+            if moved:
+                text.append(f"With the current, {' and '.join(moved)}, so the |Vds| of the stage's devices "
+                            "move as well.")
+            text.append("The devices' own gm/ID and gds/ID are drawn given the current they carry. The last "
+                        "column holds every drain current at its bias instead.")
+            lines.append(" ".join(text))
+        else:
+            lines.append("The draw holds each drain current at its bias, so the spread comes from gm/ID and "
+                         "gds/ID given ID.")
+        lines += [
+            "",
+            "| condition | signoff corner | mean (V/V) | sigma (V/V) | mean (dB) | sigma (dB) "
+            "| sigma at fixed current (dB) |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for condition, (gain, fixed) in gains[stage.name].items():
             lines.append(f"| {condition} | {SIGNOFF_CORNERS[condition]} | {gain.mean:.2f} | {gain.sigma:.3g} | "
-                         f"{gain.mean_db:.2f} | {gain.sigma_db:.3g} |")
+                         f"{gain.mean_db:.2f} | {gain.sigma_db:.3g} | {fixed.sigma_db:.3g} |")
     return "\n".join(lines) + "\n"
 
 
@@ -203,7 +289,8 @@ def run(design_path=DESIGN, output=REPORT, lut_dir=LUT_DIR, count=predict.SAMPLE
     intents, stages, settings = load_design(design_path)
     tables = Tables(lut_dir)
     sized = size_devices(intents, settings, tables)
-    gains = {stage.name: {condition: stage_gain(stage, sized, condition, tables, count, seed)
+    gains = {stage.name: {condition: (stage_gain(stage, sized, condition, tables, count, seed),
+                                      stage_gain(stage, sized, condition, tables, count, seed, fixed_current=True))
                           for condition in CONDITIONS}
              for stage in stages}
     text = report(sized, stages, gains, design_path, count, seed, settings[1])

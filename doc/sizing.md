@@ -23,28 +23,32 @@ W is the `w=` of one instance, with all its fingers. Matched devices are repeate
 
 ## Gain of stage1
 
-The gain is gm/(gds + gds of the loads), with stage1.xinp as input and stage1.xldp on the output node. Every device keeps its width, current and |Vds|, and is read at its own current density in each condition's table. The draw holds each drain current at its bias, so the spread comes from gm/ID and gds/ID given ID (20000 samples, seed 1).
+The gain is gm/(gds + gds of the loads), with stage1.xinp as input and stage1.xldp on the output node, averaged over the two half circuits. Every device keeps its width and is read at its own current density in each condition's table (20000 samples, seed 1).
 
-| condition | signoff corner | mean (V/V) | sigma (V/V) | mean (dB) | sigma (dB) |
-|---|---|---|---|---|---|
-| tt_27 | tt | 23.60 | 0.00896 | 27.46 | 0.0033 |
-| ss_m40 | ss_cold | 23.79 | 0.00903 | 27.53 | 0.0033 |
-| ss_105 | ss_hot | 22.94 | 0.00888 | 27.21 | 0.00336 |
-| tt_m40 |  | 23.97 | 0.00905 | 27.59 | 0.00328 |
-| tt_105 |  | 23.32 | 0.00889 | 27.35 | 0.00331 |
-| ff_m40 | ff_cold | 24.24 | 0.00897 | 27.69 | 0.00322 |
-| ff_105 | ff_hot | 23.79 | 0.0089 | 27.53 | 0.00325 |
+Most of the spread comes from the stage's bias current, set by the mirror chain bias.xmb0, bias.xmb1, bias.xmpd, stage1.xtail. Each device in the chain adds the spread of its ID at fixed Vgs, and the devices of the stage follow the table's mean gm/ID and gds/ID to the drawn current. With the current, the output node follows the Vgs of stage2.xdrvp and the source of stage1.xinp follows its own Vgs, so the |Vds| of the stage's devices move as well. The devices' own gm/ID and gds/ID are drawn given the current they carry. The last column holds every drain current at its bias instead.
+
+| condition | signoff corner | mean (V/V) | sigma (V/V) | mean (dB) | sigma (dB) | sigma at fixed current (dB) |
+|---|---|---|---|---|---|---|
+| tt_27 | tt | 23.59 | 0.0483 | 27.46 | 0.0178 | 0.00232 |
+| ss_m40 | ss_cold | 23.80 | 0.0876 | 27.53 | 0.032 | 0.00232 |
+| ss_105 | ss_hot | 22.94 | 0.0117 | 27.21 | 0.00443 | 0.00236 |
+| tt_m40 |  | 23.97 | 0.108 | 27.59 | 0.0392 | 0.00231 |
+| tt_105 |  | 23.32 | 0.0113 | 27.35 | 0.0042 | 0.00232 |
+| ff_m40 | ff_cold | 24.23 | 0.0975 | 27.69 | 0.035 | 0.00226 |
+| ff_105 | ff_hot | 23.79 | 0.0185 | 27.53 | 0.00677 | 0.00228 |
 
 ## Gain of stage2
 
-The gain is gm/(gds + gds of the loads), with stage2.xdrvp as input and stage2.xldp on the output node, plus 0.1 mS of resistive load. Every device keeps its width, current and |Vds|, and is read at its own current density in each condition's table. The draw holds each drain current at its bias, so the spread comes from gm/ID and gds/ID given ID (20000 samples, seed 1).
+The gain is gm/(gds + gds of the loads), with stage2.xdrvp as input and stage2.xldp on the output node, plus 0.1 mS of resistive load, averaged over the two half circuits. Every device keeps its width and is read at its own current density in each condition's table (20000 samples, seed 1).
 
-| condition | signoff corner | mean (V/V) | sigma (V/V) | mean (dB) | sigma (dB) |
-|---|---|---|---|---|---|
-| tt_27 | tt | 15.10 | 0.00186 | 23.58 | 0.00107 |
-| ss_m40 | ss_cold | 16.83 | 0.00209 | 24.52 | 0.00108 |
-| ss_105 | ss_hot | 12.92 | 0.00164 | 22.22 | 0.00111 |
-| tt_m40 |  | 17.04 | 0.00211 | 24.63 | 0.00107 |
-| tt_105 |  | 13.09 | 0.00167 | 22.34 | 0.00111 |
-| ff_m40 | ff_cold | 17.30 | 0.00216 | 24.76 | 0.00108 |
-| ff_105 | ff_hot | 13.29 | 0.00172 | 22.47 | 0.00112 |
+Most of the spread comes from the stage's bias current, set by the mirror chain bias.xmb0, bias.xmb1, bias.xmpd, stage2.xldp. Each device in the chain adds the spread of its ID at fixed Vgs, and the devices of the stage follow the table's mean gm/ID and gds/ID to the drawn current. stage2.xldp holds its Vgs, so its own mismatch sets the current of its half on top of what bias.xmb0, bias.xmb1, bias.xmpd share. The devices' own gm/ID and gds/ID are drawn given the current they carry. The last column holds every drain current at its bias instead.
+
+| condition | signoff corner | mean (V/V) | sigma (V/V) | mean (dB) | sigma (dB) | sigma at fixed current (dB) |
+|---|---|---|---|---|---|---|
+| tt_27 | tt | 15.10 | 0.101 | 23.58 | 0.058 | 0.000762 |
+| ss_m40 | ss_cold | 16.83 | 0.118 | 24.52 | 0.0607 | 0.000767 |
+| ss_105 | ss_hot | 12.92 | 0.075 | 22.22 | 0.0504 | 0.000787 |
+| tt_m40 |  | 17.04 | 0.122 | 24.63 | 0.0624 | 0.000764 |
+| tt_105 |  | 13.09 | 0.0774 | 22.34 | 0.0514 | 0.000791 |
+| ff_m40 | ff_cold | 17.30 | 0.116 | 24.76 | 0.0584 | 0.000771 |
+| ff_105 | ff_hot | 13.29 | 0.0785 | 22.47 | 0.0513 | 0.0008 |

@@ -45,7 +45,13 @@ A device is read at its own current density (ID/W) or at a target gm/ID, at its 
 
 ## Gain prediction
 
-The stage gain gm1/(gds1 + gds2) is drawn with `numpy.random.default_rng(seed)`, where gds2 sums every load device on the output node. Each device's gm/ID and gds/ID are drawn from their families with the tabulated correlation, conditioned on ID at its mean, because a current-biased device moves its Vgs and keeps its ID. The mean and sigma are printed in V/V and dB (`--fixed-vgs` drops the conditioning and gives the wider fixed-Vgs spread).
+The stage gain gm1/(gds1 + gds2) is drawn with `numpy.random.default_rng(seed)`, where gds2 sums every load device on the output node. The stages are fully differential, so each draw is the mean of two half circuits with their own devices.
+
+Most of the gain's spread comes from the bias current, which moves every device along its mean gm/ID and gds/ID curves. A stage names the mirror chain that sets its current in the design file (`mirror`, from the reference diode on). Each device in the chain adds the variance of its ln ID at fixed Vgs, and the sum is drawn once for both halves. Every device of the stage then follows the table's mean gm/ID and gds/ID to the drawn current, read at 11 currents over +-5 sigma. A mirror device that belongs to the half circuit (the stage-2 load on vbp) holds its Vgs, so it is drawn with its ID and its own mismatch sets the current of its half.
+
+The current also moves the stage's |Vds|. With `rest` the output node rests at the named device's Vgs (o1 at the stage-2 driver's), and with `pair` the input's source is a tail node one Vgs from its gate. Both shifts are read from the same tables.
+
+Each device's gm/ID and gds/ID are drawn from their families with the tabulated correlation, conditioned on the ID it carries, because a current-biased device moves its Vgs and keeps its ID. The mean and sigma are printed in V/V and dB, beside the sigma with every current held at its bias. Drawing gm/ID and gds/ID at fixed Vgs while the current stays at its bias is not offered, because no device of the stages sees that.
 
 ## Commands
 
@@ -67,3 +73,5 @@ The Makefile fragment is `tiledlut/lut.mk`. `LUT_JOBS` sets the number of parall
 | interpolation against direct sweeps at off-grid Vds (L = 0.52 um, gm/ID 8 to 20) | gm/ID within 2 %, gds/ID within 12 % |
 | the old 0.2, 0.5 and 0.8 V grid read at 0.3 V | gds/ID within 15 %, where linear interpolation reads it 1.25 to 1.5 times high |
 | first-stage gain at tt, table against a direct nominal ngspice sweep of the sized devices | 27.75 dB against 27.70 dB |
+| gm/ID and gds/ID slopes against ln ID of the stage-1 pair and load at tt, table against a direct ngspice sweep | within 0.01 |
+| first-stage gain sigma, table against 30 ngspice mismatch samples inside the amplifier (`lutgain` bench) | 0.0178 against 0.0230 dB at tt, within 20 % at ss_cold and ff_cold only |
