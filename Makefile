@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/adc_driver.toml
 BENCHES := op tran ac loop noise offset startup lutgain
 
-.PHONY: setup sizing layout model typical test signoff clean
+.PHONY: setup sizing layout model dynamic-range typical test signoff clean
 
 # PYTHON ENVIRONMENT
 setup: build/venv/.stamp
@@ -32,6 +32,20 @@ model: build/model/adc_driver.osdi
 build/model/adc_driver.osdi: model/adc_driver.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# DYNAMIC RANGE
+# The model is fitted and the output noise read at tt and ss_hot, each run in
+# its own folder, and the amplitude sweep then runs through the model. sim's
+# exit status is not used, because --corner moves the tt-only rows to ss_hot;
+# the sweep fails on any run folder that is missing or lacks its figures.
+RANGE_RUNS := build/dynamic_range
+
+dynamic-range: lut layout model
+	@for corner in tt ss_hot; do for run in model noise; do \
+	  rm -rf $(RANGE_RUNS)/$$run.$$corner; \
+	  signoff sim $(CONFIG) $$run --corner $$corner --out $(RANGE_RUNS)/$$run.$$corner > /dev/null || true; \
+	done; done
+	$(PYTHON) model/dynamic_range.py --runs $(RANGE_RUNS) --out doc/dynamic_range.png
 
 # DESIGN CHECKS WITHOUT ROWS
 # make stage2-hd3 (open-loop HD3 of stage 2 at the five locked corners),

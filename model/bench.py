@@ -23,7 +23,8 @@ FIXED = {"cc": 1.5e-12, "rz": 1.6e3, "gm2": 3.67e-3, "g2": 166e-6, "c2": 50e-15}
 
 TONE = 100e3
 OUTPUT_PEAK = 0.5     # V differential, 1 Vppd
-CUBIC_SPAN = 0.8      # V differential output over which the static polynomial is fitted
+CUBIC_SHARE = 0.7     # of the swing, the output span over which the static cubic is printed
+HD3_SHARE = 0.35      # of the swing, the output peak at which the static HD3 is fitted
 NOISE_GAIN = 5.0      # 1 + Rf / (Rs + Rin)
 
 # DECK PARTS
@@ -86,15 +87,15 @@ wrdata @DATA@ vout
 """
 
 TONE_DECK = """.param amp=0.0625
-vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {{amp}} 100k)
-vsn sn 0 dc 0.25 ac -0.5 sin(0.25 {{-amp}} 100k)
+vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {amp} 100k)
+vsn sn 0 dc 0.25 ac -0.5 sin(0.25 {-amp} 100k)
 rsp sp inp 1k
 rsn sn inn 1k
 xnetwork inp inn gp gn outp outn 0 gain_network
 .control
 ac lin 1 100k 100k
 let gain_small = mag(v(outp) - v(outn))
-let amp_new = 0.25 / gain_small
+let amp_new = @PEAK@ / gain_small
 alterparam amp = $&amp_new
 reset
 tran 2n 60u 10u 2n
@@ -139,9 +140,14 @@ class Simulator:
         table = read_wrdata(self.run(name, STATIC, parameters), "v-sweep", ["vout"])
         return table.scale, table["vout"]
 
+    def tone(self, name, parameters=None, peak=OUTPUT_PEAK):
+        """Harmonics of the output at a differential output peak in V."""
+        body = TONE_DECK.replace("@PEAK@", f"{peak / 2:.6g}")
+        table = read_wrdata(self.run(name, body, parameters), "time", ["vout"])
+        return harmonics(table.scale, table["vout"], TONE)
+
     def hd3(self, name, parameters=None):
-        table = read_wrdata(self.run(name, TONE_DECK, parameters), "time", ["vout"])
-        return harmonics(table.scale, table["vout"], TONE).hd_dbc[3]
+        return self.tone(name, parameters).hd_dbc[3]
 
 
 # FIT
@@ -158,26 +164,35 @@ def fit_linear(simulator, a0_db, unity_hz, margin_deg):
                      [a0_db, math.log10(unity_hz), margin_deg], [0.1, 0.005, 1.0])
 
 
-def fit_static(simulator, linear, target_cubic, target_swing):
-    """k3 and vlim that give the model the transistors' static cubic and swing."""
+def fit_static(simulator, linear, target_third, target_swing):
+    """k3 and vlim that give the model the transistors' static third harmonic and swing.
+
+    The HD3 is the static transfer's, at an output peak of HD3_SHARE of the
+    swing, below the tone's own amplitude at every corner.
+    """
+    peak = HD3_SHARE * target_swing
+
     def mismatch(point):
         parameters = FIXED | linear | {"k3": point[1], "vlim": math.exp(point[0])}
         x, y = simulator.static("model_static", parameters)
-        b1, b3 = fit.odd_polynomial(x, y, CUBIC_SPAN)
-        return [(b3 / b1 - target_cubic) / (0.002 * abs(target_cubic)),
+        return [(fit.static_third(x, y, peak) - target_third) / (0.006 * abs(target_third)),
                 (fit.ends(x, y) - target_swing) / (0.0005 * target_swing)]
 
-    # Start where stage 2 alone, without a cubic, limits at the transistors'
-    # swing into its own conductance and the network's 10 kohm a side.
+    # For each vlim the third harmonic sets k3, and vlim is searched for the
+    # swing around that, starting where stage 2 alone limits at the
+    # transistors' swing into its own conductance and the network's 10 kohm.
+    found = {}
+
+    def swing_error(log_vlim):
+        floor = 1 / (3 * math.exp(log_vlim) ** 2)
+        k3 = fit.root(lambda value: mismatch([log_vlim, value])[0], 0.0, 0.1 * floor, 1.0)
+        found["k3"], found["log_vlim"] = k3, log_vlim
+        return mismatch([log_vlim, k3])[1]
+
     load = FIXED["g2"] + 1 / 10e3
     log_vlim = math.log(target_swing / 2 * load / FIXED["gm2"])
-    log_vlim = fit.root(lambda value: mismatch([value, 0.0])[1], log_vlim, log_vlim + 0.1, 20.0)
-    floor = 1 / (3 * math.exp(log_vlim) ** 2)
-    k3 = fit.root(lambda value: mismatch([log_vlim, value])[0], 0.0, 0.1 * floor, 25.0)
-
-    # Then both together, because they interact through the limit.
-    log_vlim, k3 = fit.newton(mismatch, [log_vlim, k3], [0.002, 0.002 * floor])
-    vlim = math.exp(log_vlim)
+    fit.root(swing_error, log_vlim, log_vlim + 0.1, 1.0)
+    k3, vlim = found["k3"], math.exp(found["log_vlim"])
     if k3 <= -1 / (3 * vlim**2):
         raise fit.FitError(f"k3 of {k3:.3g} /V^2 folds the stage-2 curve back below {vlim:.3g} V")
     return {"k3": k3, "vlim": vlim}
@@ -192,20 +207,22 @@ def main():
 
         a0_db, unity_hz, margin_deg = simulator.open_loop("transistors_open_loop")
         x, y = simulator.static("transistors_static")
-        b1, b3 = fit.odd_polynomial(x, y, CUBIC_SPAN)
         static_swing = fit.swing(x, y)
+        b1, b3 = fit.odd_polynomial(x, y, CUBIC_SHARE * static_swing)
+        static_third = fit.static_third(x, y, HD3_SHARE * static_swing)
         offset = y[abs(x).argmin()] / NOISE_GAIN
         transistor_hd3 = simulator.hd3("transistors_tone")
 
         linear = fit_linear(simulator, a0_db, unity_hz, margin_deg)
         linear["vos"] = offset
-        nonlinear = fit_static(simulator, linear, b3 / b1, static_swing)
+        nonlinear = fit_static(simulator, linear, static_third, static_swing)
         parameters = FIXED | linear | nonlinear
 
         model_a0, model_unity, model_margin = simulator.open_loop("model_open_loop", parameters)
         mx, my = simulator.static("model_static", parameters)
-        model_b1, model_b3 = fit.odd_polynomial(mx, my, CUBIC_SPAN)
+        model_b1, model_b3 = fit.odd_polynomial(mx, my, CUBIC_SHARE * static_swing)
         model_swing = fit.swing(mx, my)
+        model_static_third = fit.static_third(mx, my, HD3_SHARE * static_swing)
         model_hd3 = simulator.hd3("model_tone", parameters)
     except (fit.FitError, runner.RunError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -215,6 +232,7 @@ def main():
         ("a0_db", a0_db), ("model_a0_db", model_a0),
         ("unity_mhz", unity_hz / 1e6), ("model_unity_mhz", model_unity / 1e6),
         ("margin_deg", margin_deg), ("model_margin_deg", model_margin),
+        ("static_hd3_db", fit.decibels(static_third)), ("model_static_hd3_db", fit.decibels(model_static_third)),
         ("static_cubic", b3 / b1), ("model_static_cubic", model_b3 / model_b1),
         ("swing_v", static_swing), ("model_swing_v", model_swing),
         ("gm1_ms", parameters["gm1"] * 1e3), ("g1_us", parameters["g1"] * 1e6),
@@ -225,6 +243,8 @@ def main():
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    (folder / "model_parameters.txt").write_text(
+        "".join(f"{key} = {value:.9g}\n" for key, value in sorted(parameters.items())))
     return 0
 
 

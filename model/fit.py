@@ -91,6 +91,41 @@ def swing(x, y):
     return ends(x, y)
 
 
+def static_third(x, y, peak, points=4096):
+    """Signed third harmonic over the fundamental of the static transfer, for an output peak of peak.
+
+    The transfer is driven by a sine whose amplitude is set so that the
+    fundamental at the output has the peak asked for. A compressive curve
+    gives a positive ratio and an expansive one a negative ratio.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    _finite("static transfer", x, y)
+    if np.any(np.diff(x) <= 0):
+        raise FitError("static transfer: the sweep must rise")
+    angle = np.linspace(0, 2 * np.pi, points, endpoint=False)
+    centre = np.interp(0.0, x, y)
+    slope = (np.interp(1e-3, x, y) - np.interp(-1e-3, x, y)) / 2e-3
+    if slope == 0:
+        raise FitError("static transfer: no slope at the centre")
+    amplitude = peak / abs(slope)
+    for _ in range(30):
+        if amplitude >= min(-x[0], x[-1]):
+            raise FitError(f"static transfer: a {peak:g} V output peak needs more input than the sweep holds")
+        output = np.interp(amplitude * np.sin(angle), x, y) - centre
+        first = 2 * np.mean(output * np.sin(angle))
+        if abs(abs(first) - peak) <= 1e-9 * peak:
+            return 2 * np.mean(output * np.sin(3 * angle)) / first
+        amplitude *= peak / abs(first)
+    raise FitError("static transfer: the sine amplitude did not settle")
+
+
+def decibels(ratio):
+    if ratio == 0:
+        raise FitError("a harmonic ratio of zero has no level")
+    return 20 * math.log10(abs(ratio))
+
+
 def hd3_from_cubic(b1, b3, amplitude):
     """HD3 in dBc of y = b1 x + b3 x^3 at an input peak, to first order in b3."""
     ratio = abs(b3 * amplitude**2 / (4 * b1))

@@ -33,6 +33,27 @@ def test_sign_of_the_cubic_is_kept():
     assert fit.odd_polynomial(x, y, 0.8)[1] == pytest.approx(0.041, rel=0.01)
 
 
+def test_known_cubic_third_harmonic_comes_back():
+    x, y = transfer(3.93, -0.041)
+    ratio = fit.static_third(x, y, 0.5)
+    amplitude = 0.5 / 3.93
+    for _ in range(20):
+        amplitude = 0.5 / (3.93 + 0.75 * -0.041 * amplitude**2)
+    expected = 0.25 * 0.041 * amplitude**3 / 0.5
+    assert ratio == pytest.approx(expected, rel=0.01)
+
+
+def test_expansive_cubic_reads_negative():
+    x, y = transfer(3.93, 0.041)
+    assert fit.static_third(x, y, 0.5) < 0
+
+
+def test_peak_beyond_the_sweep_fails():
+    x, y = transfer(3.93, -0.041, clip=1.14)
+    with pytest.raises(FitError, match="more input"):
+        fit.static_third(x, y, 1.6)
+
+
 def test_cubic_twice_as_large_reads_6_db_higher():
     x, y = transfer(3.93, -0.041)
     single = fit.hd3_from_cubic(*fit.odd_polynomial(x, y, 0.8), 0.125)
@@ -154,12 +175,9 @@ LINEAR = {"gm1": 1.32e-3, "g1": 55.6e-6, "c1": 1.13e-12, "vos": 0.0}
 def test_known_model_cubic_and_limit_come_back(simulator):
     known = {"k3": 150.0, "vlim": 0.04}
     x, y = simulator.static("known", bench.FIXED | LINEAR | known)
-    b1, b3 = fit.odd_polynomial(x, y, bench.CUBIC_SPAN)
-    found = bench.fit_static(simulator, LINEAR, b3 / b1, fit.swing(x, y))
-
-    # The tanh adds its own -1 / (3 vlim^2), so the small-signal cubic is the net of both.
-    net = lambda values: values["k3"] - 1 / (3 * values["vlim"] ** 2)
-    assert net(found) == pytest.approx(net(known), rel=0.01)
+    swing = fit.swing(x, y)
+    found = bench.fit_static(simulator, LINEAR, fit.static_third(x, y, bench.HD3_SHARE * swing), swing)
+    assert found["k3"] == pytest.approx(known["k3"], rel=0.01)
     assert found["vlim"] == pytest.approx(known["vlim"], rel=0.01)
 
 
