@@ -79,10 +79,13 @@ test or run named in the last column is the one that now covers the case.
        second stage. The model then reads about 8 dB better at 100 kHz than
        the transistors, past the 3 dB agreement row.
      - serious
-     - The model must place its static cubic stage inside a Miller loop (Cc
-       from its output to its input, driven by gm1 and the first stage's
-       output conductance). The fit from the slow DC sweep stays.
-     - ``model_hd3`` row (model not built yet, listed as pending)
+     - The model places its static stage (soft limit, then a cubic) inside a
+       Miller loop: Cc and Rz from its output back to its input, driven by
+       gm1 and the first stage's output conductance. gm1, g1 and c1 are
+       fitted to the loaded core's open loop, and the cubic and limit to the
+       closed loop's slow DC sweep.
+     - ``model_hd3`` row at tt on the extracted core; the model bench prints
+       each fitted figure beside the transistors'; fault F2
    * - S2
      - The plan relies on the kit's DRC deck alone for LU.b and the
        wide-metal spacing rules, where the specification asks for a second
@@ -129,10 +132,12 @@ test or run named in the last column is the one that now covers the case.
        sigma reads well under a mismatch run's where a mirror sets the
        current.
      - moderate
-     - The table tool is to propagate the bias current's own spread and
-       print both sigmas.
-     - not built yet: the next work order (the model and the prediction's
-       spread) carries it; ``lut_gain`` stretch row meanwhile
+     - The table tool draws the stage current once from its mirror chain
+       (iref, mb0, mb1, the vbp diode and the tail) and moves every device's
+       gm/ID, gds/ID and |Vds| with it.
+     - lutgain bench at every corner, with the stretch rows
+       ``lut_gain_corners`` (mean) and ``lut_gain_sigma_ratio`` (sigma),
+       which misses at tt, ss_hot and ff_hot and is listed as pending
    * - R13
      - signoff replaces only a listed cell that has a layout with its
        extraction; with the leaves listed and the core included by the decks,

@@ -237,7 +237,7 @@ def main():
         ("swing_v", static_swing), ("model_swing_v", model_swing),
         ("gm1_ms", parameters["gm1"] * 1e3), ("g1_us", parameters["g1"] * 1e6),
         ("c1_ff", parameters["c1"] * 1e15), ("k3", parameters["k3"]),
-        ("vlim_mv", parameters["vlim"] * 1e3), ("vos_uv", round(parameters["vos"] * 1e6, 3)),
+        ("vlim_mv", parameters["vlim"] * 1e3), ("vos_uv", round(parameters["vos"] * 1e6, 3) + 0.0),
         ("hd3_db", transistor_hd3), ("model_hd3_db", model_hd3),
         ("hd3_err_db", model_hd3 - transistor_hd3), ("runs", simulator.runs),
     ]

@@ -69,6 +69,44 @@ With 31.6 dB of loop gain at 300 kHz at ss_hot (loop bench, extracted core, CI r
 
 With F1's patch applied in a copy of the project and the layout redrawn (the bias resistor then at 170 um, before its last trim to 166 um), `signoff sim signoff/adc_driver.toml op --corner tt` on the extracted core read an output common mode of 1.178 V from a 1.2 V supply (output_cm 578 mV against the 25 mV limit) and a supply current of 0.455 mA: the output CM runs to the top rail, as the fault's positive CM loop should make it. In the CI run named in the README, the fault's own run failed output_cm at all five corners, from -638 mV (ff_hot, the bottom rail) to +635 mV, and F3 failed LVS on the core: o1p and o1n were unmatched, and one layout net held both Rz ends and both drivers' gates.
 
+## Behavioural model and its fit
+
+The model follows the core's structure, so that its cubic sits inside the Miller loop as the second stage's does. Stage 2 is held at its sizing (gm2 3.67 mS and g2 166 uS a side), and Cc and Rz at their drawn values. The model bench fits gm1, g1 and c1 by least squares to the loaded core's open-loop gain, unity-gain frequency and margin (the feedback is broken at gp and gn through 1 GH, with the network still loading the outputs), then vlim and k3 to the closed loop's slow DC sweep: vlim sets the swing at the ends of a sweep into clipping, and k3 the static third harmonic at an output peak of 0.35 of that swing. For each vlim, k3 is found by a secant search, and vlim is searched around it. The fit never sees the 100 kHz tone.
+
+We first fitted k3 to the cubic of a polynomial over 0.7 of the swing. At tt that agreed within 0.2 dB, but at ss_hot the transistors' curve bends harder than a cubic near its knee, and the polynomial even read an expansive cubic: the model came out 9 dB optimistic there. The static third harmonic at a fixed share of the swing is a figure of the curve's own shape and gave -0.05 dB at ss_hot and +1.1 dB at tt.
+
+| Figure | Transistors, tt | Model, tt | Transistors, ss_hot | Model, ss_hot |
+|---|---|---|---|---|
+| Open-loop gain (dB) | 50.32 | 50.32 | 48.60 | 48.60 |
+| Unity-gain frequency (MHz) | 131.6 | 131.6 | 100.9 | 100.9 |
+| Static HD3 at 0.35 of the swing (dBc) | -85.07 | -85.06 | -81.73 | -81.72 |
+| Swing (V) | 1.144 | 1.144 | 1.012 | 1.012 |
+| HD3 at 100 kHz, 1 Vppd (dBc) | -80.73 | -79.61 | -73.76 | -73.78 |
+
+These are from `make dynamic-range`, which runs the model bench at tt and ss_hot on the extracted core.
+
+## Dynamic range
+
+`make dynamic-range` sweeps the fitted model from 40 dB below 1 Vppd to 2.5 Vppd at tt and ss_hot, and runs the extracted core at 0.1, 1 and 2 Vppd beside it. SNR takes the noise bench's .noise figure at each corner. The model follows the transistors within 1.1 dB at 1 Vppd and is optimistic near clipping, by 9 dB at tt and 18 dB at ss_hot at 2 Vppd, because its tanh limit is softer than the output devices' entry into triode. A harder limit (a higher power in place of the tanh) would fit the clipping better; it is not built, and the plot says which points are the model's.
+
+## Planted fault F2
+
+F2 draws both Miller capacitors at half their area in the schematic and in the layout script. Run by hand in a copy of the project (`signoff sim` on the extracted core), it took pm_dm to 53.3 deg at ff_cold and 54.5 deg at ff_hot, below the 55 deg row, and the model bench at tt fitted gm1 of 2.19 mS against 1.32 mS, g1 of 92 uS against 56 uS and c1 of 2.04 pF against 1.13 pF, with the loaded open loop's margin falling from 53.7 to 35.2 deg. Its entry fails spec:pm_dm. Two other slips were tried on the schematic and left out, because no row caught them: Rz left out (pm_dm 61.4 deg at ff_cold) and the stage-2 PMOS loads at half ratio (pm_dm 68.8 deg at ff_hot, THD -74.0 dBc at ss_hot). The stage-2 drivers at half ratio did fail THD at ss_hot (-64.9 dBc), but halving a row of the drawn NMOS units cannot be done in the layout script without moving every device after it.
+
+## Spread of the table prediction
+
+The first-stage gain's spread comes mostly from its current. Probed over the same 30 seeds, the gain correlates at -0.87 with the tail current, whose sigma is 3.0 % (3.3 % from the tables). The table tool now draws the current once from the mirror chain (iref, mb0, mb1, the vbp diode and the tail) and moves every device's gm/ID, gds/ID and |Vds| with it. The lutgain bench prints the predicted mean and sigma beside each sample's gain, and the stretch rows judge them at every corner (`signoff sim signoff/adc_driver.toml lutgain --corner C`, 30 samples each, extracted core):
+
+| Corner | Table mean (dB) | ngspice mean (dB) | Error (dB) | Table sigma (dB) | ngspice sigma (dB) | ngspice / table |
+|---|---|---|---|---|---|---|
+| tt | 27.456 | 27.206 | -0.250 | 0.0178 | 0.0230 | 1.29 |
+| ss_cold | 27.531 | 27.701 | +0.170 | 0.0320 | 0.0382 | 1.19 |
+| ss_hot | 27.211 | 26.765 | -0.446 | 0.0044 | 0.0254 | 5.72 |
+| ff_cold | 27.688 | 27.403 | -0.285 | 0.0350 | 0.0339 | 0.97 |
+| ff_hot | 27.528 | 26.532 | -0.996 | 0.0068 | 0.0145 | 2.14 |
+
+The mean holds within 1 dB at every corner, at ff_hot by 4 mdB. The sigma holds within 20 % only at ss_cold and ff_cold. Two causes are known. The pair's |Vds| intent is 0.4 V, while the circuit rests at 0.375 V at tt, and with the resting value the tool reads 0.0212 dB there; the intent is kept, because it sets the pair's width in the sizing report. The pair's gate common mode follows the output common mode through the network, so CMFB and resistor mismatch, which the tables do not hold, move its |Vds| and add 0.011 to 0.016 dB at every corner, which is why the hot corners fall far short.
+
 ## Layout of the core
 
 `layout/ota_core.py` draws the core from the kit's PCells (161.1 um by 82.9 um, 13355 um2, by its own printout). The NMOS row holds the stage-2 drivers outside, then the error-amplifier diodes, with the stage-1 loads interdigitated between them; the input pair is two rows, ABBA over BAAB, with dummies at both ends; the PMOS sources are three rows on one vbp line; Cc and Rz are mirrored about the centre line; the CMFB error amplifier, its rhigh dividers and its capacitors stand to the right. `doc/layout.png` is drawn from the GDS by `layout/plot_layout.py`.

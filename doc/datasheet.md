@@ -1,0 +1,98 @@
+# ADC driver, IHP SG13G2, datasheet
+
+The driver is a fully differential inverting amplifier with a gain of 4 from a source of 1 kohm per side into a 2 pF differential ADC input, with its output common mode at half the supply. A two-stage Miller OTA (PMOS input pair over NMOS loads, NMOS common-source second stage with Cc and Rz) is closed by on-chip rppd resistors of 1 kohm in and 8 kohm in feedback. A continuous-time CMFB senses the outputs through rhigh dividers and sets the first stage's loads. Every device is sg13_lv, sized by gm/ID from stochastic look-up tables that give each device's spread before the circuit is simulated. It holds THD below -73 dBc at 1 Vppd and 100 kHz at every corner from 1.08 to 1.32 V and -40 to 105 C.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, through the source's 1 kohm per side, at a 0.25 V common mode |
+| outp, outn | output | differential output into 2 pF, common mode at VDD/2 |
+| iref | input | 10 uA reference current, sunk by the driver |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | ground |
+
+## Conditions
+
+Figures hold at the five corners of the specification, on the kit's sg13_lv devices, rppd and rhigh resistors and cap_cmim capacitors:
+
+| Corner | Devices | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | typical |
+| ss_cold | slow | 1.08 V | -40 C | wcs |
+| ss_hot | slow | 1.08 V | 105 C | wcs |
+| ff_cold | fast | 1.32 V | -40 C | bcs |
+| ff_hot | fast | 1.32 V | 105 C | bcs |
+
+## Performance
+
+Every row below comes from the run of `bash .ci/run` on a clean clone named in the README, on the extracted core (capacitance extraction of the drawn OTA core by Magic) with the bias and the gain network as schematic; the model row comes from the model bench in the same run. Min and max are over the five corners, and typ is tt.
+
+| Row | Limit | Min | Typ | Max | Worst corner | Source |
+|---|---|---|---|---|---|---|
+| Gain from the source at 100 kHz, typical | 3.9 to 4.1 | | 3.933 | | tt only | extracted |
+| Gain from the source at 100 kHz, resistor spread | 3.6 to 4.4 | 3.731 | 3.933 | 4.120 | ff_cold | extracted |
+| Closed-loop -3 dB bandwidth | 8 MHz min | 19.8 MHz | 28.5 MHz | 43.6 MHz | ss_hot | extracted |
+| THD at 100 kHz, 1 Vppd out | -66 dBc max | -84.2 dBc | -80.7 dBc | -73.7 dBc | ss_hot | extracted |
+| Output noise, 1 kHz to 10 MHz | 250 uVrms max | 143 uVrms | 176 uVrms | 213 uVrms | ss_hot | extracted |
+| Input offset sigma, 30 samples | 3 mV max | 0.94 mV | 1.01 mV | 1.07 mV | ss_cold | extracted |
+| Phase margin, differential loop | 55 deg min | 76.2 deg | 82.1 deg | 87.7 deg | ff_hot | extracted |
+| Phase margin, common-mode loop | 45 deg min | 66.3 deg | 69.2 deg | 72.5 deg | ff_hot | extracted |
+| Output CM minus VDD/2 | within 25 mV | 1.1 mV | 2.8 mV | 5.4 mV | ss_hot | extracted |
+| Start-up settling after a 5 us supply ramp | 10 us max | 0.17 us | 0.17 us | 0.18 us | ff_hot | extracted |
+| Supply current | 1.8 mA max | | 0.963 mA | | tt only | extracted |
+| Model HD3 minus transistor HD3 | within 3 dB | | +1.13 dB | | tt only | model and extracted |
+| Open-loop DC gain (stretch, unmet) | 66 dB min | 48.3 dB | 50.3 dB | 51.7 dB | ff_hot | extracted |
+| First-stage gain, ngspice minus table mean (stretch) | within 3 dB | | -0.25 dB | | tt only, 30 samples | tables and extracted |
+
+The OTA core measures 161.1 um by 82.9 um (13355 um2) as drawn, with DRC clean and LVS matched in the core's own sign-off. Its open-loop unity-gain frequency into 2 pF alone is 140.8 MHz at tt, 181.5 MHz at ss_cold and 106.3 MHz at ff_hot (extracted).
+
+## Curves
+
+All curves are from the extracted core unless the legend says model, drawn by `make plots` (closed loop, loop gain, spectrum, offset), `make dynamic-range` and `doc/plot_lutgain.py`.
+
+![Closed-loop response at tt and ss_hot](closed_loop.png)
+
+![Loop gain and phase of both loops at ff_hot](loop_gain.png)
+
+![Output spectrum at 1 Vppd and 100 kHz](spectrum.png)
+
+![THD and SNR against output amplitude](dynamic_range.png)
+
+The sweep runs the fitted model at 100 kHz from 10 mVppd to 2.5 Vppd at tt and ss_hot, the corner with the worst THD. SNR is the model's output amplitude over the output noise of the noise bench's .noise run at the same corner (1 kHz to 10 MHz, 176 uVrms at tt and 213 uVrms at ss_hot), not a noise simulation of the model. By the model, THD meets the noise near 1.45 Vppd at tt (both about -69 dB) and near 1.2 Vppd at ss_hot (about -67 dB). The circles are transistor runs of the extracted core at 0.1, 1 and 2 Vppd. The model agrees within 1.1 dB at 1 Vppd, reads 3 to 5 dB low at 0.1 Vppd, where both lie below -115 dBc, and reads 9 dB (tt) and 18 dB (ss_hot) low at 2 Vppd, because the transistors clip harder than the model's soft limit. Above about 1.5 Vppd the model's THD is therefore optimistic.
+
+![Offset over 30 mismatch samples at tt](offset_histogram.png)
+
+![First-stage gain, table prediction against ngspice](lutgain.png)
+
+The table tool predicts the first-stage gain with each device's spread and the stage current drawn from its mirror chain. At tt it reads 27.46 dB with a sigma of 0.018 dB against 27.21 dB and 0.023 dB from 30 ngspice mismatch samples of the extracted core. The mean holds within 1 dB at every corner. The sigma is within 20 % only at ss_cold and ff_cold, because the tables hold no resistor or CMFB mismatch (design notes, "Spread of the table prediction").
+
+![The drawn OTA core](layout.png)
+
+## Behavioural model
+
+`model/adc_driver.va` (OpenVAF, `make model`) follows the core: a first stage of transconductance gm1 and output conductance g1 with an input offset, a second stage whose input is limited softly (vlim) and then bent by a cubic (k3), with gm2 into g2 and Cc with Rz from its output back to its input. An ideal loop inside the model holds the output common mode. The model bench fits it at the corner from the transistors' loaded open loop (gain, unity-gain frequency and margin) and from a slow DC sweep of the closed loop (swing and static third harmonic at 0.35 of the swing), never at the 100 kHz, 1 Vppd point where it is compared.
+
+The fitted figures at tt and ss_hot, from `make dynamic-range`, which runs the model bench at both corners, are below. The transistors' open-loop figures are those of the loaded core, with the network on the outputs and the loop broken at gp and gn.
+
+| Figure | tt, transistors | tt, model | ss_hot, transistors | ss_hot, model |
+|---|---|---|---|---|
+| Open-loop gain | 50.32 dB | 50.32 dB | 48.60 dB | 48.60 dB |
+| Open-loop unity-gain frequency | 131.6 MHz | 131.6 MHz | 100.9 MHz | 100.9 MHz |
+| Open-loop margin | 53.7 deg | 53.7 deg | 59.2 deg | 59.2 deg |
+| Static HD3 at 0.35 of the swing | -85.07 dBc | -85.06 dBc | -81.73 dBc | -81.72 dBc |
+| Swing, half the differential range | 1.144 V | 1.144 V | 1.012 V | 1.012 V |
+| HD3 at 100 kHz, 1 Vppd | -80.73 dBc | -79.61 dBc | -73.76 dBc | -73.78 dBc |
+
+| Parameter | tt | ss_hot |
+|---|---|---|
+| gm1 | 1.323 mS | 1.026 mS |
+| g1 | 55.6 uS | 54.4 uS |
+| c1 | 1.13 pF | 1.36 pF |
+| vlim | 38.7 mV | 34.1 mV |
+| k3 | 190 /V2 | 222 /V2 |
+| gm2, g2, Cc, Rz (held) | 3.67 mS, 166 uS, 1.5 pF, 1.6 kohm | same |
+
+## Logic
+
+The driver has no logic (no trim, clock or enable).
