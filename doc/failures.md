@@ -53,3 +53,15 @@ None comes within 15 dB of the row, and each costs phase margin, so the design k
 ## Stage-2 HD3 bench stopped on "timestep too small"
 
 `make stage2-hd3` stopped at ss_hot on "timestep too small" at o1n, 80 ps into its first transient, after the stage-2 resizing. The resizing to 24 driver units let ss_hot run, but after the bias resistor went to 22 kohm the same stop came back at ff_cold. Gear or trapezoidal integration, a tighter charge tolerance, a smaller step ceiling and maxord 2 all stopped at the same point, and so did gmin at 1e-15. A 1 Tohm shunt on every node (`.option rshunt=1e12`) let the failing ff_cold run through. Removing the bench's estimated wire loads alone also let it run; with the loads removed, the five corners gave the same HD3 to four digits with and without the shunt (tt -45.28, ss_cold -42.94, ss_hot -40.43, ff_cold -47.23, ff_hot -47.20 dBc). The bench keeps both: the shunt against the next stop, and no wire loads, which the extracted core carries instead.
+
+## Predicted sigma of the first-stage gain, three attempts
+
+The table prediction read the first-stage gain's sigma at 0.0033 dB at tt, against 0.0230 dB over 30 ngspice mismatch samples of the extracted core (lutgain bench). Each attempt below changed the table tool only.
+
+| Attempt | Change | Predicted sigma at tt | Other corners |
+|---|---|---|---|
+| 1 | gm/ID and gds/ID drawn at fixed Vgs, scaled by the mean current | 0.0241 dB | 0.020 to 0.028 dB, by chance: a device's own threshold mismatch does not change its gm/ID at a fixed current in either stage, so the option was removed |
+| 2 | stage current drawn once from the mirror chain, every device moved with it | 0.0178 dB | within 20 % at ss_cold and ff_cold, 2.1 and 5.7 times low at ff_hot and ss_hot |
+| 3 | as 2, with the pair at its resting |Vds| of 0.375 V in place of the 0.4 V intent | 0.0212 dB | not kept, because it moves the pair's width in the sizing report away from the netlist |
+
+Attempt 2 stands. What is left at the hot corners comes from the pair's gate common mode, which follows the output common mode through the network, so the CMFB's and the resistors' mismatch move the pair's |Vds|. The tables hold neither, and the stretch row on the sigma ratio stays printed as unmet.
