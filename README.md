@@ -28,7 +28,7 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-1
 | Output noise, 1 kHz to 10 MHz | 250 uVrms max | 176 uVrms | 213 uVrms | ss_hot | noise | extracted core |
 | Input offset sigma, 30 samples | 3 mV max | 1.01 mV | 1.07 mV | ss_cold | offset | extracted core |
 | Supply current | 1.8 mA max | 0.963 mA | | tt only | op | extracted core |
-| Model HD3 minus transistor HD3 | within 3 dB | not built | | tt only | model | pending |
+| Model HD3 minus transistor HD3 | within 3 dB | +1.13 dB | | tt only | model | model and extracted core |
 | Gain, typical | 3.9 to 4.1 | 3.933 | | tt only | tran | extracted core |
 | Gain, resistor spread | 3.6 to 4.4 | 3.933 | 3.731 | ff_cold | tran | extracted core |
 | Output CM minus VDD/2 | within 25 mV | 2.8 mV | 5.4 mV | ss_hot | op | extracted core |
@@ -42,7 +42,7 @@ The same CI run's `signoff run signoff/ota_core.toml` ended SIGNOFF PASS: DRC cl
 
 The stochastic tables predict a first-stage gain of 27.46 dB at tt (sizing report, "Gain of stage1"), and ngspice reads 27.21 dB on average over 30 mismatch samples inside the whole amplifier. `make lut` built all 14 tables (sg13_lv NMOS and PMOS at seven process and temperature conditions, 100 mismatch samples a point) in 3 min 4 s of wall time on 8 cores, using 1274 s of CPU (user plus system), while other simulations shared the machine.
 
-The drawn core, from `layout/plot_layout.py`:
+The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum over the corners and the main curves. The drawn core, from `layout/plot_layout.py`:
 
 ![The OTA core as drawn by layout/ota_core.py](doc/layout.png)
 
@@ -68,10 +68,11 @@ make test       # builds the tables and runs the tests
 | `simulate/` | the one corner table reader (from the limits file, with the four crossings) and the one ngspice runner that our scripts use |
 | `benches/` | plain ngspice decks, one for each row |
 | `tiledlut/` | the stochastic look-up tables: sweep, fit, predict and size |
+| `model/` | the Verilog-A model (`make model` compiles it with OpenVAF), its fit and model bench, and the dynamic-range sweep |
 | `measure/` | FFT, noise integration and loop gain, run as the benches' posts |
 | `signoff/` | the driver's configuration, the core's configuration, the locked limits and the pending list |
 | `tests/` | the tests, their cases in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
-| `doc/` | sizing report (generated), design notes and changes to the plan, design review, design failures |
+| `doc/` | datasheet, sizing report (generated), design notes and changes to the plan, design review, design failures, and the datasheet's plots with their generators |
 
 The design has no logic (no trim, clock or enable), so the check's logic items (a bench around a model, a reset test, the OpenROAD flow and a logic fault) do not apply.
 
@@ -86,3 +87,5 @@ The design has no logic (no trim, clock or enable), so the check's logic items (
 | `python -m tiledlut intrinsic` | gds/ID and gm/gds against length from the tables |
 | `make lut-spread-check` | the tables' predicted spread against direct mismatch runs at widths the tables do not hold |
 | `make sizing` | regenerates `doc/sizing.md` from `tiledlut/design.toml` |
+| `make plots` | runs the ac, loop, tran and offset benches on the extracted core at the corners the datasheet shows, and draws its curves |
+| `make dynamic-range` | fits the model at tt and ss_hot, sweeps it from 10 mVppd to 2.5 Vppd with transistor points at 0.1, 1 and 2 Vppd, and draws `doc/dynamic_range.png` |
