@@ -1,12 +1,23 @@
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+# The kit's PyCell library preprocesses its modules into fixed file names in
+# the temporary folder and deletes them, so two layout builds at once remove
+# each other's files. Each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ota_core_pycells_")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
