@@ -17,7 +17,7 @@ A fully differential inverting amplifier with a gain of 4 from a 1 kohm-per-side
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, 572 s on 8 cores), whose `signoff run signoff/adc_driver.toml` ran every bench at the five locked corners. In every one of its 210 simulations the netlist that signoff wrote for the core says `ota_core, extracted by Magic` (capacitance extraction of `build/gds/ota_core.gds`); the bias and the gain network are not drawn and stay schematic, with junction areas, which is why signoff's own table marks the rows "on the schematic". The same netlist header was first checked in one `signoff sim signoff/adc_driver.toml op --corner tt`. The worst corner is named, with the typical figure beside it. The rows marked pending stand in `signoff/pending`.
+Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, 588 s on 8 cores), whose `signoff run signoff/adc_driver.toml` ran every bench at the five locked corners and ended SIGNOFF PASS. In every one of its 331 simulations the netlist that signoff wrote for the core says `ota_core, extracted by Magic` (capacitance extraction of `build/gds/ota_core.gds`). The bias and the gain network are not drawn and stay schematic, with junction areas, which is why signoff's own table marks the rows "on the schematic". The same netlist header was first checked in one `signoff sim signoff/adc_driver.toml op --corner tt`. The worst corner is named, with the typical figure beside it. The two stretch rows that are missed stand in `signoff/pending` with their best figures.
 
 | Row | Limit | At tt | Worst | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-1
 
 Loop gain at 300 kHz, printed by the loop bench in the same run, is 31.6 dB at ss_hot (33.9 dB at tt). The stretch row for DC gain is out of reach of this topology on sg13_lv, whose NMOS devices give an intrinsic gain of about 31 at L of 1.04 um; The design notes (section "Open-loop DC gain against the stretch row") give the analysis, and the design failures ("Open-loop DC gain, three attempts at the stretch row") the three attempts.
 
-The same CI run's `signoff run signoff/ota_core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, capacitance extracted, area 13355 um2 (161.1 um by 82.9 um), and the core's own row, its open-loop unity-gain frequency into 2 pF alone, read 140.8 MHz at tt, 181.5 MHz at ss_cold and 106.3 MHz at ff_hot against 80 MHz (open-loop gain 55.2, 55.8 and 54.1 dB), on the extracted core. Planted fault F3 failed LVS there, and F1 failed output_cm in the driver's run, with the output CM at a rail at every corner (-638 mV to +635 mV from half the supply).
+The same CI run's `signoff run signoff/ota_core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, capacitance extracted, area 13355 um2 (161.1 um by 82.9 um), and the core's own row, its open-loop unity-gain frequency into 2 pF alone, read 140.8 MHz at tt, 181.5 MHz at ss_cold and 106.3 MHz at ff_hot against 80 MHz (open-loop gain 55.2, 55.8 and 54.1 dB), on the extracted core. Planted fault F3 failed LVS there. In the driver's run F1 failed output_cm, with the output CM at a rail at every corner (-638 mV to +635 mV from half the supply), and F2 failed pm_dm (53.3 deg at ff_cold).
 
 The stochastic tables predict a first-stage gain of 27.46 dB at tt (sizing report, "Gain of stage1"), and ngspice reads 27.21 dB on average over 30 mismatch samples inside the whole amplifier. `make lut` built all 14 tables (sg13_lv NMOS and PMOS at seven process and temperature conditions, 100 mismatch samples a point) in 3 min 4 s of wall time on 8 cores, using 1274 s of CPU (user plus system), while other simulations shared the machine.
 
@@ -57,7 +57,7 @@ make typical    # builds the tables and the layout, runs every bench at tt on th
 make test       # builds the tables and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: the tables, the layout, the tests, `layout/kit_rules.py` on the drawn core, then `signoff run` on every configuration in `signoff/` (the driver over every corner, the core with its DRC, LVS, extraction and row), then the pending list. On a clean clone with 8 cores it took 572 s in all, of which the driver's spec check was 340 s, and it ended SIGNOFF OPEN for the driver, with the model row open, and SIGNOFF PASS for the core.
+`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on the drawn core, then `signoff run` on every configuration in `signoff/` (the driver over every corner with its faults F1 and F2, the core with its DRC, LVS, extraction, row and fault F3), then the pending list. On a clean clone with 8 cores it took 588 s in all, of which the driver's spec check was 373 s, and both configurations ended SIGNOFF PASS.
 
 ## Layout of the project
 
