@@ -48,7 +48,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and
 
 ## Using it
 
-The kit must lie under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), with ngspice 45 and the `signoff` command on the PATH. `signoff` is the project's sign-off tool and this project needs it: only a run whose last line reads SIGNOFF PASS is signed off. Python 3.11 with venv is needed, and the make targets build their own environment under `build/`.
+The kit must lie under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), with ngspice 45, OpenVAF and the `signoff` command on the PATH. `signoff` is the project's sign-off tool and this project needs it: only a run whose last line reads SIGNOFF PASS is signed off. Python 3.11 with venv is needed, and the make targets build their own environment under `build/`.
 
 Two commands do all the set-up on a fresh machine:
 
