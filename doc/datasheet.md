@@ -59,7 +59,7 @@ All curves are from the extracted core unless the legend says model, drawn by `m
 
 ![THD and SNR against output amplitude](dynamic_range.png)
 
-The sweep runs the fitted model at 100 kHz from 10 mVppd to 2.5 Vppd at tt and ss_hot, the corner with the worst THD. SNR is the model's output amplitude over the output noise of the noise bench's .noise run at the same corner (1 kHz to 10 MHz, 176 uVrms at tt and 213 uVrms at ss_hot), not a noise simulation of the model. By the model, THD meets the noise near 1.45 Vppd at tt (both about -69 dB) and near 1.2 Vppd at ss_hot (about -67 dB). The circles are transistor runs of the extracted core at 0.1, 1 and 2 Vppd. The model agrees within 1.1 dB at 1 Vppd, reads 3 to 5 dB low at 0.1 Vppd, where both lie below -115 dBc, and reads 9 dB (tt) and 18 dB (ss_hot) low at 2 Vppd, because the transistors clip harder than the model's soft limit. Above about 1.5 Vppd the model's THD is therefore optimistic.
+The sweep runs the fitted model at 100 kHz from 10 mVppd to 2.5 Vppd at tt and ss_hot, the corner with the worst THD. SNR is the model's output amplitude over the output noise of the noise bench's .noise run at the same corner (1 kHz to 10 MHz, 176 uVrms at tt and 213 uVrms at ss_hot), not a noise simulation of the model. By the model, THD meets the noise near 1.45 Vppd at tt (both about -69 dB) and near 1.2 Vppd at ss_hot (about -67 dB). The circles are transistor runs of the extracted core at 0.1, 1 and 2 Vppd. The model agrees within 1.1 dB at 1 Vppd, reads 3 to 5 dB low at 0.1 Vppd, where both lie below -115 dBc, and reads 9 dB (tt) and 18 dB (ss_hot) low at 2 Vppd, because the transistors start to compress before the model's limit, which is set by the ends of the DC sweep. Above about 1.5 Vppd the model's THD is therefore optimistic.
 
 ![Offset over 30 mismatch samples at tt](offset_histogram.png)
 

@@ -9,7 +9,7 @@ The circuit follows the architecture's five blocks. Where the design moved away 
 - **Sense at half the output CM.** Six rhigh units a side from the sense ports to vcs and three from vcs to vss give vcs = 0.5 of the output CM, and vref is 0.25 VDD (15 units over 5). At 0.7 the error amplifier's tail had 50 mV above Vdsat at ss_cold; it now has 149.9 mV at ss_cold (`make headroom`, schematic). The bypass capacitors (200 fF from each sense port to vcs, 310 fF from vcs to vss, with about 90 fF of gate) hold the same ratio above the divider's corner.
 - **Error amplifier at 60 uA.** Each error-amplifier diode is three NMOS units, and the mirror ratio to each stage-1 load is 1:3 instead of 1:9. This keeps the pole at vcmfb, which carries 18 load gates, well above the CM crossover near 30 MHz. The plan budgeted 50 uA for the error amplifier.
 - **Stage-2 drivers denser than the loads.** Each side has 24 NMOS units at 15 uA (360 uA) under 90 PMOS units at 4 uA. With the drivers at the stage-1 load density, o1 rested below vcmfb and the stage-1 loads had 71 mV above Vdsat at ff_hot. 24 units keep the loads 119.5 mV or more above Vdsat at every corner and crossing (ff_hot is the least, `make headroom`, schematic) and hold THD at ss_hot at -73.7 dBc (failures note, "Stage-1 loads").
-- **Rz of 1.6 kohm.** The nulling resistor is well above 1/gm2, which puts a left-half-plane zero near 90 MHz. It raised both loops' margins by about 10 degrees at tt.
+- **Rz of 1.6 kohm.** The nulling resistor is well above 1/gm2, which puts a left-half-plane zero near 90 MHz. Without it the margins at tt fall from 82 to 66 degrees (DM) and from 69 to 54 degrees (CM) (loop bench on the schematic, run while choosing F2).
 - **Bias reference without its own cascode.** The reference is a plain NMOS diode under a 21.6 kohm rppd resistor, and the cascode gate of the mirror is taken from the top of the resistor. Vgs of the diode at ff_hot (0.31 V) cannot hold two devices in saturation. The resistor and the cascode's four units share the window between the cascode at ss_hot (103.3 mV) and the mirror device at ff_hot and 1.08 V (106.8 mV) (`make headroom`, schematic).
 - **No estimated wire loads.** The schematic and every bench carried estimated wire capacitances at gp, gn, the outputs and vbp while nothing was drawn. They are gone: every row bench now simulates the core's extraction, and no bench keeps a private copy of a load that the extraction already holds.
 - **DC gain near 50 dB.** The plan asked for 60 dB at ss_hot. The budget is now 48 dB of loaded open-loop gain at every corner and 30 dB of loop gain at 300 kHz at ss_hot. The analysis is below.
@@ -87,7 +87,7 @@ These are from `make dynamic-range`, which runs the model bench at tt and ss_hot
 
 ## Dynamic range
 
-`make dynamic-range` sweeps the fitted model from 40 dB below 1 Vppd to 2.5 Vppd at tt and ss_hot, and runs the extracted core at 0.1, 1 and 2 Vppd beside it. SNR takes the noise bench's .noise figure at each corner. The model follows the transistors within 1.1 dB at 1 Vppd and is optimistic near clipping, by 9 dB at tt and 18 dB at ss_hot at 2 Vppd, because its tanh limit is softer than the output devices' entry into triode. A harder limit (a higher power in place of the tanh) would fit the clipping better; it is not built, and the plot says which points are the model's.
+`make dynamic-range` sweeps the fitted model from 40 dB below 1 Vppd to 2.5 Vppd at tt and ss_hot, and runs the extracted core at 0.1, 1 and 2 Vppd beside it. SNR takes the noise bench's .noise figure at each corner. The model follows the transistors within 1.1 dB at 1 Vppd and is optimistic near clipping, by 9 dB at tt and 18 dB at ss_hot at 2 Vppd. Its limit is set by the ends of the DC sweep, while the transistors start to compress well before them: at tt their incremental gain has fallen from 3.93 to 3.71 at 0.94 V of a 1.14 V swing. We tried, in a scratch copy, a limit of fitted order with a second static point at 0.85 of the swing in place of the swing itself. At tt it brought 2 Vppd within 1.2 dB, but it moved the swing to 0.93 V and 1 Vppd by 1.5 dB, and its search did not converge at ss_hot, so it was not kept. The plot marks which points are the model's.
 
 ## Planted fault F2
 
