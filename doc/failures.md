@@ -65,3 +65,11 @@ The table prediction read the first-stage gain's sigma at 0.0033 dB at tt, again
 | 3 | as 2, with the pair at its resting |Vds| of 0.375 V in place of the 0.4 V intent | 0.0212 dB | not kept, because it moves the pair's width in the sizing report away from the netlist |
 
 Attempt 2 stands. What is left at the hot corners comes from the pair's gate common mode, which follows the output common mode through the network, so the CMFB's and the resistors' mismatch move the pair's |Vds|. The tables hold neither, and the stretch row on the sigma ratio stays printed as unmet.
+
+## Model 9 dB optimistic at ss_hot
+
+The first model fit matched the cubic of a fifth-order polynomial over 0.7 of the closed loop's static swing. It agreed with the transistors within 0.2 dB at tt, but at ss_hot the polynomial read an expansive cubic from a curve that only compresses, because the transistors' curve there bends harder than any low-order polynomial near its knee, and the model's HD3 came out 9 dB low. The fit now matches the static curve's own third harmonic at 0.35 of the swing, and the model agrees within 1.1 dB at tt and 0.05 dB at ss_hot (model bench in `make dynamic-range`).
+
+## Model optimistic near clipping
+
+Through the dynamic-range sweep the model reads THD 9 dB (tt) and 18 dB (ss_hot) below the transistors at 2 Vppd, because its limit is placed by the ends of the DC sweep while the transistors compress before them. A limit of fitted order, with a second static point at 0.85 of the swing, brought tt within 1.2 dB at 2 Vppd in a scratch copy but cost 1.5 dB at 1 Vppd and did not converge at ss_hot. It was not kept, and the datasheet marks the model's THD above 1.5 Vppd as optimistic.
