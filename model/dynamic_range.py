@@ -103,7 +103,7 @@ def plot(results, path):
     axis.set_ylabel("dBc")
     axis.set_title("Dynamic range at 100 kHz")
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=6.5, loc="upper center")
+    axis.legend(fontsize=6.5, loc="lower right")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
