@@ -85,7 +85,8 @@ def swing(x, y):
     y = np.asarray(y, dtype=float)
     _finite("swing", x, y)
     gain_at_ends = [abs(np.polyfit(x[part], y[part], 1)[0]) for part in (slice(0, 3), slice(-3, None))]
-    small = abs(np.polyfit(x[np.argsort(np.abs(x))[:5]], y[np.argsort(np.abs(x))[:5]], 1)[0])
+    centre = np.argsort(np.abs(x))[:5]
+    small = abs(np.polyfit(x[centre], y[centre], 1)[0])
     if max(gain_at_ends) > 0.1 * small:
         raise FitError("swing: the sweep does not reach clipping at both ends")
     return ends(x, y)
@@ -126,14 +127,6 @@ def decibels(ratio):
     return 20 * math.log10(abs(ratio))
 
 
-def hd3_from_cubic(b1, b3, amplitude):
-    """HD3 in dBc of y = b1 x + b3 x^3 at an input peak, to first order in b3."""
-    ratio = abs(b3 * amplitude**2 / (4 * b1))
-    if ratio == 0:
-        raise FitError("cubic is zero")
-    return 20 * math.log10(ratio)
-
-
 # PARAMETER SEARCH
 
 def match(simulate, names, start, targets, scales, max_runs=80):
@@ -156,30 +149,6 @@ def match(simulate, names, start, targets, scales, max_runs=80):
     if not np.all(np.isfinite(result.fun)) or worst > 1.0:
         raise FitError(f"parameter search left a residual of {worst:.2f} tolerances")
     return dict(zip(names, np.exp(result.x)))
-
-
-def newton(function, start, steps, max_rounds=8):
-    """Newton search of function(x) = 0, with residuals in tolerances and a difference Jacobian.
-
-    steps are the difference steps, small against the solution's scale.
-    """
-    point = np.asarray(start, dtype=float)
-    steps = np.asarray(steps, dtype=float)
-    for _ in range(max_rounds):
-        residual = np.asarray(function(point), dtype=float)
-        if not np.all(np.isfinite(residual)):
-            raise FitError("search met a residual that is not finite")
-        if np.max(np.abs(residual)) <= 1.0:
-            return point
-        jacobian = np.column_stack([
-            (np.asarray(function(point + step), dtype=float) - residual) / step[index]
-            for index, step in enumerate(np.diag(steps))
-        ])
-        try:
-            point = point - np.linalg.solve(jacobian, residual)
-        except np.linalg.LinAlgError:
-            raise FitError("search met a singular Jacobian") from None
-    raise FitError(f"search did not converge in {max_rounds} rounds")
 
 
 def root(function, first, second, tolerance, max_runs=12):

@@ -56,9 +56,9 @@ def test_peak_beyond_the_sweep_fails():
 
 def test_cubic_twice_as_large_reads_6_db_higher():
     x, y = transfer(3.93, -0.041)
-    single = fit.hd3_from_cubic(*fit.odd_polynomial(x, y, 0.8), 0.125)
+    single = fit.decibels(fit.static_third(x, y, 0.5))
     x, y = transfer(3.93, -0.082)
-    double = fit.hd3_from_cubic(*fit.odd_polynomial(x, y, 0.8), 0.125)
+    double = fit.decibels(fit.static_third(x, y, 0.5))
     assert double - single == pytest.approx(20 * math.log10(2), abs=0.1)
 
 
