@@ -73,3 +73,7 @@ The first model fit matched the cubic of a fifth-order polynomial over 0.7 of th
 ## Model optimistic near clipping
 
 Through the dynamic-range sweep the model reads THD 9 dB (tt) and 18 dB (ss_hot) below the transistors at 2 Vppd, because its limit is placed by the ends of the DC sweep while the transistors compress before them. A limit of fitted order, with a second static point at 0.85 of the swing, brought tt within 1.2 dB at 2 Vppd in a scratch copy but cost 1.5 dB at 1 Vppd and did not converge at ss_hot. It was not kept, and the datasheet marks the model's THD above 1.5 Vppd as optimistic.
+
+## Layout builds of two faults at once
+
+The second clean-clone CI run failed F1's build: signoff builds each fault's copy side by side, and F1's and F2's `make layout` both import the kit's PyCell library, which preprocesses its modules into fixed file names in the temporary folder and deletes them. One build removed the other's file. The layout script now points the temporary folder at one of its own while the library loads, and the next CI run built both faults.
