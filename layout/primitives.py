@@ -9,10 +9,10 @@ import klayout.db as db
 # KIT
 # The PCells come from the kit's own PyCell library. Without it the scripts
 # stop here with the path they looked at, not with an import traceback.
-KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "$PDK_ROOT"), "ihp-sg13g2", "libs.tech", "klayout")
 PYCELL_LIBRARY = os.path.join(KIT, "python", "sg13g2_pycell_lib")
 if not os.path.isdir(PYCELL_LIBRARY):
-    sys.exit(f"layout: no IHP SG13G2 PCell library at {PYCELL_LIBRARY} (set PDK_ROOT to the folder that holds ihp-sg13g2)")
+    sys.exit(f"layout: no IHP SG13G2 PCell library at {PYCELL_LIBRARY}; PDK_ROOT must name the folder that holds ihp-sg13g2")
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
 
 # The kit's PyCell library preprocesses its modules into fixed file names in
