@@ -1,6 +1,7 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/adc_driver.toml
-BENCHES := op tran ac loop noise offset startup lutgain
+BENCHES := op tran ac loop noise offset startup lutgain model cmrr psrr
+BLOCKS := bias gain_network ota_core
 
 .PHONY: setup sizing layout model dynamic-range typical test signoff clean
 
@@ -21,10 +22,11 @@ sizing: lut
 	$(PYTHON) -m tiledlut size
 
 # LAYOUT
-# Always redrawn, because a planted fault patches the script in a copy whose
-# GDS may look newer than the patch.
+# Always redrawn, because a planted fault patches a script in a copy whose
+# GDS may look newer than the patch. The top reads the blocks' GDS, so it
+# comes last, and it also writes the LEF abstract.
 layout: build/venv/.stamp
-	$(PYTHON) layout/ota_core.py
+	@for block in $(BLOCKS) adc_driver; do $(PYTHON) layout/$$block.py || exit 1; done
 
 # BEHAVIOURAL MODEL
 model: build/model/adc_driver.osdi
@@ -74,8 +76,8 @@ test: lut model
 
 # SIGN-OFF
 signoff: lut layout model
-	signoff run $(CONFIG)
-	signoff run signoff/ota_core.toml
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -9,7 +9,17 @@
 * at ff_hot and 1.08 V (low R, low Vgs(mb0)), mb1c at ss_hot (high R, vbp
 * low). The reference diode carries no cascode of its own, because Vgs(mb0) at
 * ff_hot is too low to hold two devices in saturation.
-xrcas iref ngate vss rppd w=2u l=166u                                                            ; 21.6 kohm, 0.22 V at 10 uA: mb1 and mb1c keep 100 mV at ff_hot 1.08 V and ss_hot
+* rcas is drawn as eight straight rppd units in series, and each unit adds two
+* 17.5 ohm contact heads, so the bodies are shortened to keep the total of the
+* single 166 um unit.
+xrcas1 iref rcas1 vss rppd w=2u l=20.14u                                                        ; 21.1 kohm in all, 0.211 V at 10 uA: mb1 and mb1c keep 100 mV at ff_hot 1.08 V and ss_hot
+xrcas2 rcas1 rcas2 vss rppd w=2u l=20.14u                                                       ; 8 x (129.2 ohm/um x 20.14 um + 35 ohm) = 21,097 ohm
+xrcas3 rcas2 rcas3 vss rppd w=2u l=20.14u
+xrcas4 rcas3 rcas4 vss rppd w=2u l=20.14u
+xrcas5 rcas4 rcas5 vss rppd w=2u l=20.14u
+xrcas6 rcas5 rcas6 vss rppd w=2u l=20.14u
+xrcas7 rcas6 rcas7 vss rppd w=2u l=20.14u
+xrcas8 rcas7 ngate vss rppd w=2u l=20.14u
 xmb0 ngate ngate vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u   ; NMOS unit, gm/ID 12 at 10 uA
 
 * MIRROR TO THE PMOS DIODE
@@ -17,6 +27,10 @@ xmb1c vbp iref ncas1 vss sg13_lv_nmos w=7.22u l=0.52u ng=1 m=4 as=2.45p ad=2.45p
 xmb1 ncas1 ngate vss vss sg13_lv_nmos w=3.12u l=1.04u ng=1 m=2 as=1.06p ad=1.06p ps=6.92u pd=6.92u   ; 2 NMOS units, 20 uA
 
 * PMOS DIODE
-xmpd vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=1.04u ng=1 m=5 as=1.63p ad=1.63p ps=10.28u pd=10.28u   ; 5 PMOS units of gm/ID 12 at 4 uA
+* Both mirrors lose current to channel-length modulation, because mb1 sits
+* at a lower Vds than mb0 and the stage-1 tail at a lower Vsd than mpd. At
+* ss_cold the tail fell 11 % short of 180 uA, so the diode's fingers are
+* narrowed to 0.95 of the tail's unit, which raises the ratio to 9.47.
+xmpd vbp vbp vdd vdd sg13_lv_pmos w=4.56u l=1.04u ng=1 m=5 as=1.55p ad=1.55p ps=9.8u pd=9.8u   ; 5 PMOS units narrowed to 0.95 of the tail unit
 
 .ends bias

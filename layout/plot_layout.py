@@ -2,21 +2,25 @@ import os
 
 import klayout.lay as lay
 
-GDS = "build/gds/ota_core.gds"
-PNG = "doc/layout.png"
+# GDS, picture and its size in pixels
+PICTURES = [
+    ("build/gds/ota_core.gds", "doc/layout.png", 1400, 740),
+    ("build/gds/adc_driver.gds", "doc/adc_driver_layout.png", 1100, 780),
+]
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 HIDDEN = {(63, 0), (51, 0), (52, 0), (40, 0)}  # device text and marker layers
 
-view = lay.LayoutView()
-view.load_layout(GDS, True)
-view.load_layer_props(LAYER_PROPERTIES)
-view.max_hier()
-for layer in view.each_layer():
-    if (layer.source_layer, layer.source_datatype) in HIDDEN:
-        layer.visible = False
-view.set_config("background-color", "#ffffff")
-view.set_config("text-visible", "false")
-view.set_config("grid-visible", "false")
-view.zoom_fit()
-view.save_image(PNG, 1400, 740)
-print(f"wrote {PNG}, {os.path.getsize(PNG) // 1024} kB")
+for gds, png, width, height in PICTURES:
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    for layer in view.each_layer():
+        if (layer.source_layer, layer.source_datatype) in HIDDEN:
+            layer.visible = False
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image(png, width, height)
+    print(f"wrote {png}, {os.path.getsize(png) // 1024} kB")

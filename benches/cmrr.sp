@@ -1,0 +1,66 @@
+* Common-mode rejection at 10 kHz, referred to the gain of 4
+
+.include ../cells/adc_driver.spice
+
+* SOURCE AND SUPPLY
+* Both sources carry the same 1 V AC signal, so the source is pure common
+* mode and every differential output comes from a mismatch between the sides.
+vsup vdd 0 {vdd}
+iref vdd iref 10u
+vsp sp 0 dc 0.25 ac 1
+vsn sn 0 dc 0.25 ac 1
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut inp inn outp outn iref vdd 0 adc_driver
+cload outp outn 2p
+
+.control
+* OPERATING POINT
+* A failed operating point silently falls back to a transient one and can
+* leave the common-mode loop at a wrong state. The AC run below linearises at
+* the operating point that op finds, so that point is checked against the
+* rest state of a transient (as benches/op.sp takes it) before any figure is
+* printed. op and ac compute the same operating point of the same circuit.
+op
+* Vectors stay in the plot that made them, so the levels are carried to the
+* transient's plot in variables.
+let level = v(outp)
+set op_outp = $&level
+let level = v(outn)
+set op_outn = $&level
+let level = v(xdut.vbp)
+set op_vbp = $&level
+let level = v(xdut.gp)
+set op_gp = $&level
+let level = v(xdut.gn)
+set op_gn = $&level
+tran 10n 20u
+meas tran rest_outp avg v(outp) from=15u to=20u
+meas tran rest_outn avg v(outn) from=15u to=20u
+meas tran rest_vbp avg v(xdut.vbp) from=15u to=20u
+meas tran rest_gp avg v(xdut.gp) from=15u to=20u
+meas tran rest_gn avg v(xdut.gn) from=15u to=20u
+* Largest level difference, and the difference in the differential output,
+* which carries the offset that a mismatch sample sets.
+let dev = abs($op_outp - rest_outp)
+let dev = max(dev, abs($op_outn - rest_outn))
+let dev = max(dev, abs($op_vbp - rest_vbp))
+let dev = max(dev, abs($op_gp - rest_gp))
+let dev = max(dev, abs($op_gn - rest_gn))
+let op_dev_mv = dev*1e3
+let op_vod_dev_mv = abs(($op_outp - $op_outn) - (rest_outp - rest_outn))*1e3
+print op_dev_mv op_vod_dev_mv
+
+if op_dev_mv < 1 and op_vod_dev_mv < 0.1
+  * COMMON-MODE TO DIFFERENTIAL GAIN
+  ac lin 1 10k 10k
+  let acm = mag(v(outp) - v(outn))
+  let acm_db = db(acm)
+  let cmrr_db = 20*log10(4) - acm_db
+  print acm_db cmrr_db
+else
+  echo "cmrr: the operating point differs from the transient rest state; no figure"
+end
+.endc
+.end

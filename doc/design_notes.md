@@ -10,7 +10,7 @@ The circuit follows the architecture's five blocks. Where the design moved away 
 - **Error amplifier at 60 uA.** Each error-amplifier diode is three NMOS units, and the mirror ratio to each stage-1 load is 1:3 instead of 1:9. This keeps the pole at vcmfb, which carries 18 load gates, well above the CM crossover near 30 MHz. The plan budgeted 50 uA for the error amplifier.
 - **Stage-2 drivers denser than the loads.** Each side has 24 NMOS units at 15 uA (360 uA) under 90 PMOS units at 4 uA. With the drivers at the stage-1 load density, o1 rested below vcmfb and the stage-1 loads had 71 mV above Vdsat at ff_hot. 24 units keep the loads 119.5 mV or more above Vdsat at every corner and crossing (ff_hot is the least, `make headroom`, schematic) and hold THD at ss_hot at -73.7 dBc (failures note, "Stage-1 loads").
 - **Rz of 1.6 kohm.** The nulling resistor is well above 1/gm2, which puts a left-half-plane zero near 90 MHz. Without it the margins at tt fall from 82 to 66 degrees (DM) and from 69 to 54 degrees (CM) (loop bench on the schematic, run while choosing F2).
-- **Bias reference without its own cascode.** The reference is a plain NMOS diode under a 21.6 kohm rppd resistor, and the cascode gate of the mirror is taken from the top of the resistor. Vgs of the diode at ff_hot (0.31 V) cannot hold two devices in saturation. The resistor and the cascode's four units share the window between the cascode at ss_hot (103.3 mV) and the mirror device at ff_hot and 1.08 V (106.8 mV) (`make headroom`, schematic).
+- **Bias reference without its own cascode.** The reference is a plain NMOS diode under a 21.1 kohm rppd resistor (eight straight units in series), and the cascode gate of the mirror is taken from the top of the resistor. Vgs of the diode at ff_hot (0.31 V) cannot hold two devices in saturation. The resistor and the cascode's four units share the window between the cascode at ss_hot (103.0 mV) and the mirror device at ff_hot and 1.08 V (103.7 mV) (`make headroom`, schematic). The PMOS diode's fingers are 0.95 of the tail unit, which makes up for the current that both mirrors lose to channel-length modulation at ss_cold.
 - **No estimated wire loads.** The schematic and every bench carried estimated wire capacitances at gp, gn, the outputs and vbp while nothing was drawn. They are gone: every row bench now simulates the core's extraction, and no bench keeps a private copy of a load that the extraction already holds.
 - **DC gain near 50 dB.** The plan asked for 60 dB at ss_hot. The budget is now 48 dB of loaded open-loop gain at every corner and 30 dB of loop gain at 300 kHz at ss_hot. The analysis is below.
 - **Stage-1 loads of 28 um2 a side.** The noise budget asked for 30 um2. The loads are nine NMOS units of 3.12 um by 1.04 um. The noise row reads 213 uVrms at ss_hot against 250 on the extracted core (CI run in the README).
