@@ -3,12 +3,18 @@
 A fully differential inverting amplifier with a gain of 4 from a 1 kohm-per-side source, driving a 2 pF differential ADC input at half the supply. It runs from 1.08 to 1.32 V over -40 to 105 C on the sg13_lv devices of IHP SG13G2, and its main figure is THD of -66 dBc or better at 1 Vppd out and 100 kHz. The amplifier is a two-stage Miller OTA with continuous-time common-mode feedback. Its devices are sized by gm/ID from stochastic look-up tables, which give each device's spread, and the first stage's gain as a distribution, before the circuit is simulated.
 
 ```
- vs+ --1k--> inp --Rin 1k--+--> gp --+                    +--> outp --+
-                           |         |   ota_core         |           |
-                           +<-Rf 8k--|-- outn <-----------+           = 2 pF
- vs- --1k--> inn --Rin 1k--+--> gn --+                    +--> outn --+
-                           +<-Rf 8k--------- outp
- iref 10 uA --> bias --> vbp
+                 adc_driver (top cell)
+               +------------------------------------------------------+
+vs+ --1k-- inp o--Rin 1k---+-- gp --+                   +-- outp -----o outp --+
+               |           |        |    ota_core       |             |        |
+               |           +<-Rf 8k-|---- outn <--------+             |     2 pF
+vs- --1k-- inn o--Rin 1k---+-- gn --+                   +-- outn -----o outn --+
+               |           +<-Rf 8k------ outp                        |
+               |   gain_network                                       |
+10 uA --> iref o--> bias --> vbp --> ota_core                         |
+               |                                                      |
+      vdd, vss o: wide straps to every block                          |
+               +------------------------------------------------------+
 
  ota_core:  gp,gn --> stage1 --o1p,o1n--> stage2 --> outp,outn
                         ^                              |
@@ -63,14 +69,14 @@ make test       # builds the tables and runs the tests
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written subcircuit a block: bias, stage1, stage2, cmfb, gain_network, and the levels ota_core and adc_driver |
-| `layout/` | `ota_core.py`, which draws the core from the kit's PCells (`make layout`, to `build/gds/ota_core.gds`); `kit_rules.py`, our own measurement of LU.b and the wide-metal spacing rules; `plot_layout.py`, which draws `doc/layout.png` |
+| `cells/` | one hand-written subcircuit a block: bias, stage1, stage2, cmfb, gain_network, and the levels ota_core and adc_driver; `top/adc_driver.spice`, the top's LVS schematic, which includes the blocks; `adc_driver.sym`, the xschem symbol |
+| `layout/` | `bias.py`, `gain_network.py` and `ota_core.py`, which draw the blocks from the kit's PCells, and `adc_driver.py`, which places and wires them and writes the LEF abstract (`make layout`, to `build/gds/` and `build/lef/adc_driver.lef`); `primitives.py`, the drawing primitives that they share; `kit_rules.py`, our own measurement of LU.b and the wide-metal spacing rules; `plot_layout.py`, which draws `doc/layout.png` and `doc/adc_driver_layout.png` |
 | `simulate/` | the one corner table reader (from the limits file, with the four crossings) and the one ngspice runner that our scripts use |
 | `benches/` | plain ngspice decks, one for each row |
 | `tiledlut/` | the stochastic look-up tables: sweep, fit, predict and size |
 | `model/` | the Verilog-A model (`make model` compiles it with OpenVAF), its fit and model bench, and the dynamic-range sweep |
 | `measure/` | FFT, noise integration and loop gain, run as the benches' posts |
-| `signoff/` | the driver's configuration, the core's configuration, the locked limits and the pending list |
+| `signoff/` | the driver's configuration, one for each drawn block (ota_core, bias, gain_network) and one for the placed top (adc_driver_top), the locked limits and the pending list |
 | `tests/` | the tests, their cases in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `doc/` | datasheet, sizing report (generated), design notes and changes to the plan, design review, design failures, and the datasheet's plots with their generators |
 
@@ -83,7 +89,7 @@ The design has no logic (no trim, clock or enable), so the check's logic items (
 | `make stage2-hd3` | stage 2 open loop into its real load, 0.25 V peak a side at 100 kHz, at the five locked corners |
 | `make headroom` | abs(Vds) - Vdsat of every device of the amplifier at rest, at the five locked corners and the four crossings; flags any under 100 mV |
 | `make crossings` | the shortest bench of each block at the four crossings (ff hot at 1.08 V, ss cold at 1.32 V, ss with bcs passives, ff with wcs passives), against the rows; outside CI, results in the design notes, section "Crossings" |
-| `make layout` | draws the core to `build/gds/ota_core.gds` |
+| `make layout` | draws the three blocks and the top to `build/gds/`, and the top's LEF to `build/lef/adc_driver.lef` |
 | `python -m tiledlut intrinsic` | gds/ID and gm/gds against length from the tables |
 | `make lut-spread-check` | the tables' predicted spread against direct mismatch runs at widths the tables do not hold |
 | `make sizing` | regenerates `doc/sizing.md` from `tiledlut/design.toml` |
