@@ -5,8 +5,9 @@
 * SOURCE AND SUPPLY
 * The supply carries a 1 V AC ripple, the sources are quiet at 0.25 V, and
 * iref is an ideal current source, so the ripple reaches the driver through
-* its supply pin alone. With vocm open, the output common mode follows half
-* the ripple, and a mismatch between the sides turns part of it differential.
+* its supply pin alone. The CMFB's reference divider sets the output common
+* mode at half the supply, so the output common mode follows half the
+* ripple, and a mismatch between the sides turns part of it differential.
 vsup vdd 0 dc {vdd} ac 1
 iref vdd iref 10u
 vsp sp 0 0.25

@@ -170,3 +170,65 @@ test or run named in the last column is the one that now covers the case.
        grown by 20 um must be empty), with N+ Activ as the deck defines it.
      - ``kit_rules.py`` on the core in CI; the failing case of a long N+ row
        tied at one end in ``tests/cases/``
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+A review of the plan for the drawn driver and its modes found five cases, N1
+to N5. N2 and N3 belong to the drawn driver and are built; N1, N4 and N5
+belong to the modes (the vocm and power-down pins, wake and settle), which are
+not built yet, so they have no test and no run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - A vocm range down to 0.45 V puts each output's negative peak at the
+       stage-2 drivers' knee.
+     - serious
+     - Not built: belongs to the modes.
+     - none yet
+   * - N2
+     - psrr at 50 dB output-referred on every one of 30 samples passes or
+       fails by the seed, since the feedback-factor mismatch turns part of the
+       output CM ripple differential.
+     - serious
+     - psrr is referred to the gain of 4, as cmrr is: the ``psrr`` bench
+       reads 4 over the gain from the supply to the differential output.
+     - ``psrr`` row of ``signoff/adc_driver.toml``, 30 fixed-seed samples at
+       tt on the three extractions, in CI (figures in the README)
+   * - N3
+     - Every rppd unit carries two contact heads of about 17.5 ohm. A
+       half-unit Rin beside a 1 kohm Rf unit takes the typical gain to about
+       3.87, under the locked 3.9; rcas cut into straight units gains 35 ohm
+       a joint and takes headroom from mb1c.
+     - serious
+     - Rin and Rf are made of one half unit (l 3.6 um): Rin two, Rf sixteen,
+       in ``cells/gain_network.spice`` and ``layout/gain_network.py`` alike.
+       rcas is eight straight units of 20.14 um in the schematic and the
+       layout. Its total is 21.1 kohm, not the plan's 21.6 kohm: the narrower
+       PMOS diode that centres bias_tail_current took 4 mV from mb1c, and the
+       resistor was shortened by 1.8 % to give it back (design failures,
+       "Stage-1 tail 11 % short at ss_cold").
+     - ``function_tt`` on the three extractions and ``network_ratio_mismatch``
+       in CI; ``make headroom`` (nine runs, schematic, outside CI): worst
+       device the reference diode mb0 at 102.1 mV above Vdsat at ff_hot,
+       mb1c 103.0 mV at ss_hot
+   * - N4
+     - In power-down a reference that keeps flowing through rcas draws
+       10 uA from the supply.
+     - moderate
+     - Not built: belongs to the modes.
+     - none yet
+   * - N5
+     - A 200 ns settle limit passes a 7 MHz loop, and a 0.8 V final value lay
+       outside the 1 Vppd range.
+     - moderate
+     - Not built: belongs to the modes.
+     - none yet

@@ -23,32 +23,50 @@ vs- --1k-- inn o--Rin 1k---+-- gn --+                   +-- outn -----o outn --+
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, 588 s on 8 cores), whose `signoff run signoff/adc_driver.toml` ran every bench at the five locked corners and ended SIGNOFF PASS. In every one of its 331 simulations the netlist that signoff wrote for the core says `ota_core, extracted by Magic` (capacitance extraction of `build/gds/ota_core.gds`). The bias and the gain network are not drawn and stay schematic, with junction areas, which is why signoff's own table marks the rows "on the schematic". The same netlist header was first checked in one `signoff sim signoff/adc_driver.toml op --corner tt`. The worst corner is named, with the typical figure beside it. The two stretch rows that are missed stand in `signoff/pending` with their best figures.
+Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, @CITIME@ on 8 cores), which ran `signoff run` on all five configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks: in every one of its 391 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The same three headers were first read in a run of `signoff run signoff/adc_driver.toml` on the same commit outside CI, whose figures are the same. The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures.
 
 | Row | Limit | At tt | Worst | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
-| Phase margin, differential loop | 55 deg min | 82.1 deg | 76.2 deg | ff_hot | loop | extracted core |
-| Phase margin, common-mode loop | 45 deg min | 69.2 deg | 66.3 deg | ff_hot | loop | extracted core |
-| Closed-loop -3 dB bandwidth | 8 MHz min | 28.5 MHz | 19.8 MHz | ss_hot | ac | extracted core |
-| THD at 100 kHz, 1 Vppd out | -66 dBc max | -80.7 dBc | -73.7 dBc | ss_hot | tran | extracted core |
-| Output noise, 1 kHz to 10 MHz | 250 uVrms max | 176 uVrms | 213 uVrms | ss_hot | noise | extracted core |
-| Input offset sigma, 30 samples | 3 mV max | 1.01 mV | 1.07 mV | ss_cold | offset | extracted core |
-| Supply current | 1.8 mA max | 0.963 mA | | tt only | op | extracted core |
-| Model HD3 minus transistor HD3 | within 3 dB | +1.13 dB | | tt only | model | model and extracted core |
-| Gain, typical | 3.9 to 4.1 | 3.933 | | tt only | tran | extracted core |
-| Gain, resistor spread | 3.6 to 4.4 | 3.933 | 3.731 | ff_cold | tran | extracted core |
-| Output CM minus VDD/2 | within 25 mV | 2.8 mV | 5.4 mV | ss_hot | op | extracted core |
-| Start-up settling | 10 us max | 0.17 us | 0.18 us | ff_hot | startup | extracted core |
-| Open-loop DC gain (stretch) | 66 dB min | 50.3 dB | 48.3 dB | ff_hot | loop | extracted core |
-| First-stage gain, ngspice minus table (stretch) | within 3 dB | -0.25 dB | | tt only, mean of 30 samples | lutgain | extracted core and tables |
+| Phase margin, differential loop | 55 deg min | 81.6 deg | 75.6 deg | ff_hot | loop | three extractions |
+| Phase margin, common-mode loop | 45 deg min | 69.4 deg | 66.3 deg | ff_hot | loop | three extractions |
+| Closed-loop -3 dB bandwidth | 8 MHz min | 29.9 MHz | 20.7 MHz | ss_hot | ac | three extractions |
+| THD at 100 kHz, 1 Vppd out | -66 dBc max | -80.6 dBc | -73.3 dBc | ss_hot | tran | three extractions |
+| Output noise, 1 kHz to 10 MHz | 250 uVrms max | 176 uVrms | 212 uVrms | ss_hot | noise | three extractions |
+| Input offset sigma, 30 samples | 3 mV max | 1.06 mV | 1.11 mV | ss_cold | offset | three extractions |
+| Supply current | 1.8 mA max | 1.007 mA | | tt only | op | three extractions |
+| Model HD3 minus transistor HD3 | within 3 dB | +1.07 dB | | tt only | model | model and three extractions |
+| Gain, typical | 3.9 to 4.1 | 3.934 | | tt only | tran | three extractions |
+| Gain, resistor spread | 3.6 to 4.4 | 3.934 | 3.745 | ff_hot | tran | three extractions |
+| Output CM minus VDD/2 | within 25 mV | 2.9 mV | 5.6 mV | ss_hot | op | three extractions |
+| Start-up settling | 10 us max | 0.17 us | 0.18 us | ff_hot | startup | three extractions |
+| CMRR at 10 kHz, referred to the gain of 4, every one of 30 samples | 50 dB min | | 56.6 dB | tt, sample 5 (greatest 92.3 dB) | cmrr | three extractions |
+| PSRR at 100 kHz, referred to the gain of 4, every one of 30 samples | 50 dB min | | 61.5 dB | tt, sample 5 (greatest 97.6 dB) | psrr | three extractions |
+| Open-loop DC gain (stretch) | 66 dB min | 50.4 dB | 48.4 dB | ff_hot | loop | three extractions |
+| First-stage gain, ngspice minus table (stretch) | within 3 dB | -0.29 dB | | tt only, mean of 30 samples | lutgain | three extractions and tables |
+| First-stage gain, ngspice minus table, every corner (stretch) | within 1 dB | -0.29 dB | -1.02 dB, missed | ff_hot, mean of 30 samples | lutgain | three extractions and tables |
 
-Loop gain at 300 kHz, printed by the loop bench in the same run, is 31.6 dB at ss_hot (33.9 dB at tt). The stretch row for DC gain is out of reach of this topology on sg13_lv, whose NMOS devices give an intrinsic gain of about 31 at L of 1.04 um; The design notes (section "Open-loop DC gain against the stretch row") give the analysis, and the design failures ("Open-loop DC gain, three attempts at the stretch row") the three attempts.
+Loop gain at 300 kHz is printed by the loop bench in the same run. The stretch row for DC gain is out of reach of this topology on sg13_lv, whose NMOS devices give an intrinsic gain of about 31 at L of 1.04 um; the design notes (section "Open-loop DC gain against the stretch row") give the analysis, and the design failures ("Open-loop DC gain, three attempts at the stretch row") the three attempts. The first-stage gain's mean error at ff_hot moved from -0.996 dB to -1.019 dB when the bias and the network were drawn; it is pending with no attempt yet (design notes, "Spread of the table prediction").
 
-The same CI run's `signoff run signoff/ota_core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, capacitance extracted, area 13355 um2 (161.1 um by 82.9 um), and the core's own row, its open-loop unity-gain frequency into 2 pF alone, read 140.8 MHz at tt, 181.5 MHz at ss_cold and 106.3 MHz at ff_hot against 80 MHz (open-loop gain 55.2, 55.8 and 54.1 dB), on the extracted core. Planted fault F3 failed LVS there. In the driver's run F1 failed output_cm, with the output CM at a rail at every corner (-638 mV to +635 mV from half the supply), and F2 failed pm_dm (53.3 deg at ff_cold).
+The blocks and the top, each in its own configuration in the same CI run, with DRC clean, LVS matched and capacitance extracted in every one:
 
-The stochastic tables predict a first-stage gain of 27.46 dB at tt (sizing report, "Gain of stage1"), and ngspice reads 27.21 dB on average over 30 mismatch samples inside the whole amplifier. `make lut` built all 14 tables (sg13_lv NMOS and PMOS at seven process and temperature conditions, 100 mismatch samples a point) in 3 min 4 s of wall time on 8 cores, using 1274 s of CPU (user plus system), while other simulations shared the machine.
+| Configuration | Area | Its row | Limit | Figures (tt, and the extremes) | Source |
+|---|---|---|---|---|---|
+| ota_core | 13355 um2 (161.1 by 82.9 um) | open-loop unity-gain frequency into 2 pF alone | 80 MHz min | 147.4 MHz at tt, 188.7 MHz at ss_cold, 111.2 MHz at ff_hot (open-loop gain 55.2, 55.8 and 54.1 dB) | extracted core, schematic bias |
+| bias | 1014.5 um2 (42.3 by 24.0 um), budget 2000 um2 | bias_tail_current: stage-1 tail replica (45 PMOS units) on vbp | 162 to 198 uA | 180.8 uA at tt, 168.2 uA at ss_cold, 192.2 uA at ff_hot | extracted bias |
+| gain_network | 800.4 um2 (60.4 by 13.3 um), budget 1500 um2 | network_ratio_mismatch: sigma of the two sides' Rf/Rin difference, 30 samples at tt | 0.8 % max | 0.715 % | extracted network |
+| adc_driver_top | 18288 um2 (161.3 by 113.4 um), budget 20000 um2; LEF judged (3 of 3) | top_thd: THD at 100 kHz and 1 Vppd on the whole extracted top | -66 dBc max | -80.6 dBc at tt, -73.3 dBc at ss_hot, -80.2 dBc at ff_hot | extracted top |
 
-The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum over the corners and the main curves. The drawn core, from `layout/plot_layout.py`:
+top_thd reads the same as the driver's THD row to the printed digit, while HD2, far below it, differs (-150.2 against -157.7 dBc at tt), so the wires between the blocks were simulated and cost nothing at 100 kHz.
+
+Planted faults, each a patch applied to a copy: F1 (CMFB inputs exchanged) failed output_cm with the output CM at a rail at every corner (-637 mV to +636 mV from half the supply); F2 (Miller capacitors at half area) failed pm_dm (51.8 deg at ff_cold); F3 (in the core's configuration) failed LVS; F4 (one side's feedback from the wrong output, in `layout/adc_driver.py`) failed the top's LVS, which reported that port outp has one rppd end too many and outn one too few.
+
+The stochastic tables predict a first-stage gain of 27.46 dB at tt (sizing report, "Gain of stage1"), and ngspice reads 27.17 dB on average over 30 mismatch samples inside the whole amplifier. `make lut` built all 14 tables (sg13_lv NMOS and PMOS at seven process and temperature conditions, 100 mismatch samples a point) in 3 min 4 s of wall time on 8 cores, using 1274 s of CPU (user plus system), while other simulations shared the machine.
+
+`make headroom` (schematic, outside CI, after the last change to the bias) keeps every device 100 mV or more above Vdsat at the five corners and the four crossings; the least is the reference diode mb0 at 102.1 mV at ff_hot, and the mirror cascode mb1c keeps 103.0 mV at ss_hot.
+
+The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum over the corners, the pins and their places, and the main curves. The placed top and the drawn core, from `layout/plot_layout.py`:
+
+![The placed top, adc_driver, as drawn by layout/adc_driver.py](doc/adc_driver_layout.png)
 
 ![The OTA core as drawn by layout/ota_core.py](doc/layout.png)
 
@@ -59,11 +77,11 @@ The kit must lie under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), with ngspice 45, Ope
 Two commands do all the set-up on a fresh machine:
 
 ```
-make typical    # builds the tables and the layout, runs every bench at tt on the extracted core and prints the table of rows
+make typical    # builds the tables and the layout, runs every bench at tt on the three extracted blocks and prints the table of rows
 make test       # builds the tables and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on the drawn core, then `signoff run` on every configuration in `signoff/` (the driver over every corner with its faults F1 and F2, the core with its DRC, LVS, extraction, row and fault F3), then the pending list. On a clean clone with 8 cores it took 588 s in all, of which the driver's spec check was 373 s, and both configurations ended SIGNOFF PASS.
+`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/` (the driver over every corner with its faults F1 and F2; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took @CITIME@ in all, and every configuration ended SIGNOFF PASS.
 
 ## Layout of the project
 

@@ -4,13 +4,19 @@ The driver is a fully differential inverting amplifier with a gain of 4 from a s
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| inp, inn | input | differential input, through the source's 1 kohm per side, at a 0.25 V common mode |
-| outp, outn | output | differential output into 2 pF, common mode at VDD/2 |
-| iref | input | 10 uA reference current, sunk by the driver |
-| vdd | supply | 1.08 to 1.32 V |
-| vss | supply | ground |
+The pins lie on metal in the top cell `adc_driver` (`layout/adc_driver.py`, with its LEF abstract `build/lef/adc_driver.lef`). Places are in um from the cell's lower-left corner; the cell is 161.27 um by 113.40 um.
+
+| Pin | Direction | Description | Metal | Place (x1, y1 to x2, y2) |
+|---|---|---|---|---|
+| inp | input | differential input, through the source's 1 kohm per side, at a 0.25 V common mode | Metal3 | bottom edge, 57.33, 0 to 57.77, 11.74 |
+| inn | input | the other side of the input | Metal3 | bottom edge, 59.95, 0 to 60.95, 11.74 |
+| outp | output | differential output into 2 pF, common mode at VDD/2 | Metal4 | top edge, 2.10, 90.20 to 2.90, 113.40 |
+| outn | output | the other side of the output | Metal4 | top edge, 115.10, 90.20 to 115.90, 113.40 |
+| iref | input | 10 uA reference current, sunk by the driver | Metal3 | bottom edge, 122.70, 0 to 123.50, 1.00 |
+| vdd | supply | 1.08 to 1.32 V | Metal5 | strap across the cell, 0, 71.70 to 161.27, 73.70 |
+| vss | supply | ground | Metal5 | strap across the cell, 0, 0 to 161.27, 3.00 |
+
+The LEF puts every other piece of metal under an obstruction, Metal1 to TopMetal1. The xschem symbol `cells/adc_driver.sym` has the subcircuit's pins in the order `inp inn outp outn iref vdd vss`.
 
 ## Conditions
 
@@ -26,30 +32,46 @@ Figures hold at the five corners of the specification, on the kit's sg13_lv devi
 
 ## Performance
 
-Every row below comes from the run of `bash .ci/run` on a clean clone named in the README, on the extracted core (capacitance extraction of the drawn OTA core by Magic) with the bias and the gain network as schematic; the model row comes from the model bench in the same run. Min and max are over the five corners, and typ is tt.
+Every row below comes from the run of `bash .ci/run` on a clean clone named in the README, on the three drawn blocks (capacitance extractions of the bias, the OTA core and the gain network by Magic); the model row comes from the model bench in the same run. Min and max are over the five corners, and typ is tt.
 
 | Row | Limit | Min | Typ | Max | Worst corner | Source |
 |---|---|---|---|---|---|---|
-| Gain from the source at 100 kHz, typical | 3.9 to 4.1 | | 3.933 | | tt only | extracted |
-| Gain from the source at 100 kHz, resistor spread | 3.6 to 4.4 | 3.731 | 3.933 | 4.120 | ff_cold | extracted |
-| Closed-loop -3 dB bandwidth | 8 MHz min | 19.8 MHz | 28.5 MHz | 43.6 MHz | ss_hot | extracted |
-| THD at 100 kHz, 1 Vppd out | -66 dBc max | -84.2 dBc | -80.7 dBc | -73.7 dBc | ss_hot | extracted |
-| Output noise, 1 kHz to 10 MHz | 250 uVrms max | 143 uVrms | 176 uVrms | 213 uVrms | ss_hot | extracted |
-| Input offset sigma, 30 samples | 3 mV max | 0.94 mV | 1.01 mV | 1.07 mV | ss_cold | extracted |
-| Phase margin, differential loop | 55 deg min | 76.2 deg | 82.1 deg | 87.7 deg | ff_hot | extracted |
-| Phase margin, common-mode loop | 45 deg min | 66.3 deg | 69.2 deg | 72.5 deg | ff_hot | extracted |
-| Output CM minus VDD/2 | within 25 mV | 1.1 mV | 2.8 mV | 5.4 mV | ss_hot | extracted |
+| Gain from the source at 100 kHz, typical | 3.9 to 4.1 | | 3.934 | | tt only | extracted |
+| Gain from the source at 100 kHz, resistor spread | 3.6 to 4.4 | 3.745 | 3.934 | 4.109 | ff_hot | extracted |
+| Closed-loop -3 dB bandwidth | 8 MHz min | 20.7 MHz | 29.9 MHz | 46.1 MHz | ss_hot | extracted |
+| THD at 100 kHz, 1 Vppd out | -66 dBc max | -84.3 dBc | -80.6 dBc | -73.3 dBc | ss_hot | extracted |
+| THD at 100 kHz, 1 Vppd out, whole extracted top | -66 dBc max | -80.6 dBc | -80.6 dBc | -73.3 dBc | ss_hot, of tt, ss_hot and ff_hot | extracted top |
+| Output noise, 1 kHz to 10 MHz | 250 uVrms max | 143 uVrms | 176 uVrms | 212 uVrms | ss_hot | extracted |
+| Input offset sigma, 30 samples | 3 mV max | 0.99 mV | 1.06 mV | 1.11 mV | ss_cold | extracted |
+| CMRR at 10 kHz, referred to the gain of 4, 30 samples | 50 dB min | 56.6 dB | | 92.3 dB | tt only, worst sample | extracted |
+| PSRR at 100 kHz, referred to the gain of 4, 30 samples | 50 dB min | 61.5 dB | | 97.6 dB | tt only, worst sample | extracted |
+| Phase margin, differential loop | 55 deg min | 75.6 deg | 81.6 deg | 87.2 deg | ff_hot | extracted |
+| Phase margin, common-mode loop | 45 deg min | 66.3 deg | 69.4 deg | 72.9 deg | ff_hot | extracted |
+| Output CM minus VDD/2 | within 25 mV | 1.2 mV | 2.9 mV | 5.6 mV | ss_hot | extracted |
 | Start-up settling after a 5 us supply ramp | 10 us max | 0.17 us | 0.17 us | 0.18 us | ff_hot | extracted |
-| Supply current | 1.8 mA max | | 0.963 mA | | tt only | extracted |
-| Model HD3 minus transistor HD3 | within 3 dB | | +1.13 dB | | tt only | model and extracted |
-| Open-loop DC gain (stretch, unmet) | 66 dB min | 48.3 dB | 50.3 dB | 51.7 dB | ff_hot | extracted |
-| First-stage gain, ngspice minus table mean (stretch) | within 3 dB | | -0.25 dB | | tt only, 30 samples | tables and extracted |
+| Supply current | 1.8 mA max | | 1.007 mA | | tt only | extracted |
+| Model HD3 minus transistor HD3 | within 3 dB | | +1.07 dB | | tt only | model and extracted |
+| Open-loop DC gain (stretch, unmet) | 66 dB min | 48.4 dB | 50.4 dB | 51.8 dB | ff_hot | extracted |
+| First-stage gain, ngspice minus table mean (stretch) | within 3 dB | | -0.29 dB | | tt only, 30 samples | tables and extracted |
 
-The OTA core measures 161.1 um by 82.9 um (13355 um2) as drawn, with DRC clean and LVS matched in the core's own sign-off. Its open-loop unity-gain frequency into 2 pF alone is 140.8 MHz at tt, 181.5 MHz at ss_cold and 106.3 MHz at ff_hot (extracted).
+The top's THD row is judged at tt, ss_hot and ff_hot, in the top's own configuration.
+
+## Blocks and areas
+
+| Block | Size | Area | Budget | Its own row, as drawn and extracted |
+|---|---|---|---|---|
+| ota_core | 161.1 um by 82.9 um | 13355 um2 | | open-loop unity-gain frequency into 2 pF alone: 147.4 MHz at tt, 111.2 MHz at ff_hot (80 MHz min) |
+| bias | 42.3 um by 24.0 um | 1014.5 um2 | 2000 um2 | stage-1 tail replica current: 180.8 uA at tt, 168.2 uA at ss_cold, 192.2 uA at ff_hot (162 to 198 uA) |
+| gain_network | 60.4 um by 13.3 um | 800.4 um2 | 1500 um2 | sigma of the two sides' Rf/Rin difference over 30 samples: 0.715 % (0.8 % max) |
+| adc_driver (top) | 161.3 um by 113.4 um | 18288 um2 | 20000 um2 | THD as above |
+
+Each block and the top pass DRC and LVS in their own configurations.
+
+![The placed top, adc_driver](adc_driver_layout.png)
 
 ## Curves
 
-All curves are from the extracted core unless the legend says model, drawn by `make plots` (closed loop, loop gain, spectrum, offset), `make dynamic-range` and `doc/plot_lutgain.py`.
+All curves are from the three extracted blocks unless the legend says model, drawn by `make plots` (closed loop, loop gain, spectrum, offset), `make dynamic-range` and `doc/plot_lutgain.py`.
 
 ![Closed-loop response at tt and ss_hot](closed_loop.png)
 
@@ -59,7 +81,7 @@ All curves are from the extracted core unless the legend says model, drawn by `m
 
 ![THD and SNR against output amplitude](dynamic_range.png)
 
-The sweep runs the fitted model at 100 kHz from 10 mVppd to 2.5 Vppd at tt and ss_hot, the corner with the worst THD. SNR is the model's output amplitude over the output noise of the noise bench's .noise run at the same corner (1 kHz to 10 MHz, 176 uVrms at tt and 213 uVrms at ss_hot), not a noise simulation of the model. By the model, THD meets the noise near 1.45 Vppd at tt (both about -69 dB) and near 1.2 Vppd at ss_hot (about -67 dB). The circles are transistor runs of the extracted core at 0.1, 1 and 2 Vppd. The model agrees within 1.1 dB at 1 Vppd, reads 3 to 5 dB low at 0.1 Vppd, where both lie below -115 dBc, and reads 9 dB (tt) and 18 dB (ss_hot) low at 2 Vppd, because the transistors start to compress before the model's limit, which is set by the ends of the DC sweep. Above about 1.5 Vppd the model's THD is therefore optimistic.
+The sweep runs the fitted model at 100 kHz from 10 mVppd to 2.5 Vppd at tt and ss_hot, the corner with the worst THD. SNR is the model's output amplitude over the output noise of the noise bench's .noise run at the same corner (1 kHz to 10 MHz, 176 uVrms at tt and 212 uVrms at ss_hot), not a noise simulation of the model. By the model, THD meets the noise near 1.45 Vppd at tt (both about -69 dB) and near 1.2 Vppd at ss_hot (about -67 dB). The circles are transistor runs of the extracted core at 0.1, 1 and 2 Vppd. The model agrees within 1.1 dB at 1 Vppd, reads 3 to 5 dB low at 0.1 Vppd, where both lie below -115 dBc, and reads 9 dB (tt) and 18 dB (ss_hot) low at 2 Vppd, because the transistors start to compress before the model's limit, which is set by the ends of the DC sweep. Above about 1.5 Vppd the model's THD is therefore optimistic.
 
 ![Offset over 30 mismatch samples at tt](offset_histogram.png)
 
