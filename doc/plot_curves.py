@@ -36,7 +36,7 @@ SPECTRUM_FLOOR = -160  # dBc
 # means the curve and the printout are not from the same run.
 AGREEMENT = {"bw_mhz": 0.05, "pm_dm_deg": 0.1, "pm_cm_deg": 0.1, "thd_db": 0.05}
 
-EXTRACTED = "* ota_core, extracted by Magic"
+BLOCKS = ("bias", "ota_core", "gain_network")
 SIZE = (6.4, 4.0)  # inches
 DPI = 100
 MAX_BYTES = 60_000
@@ -83,10 +83,11 @@ def sample_folders(runs, bench, corner, count):
 
 
 def check_run(folder):
-    """The run simulated the extracted core, and ngspice did not give up."""
+    """The run simulated the three extracted blocks, and ngspice did not give up."""
     lines = read_text(folder / "cells.spice").splitlines()
-    if EXTRACTED not in lines[:5]:
-        raise MeasureError(f"{folder / 'cells.spice'}: the core is not the Magic extraction")
+    for block in BLOCKS:
+        if f"* {block}, extracted by Magic" not in lines:
+            raise MeasureError(f"{folder / 'cells.spice'}: {block} is not the Magic extraction")
     line = failure(read_text(folder / "run.log"))
     if line is not None:
         raise MeasureError(f"{folder / 'run.log'}: ngspice reported {line!r}")
@@ -202,7 +203,7 @@ def plot_closed_loop(runs, out):
         magnitude.axvline(bw, color=line.get_color(), linestyle=":", linewidth=1)
         phase.semilogx(frequency, degrees, color=line.get_color())
 
-    magnitude.set_title("Closed-loop differential gain, extracted core")
+    magnitude.set_title("Closed-loop differential gain, extracted blocks")
     magnitude.set_ylabel("gain (dB)")
     magnitude.legend(loc="lower left", fontsize="small")
     phase.set_ylabel("phase (deg)")
@@ -228,7 +229,7 @@ def plot_loop_gain(runs, out):
 
     magnitude.axhline(0, color="black", linewidth=0.5)
     phase.axhline(-180, color="black", linewidth=0.5)
-    magnitude.set_title(f"Loop gain at {LOOP_CORNER}, extracted core")
+    magnitude.set_title(f"Loop gain at {LOOP_CORNER}, extracted blocks")
     magnitude.set_ylabel("|T| (dB)")
     magnitude.legend(loc="lower left", fontsize="small")
     phase.set_ylabel("phase of T (deg)")
@@ -252,7 +253,7 @@ def plot_spectrum(runs, out):
         axes.plot(frequency[shown] / 1e6, level[shown], "o", color=color, markersize=4,
                   label=f"{corner}, {2 * result.amplitude:.2f} Vppd, THD {result.thd_db:.1f} dBc")
 
-    axes.set_title("Output spectrum, 100 kHz tone, extracted core")
+    axes.set_title("Output spectrum, 100 kHz tone, extracted blocks")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level (dBc)")
     axes.set_xlim(0, SPECTRUM_TOP / 1e6)
@@ -272,7 +273,7 @@ def plot_offset(runs, out):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.hist(values, bins=edges, edgecolor="white",
               label=f"{OFFSET_CORNER}, {len(values)} samples, mean {mean:.2f} mV, sigma {sigma:.2f} mV")
-    axes.set_title(f"Input-referred offset at {OFFSET_CORNER}, extracted core")
+    axes.set_title(f"Input-referred offset at {OFFSET_CORNER}, extracted blocks")
     axes.set_xlabel("offset (mV)")
     axes.set_ylabel("samples")
     axes.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))

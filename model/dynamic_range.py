@@ -97,7 +97,7 @@ def plot(results, path):
         points = [row for row in rows if row[0] == "transistors"]
         if points:
             axis.semilogx([2 * row[2] for row in points], [row[3] for row in points], "o", markerfacecolor="none",
-                          color=colours[corner], label=f"THD, transistors (extracted core), {corner}")
+                          color=colours[corner], label=f"THD, transistors (extracted blocks), {corner}")
     axis.axhline(-66, color="grey", linewidth=0.8)
     axis.set_xlabel("differential output amplitude (Vppd)")
     axis.set_ylabel("dBc")

@@ -99,20 +99,20 @@ The fitted figures at tt and ss_hot, from `make dynamic-range`, which runs the m
 
 | Figure | tt, transistors | tt, model | ss_hot, transistors | ss_hot, model |
 |---|---|---|---|---|
-| Open-loop gain | 50.32 dB | 50.32 dB | 48.60 dB | 48.60 dB |
-| Open-loop unity-gain frequency | 131.6 MHz | 131.6 MHz | 100.9 MHz | 100.9 MHz |
-| Open-loop margin | 53.7 deg | 53.7 deg | 59.2 deg | 59.2 deg |
-| Static HD3 at 0.35 of the swing | -85.07 dBc | -85.06 dBc | -81.73 dBc | -81.72 dBc |
-| Swing, half the differential range | 1.144 V | 1.144 V | 1.012 V | 1.012 V |
-| HD3 at 100 kHz, 1 Vppd | -80.73 dBc | -79.61 dBc | -73.76 dBc | -73.78 dBc |
+| Open-loop gain | 50.40 dB | 50.40 dB | 48.64 dB | 48.64 dB |
+| Open-loop unity-gain frequency | 138.0 MHz | 138.0 MHz | 106.1 MHz | 106.1 MHz |
+| Open-loop margin | 52.5 deg | 52.5 deg | 58.2 deg | 58.2 deg |
+| Static HD3 at 0.35 of the swing | -84.99 dBc | -84.98 dBc | -81.46 dBc | -81.46 dBc |
+| Swing, half the differential range | 1.144 V | 1.144 V | 1.011 V | 1.011 V |
+| HD3 at 100 kHz, 1 Vppd | -80.64 dBc | -79.57 dBc | -73.38 dBc | -73.60 dBc |
 
 | Parameter | tt | ss_hot |
 |---|---|---|
-| gm1 | 1.323 mS | 1.026 mS |
-| g1 | 55.6 uS | 54.4 uS |
-| c1 | 1.13 pF | 1.36 pF |
-| vlim | 38.7 mV | 34.1 mV |
-| k3 | 190 /V2 | 222 /V2 |
+| gm1 | 1.396 mS | 1.079 mS |
+| g1 | 58.2 uS | 56.8 uS |
+| c1 | 1.10 pF | 1.31 pF |
+| vlim | 38.7 mV | 34.3 mV |
+| k3 | 188 /V2 | 215 /V2 |
 | gm2, g2, Cc, Rz (held) | 3.67 mS, 166 uS, 1.5 pF, 1.6 kohm | same |
 
 ## Logic
