@@ -10,7 +10,7 @@ xbias iref vbp vdd 0 bias
 * CORE
 * The sense ports are tied to the outputs as in the driver. The network is
 * left out, so the outputs see only the load.
-xcore gp gn outp outn outp outn vbp vdd 0 ota_core
+xcore gp gn outp outn outp outn vbp vocm 0 vdd 0 ota_core
 cload outp outn 2p
 
 * DC FEEDBACK

@@ -1,6 +1,6 @@
 * Continuous-time common-mode feedback
 
-.subckt cmfb sensep sensen vcmfb vbp vdd vss
+.subckt cmfb sensep sensen vcmfb vbp vocm pd vdd vss
 
 * SENSE, vcs = 0.5 x output CM
 * Six rhigh units from each sense port to vcs and three from vcs to vss, all
@@ -31,8 +31,15 @@ xcsp sensep vcs cap_cmim w=11.5u l=11.5u   ; 200 fF
 xcsn sensen vcs cap_cmim w=11.5u l=11.5u
 xcsg vcs vss cap_cmim w=14.4u l=14.4u     ; 310 fF, plus ~90 fF of gate
 
-* REFERENCE, vref = 0.25 x VDD
-xrt1 vdd rt1 vss rhigh w=1u l=14u
+* REFERENCE, vocm = 0.5 x VDD when open, vref = 0.5 x vocm
+* The switch's on-resistance lowers the open vocm level by its share of the
+* 20 units. A unit is 20.9 kohm at tt (1360 ohm/sq over 14 um by 0.92 um, and
+* two 80 ohm heads), 13.1 kohm at ff_hot and 30.3 kohm at ss_cold. The share
+* peaks at ss_hot, slow PMOS against low resistors: 480 ohm in 434 kohm, or
+* 0.11 %, which moves vocm by 0.6 mV. A matching switch in the lower leg
+* would be an NMOS, whose resistance does not track this one over corners.
+xsw rtop pd vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; 0.11 % of the divider at worst, 42 nA off at ff_hot
+xrt1 rtop rt1 vss rhigh w=1u l=14u
 xrt2 rt1 rt2 vss rhigh w=1u l=14u
 xrt3 rt2 rt3 vss rhigh w=1u l=14u
 xrt4 rt3 rt4 vss rhigh w=1u l=14u
@@ -41,8 +48,8 @@ xrt6 rt5 rt6 vss rhigh w=1u l=14u
 xrt7 rt6 rt7 vss rhigh w=1u l=14u
 xrt8 rt7 rt8 vss rhigh w=1u l=14u
 xrt9 rt8 rt9 vss rhigh w=1u l=14u
-xrt10 rt9 rt10 vss rhigh w=1u l=14u
-xrt11 rt10 rt11 vss rhigh w=1u l=14u
+xrt10 rt9 vocm vss rhigh w=1u l=14u
+xrt11 vocm rt11 vss rhigh w=1u l=14u
 xrt12 rt11 rt12 vss rhigh w=1u l=14u
 xrt13 rt12 rt13 vss rhigh w=1u l=14u
 xrt14 rt13 rt14 vss rhigh w=1u l=14u

@@ -4,8 +4,8 @@
 .include stage2.spice
 .include cmfb.spice
 
-.subckt ota_core gp gn outp outn sensep sensen vbp vdd vss
+.subckt ota_core gp gn outp outn sensep sensen vbp vocm pd vdd vss
 xstage1 gp gn o1p o1n vbp vcmfb vdd vss stage1
-xstage2 o1p o1n outp outn vbp vdd vss stage2
-xcmfb sensep sensen vcmfb vbp vdd vss cmfb
+xstage2 o1p o1n outp outn vbp pd vdd vss stage2
+xcmfb sensep sensen vcmfb vbp vocm pd vdd vss cmfb
 .ends ota_core
