@@ -239,7 +239,7 @@ def fold(heads, first, last, start_top):
 reference_heads = divider(REF_BOTTOM, 22)
 fold(reference_heads, 1, 5, False)     # rb5..rb1, vss at the bottom of unit 1
 fold(reference_heads, 5, 6, False)     # vref at the top of units 5 and 6
-fold(reference_heads, 6, 20, True)     # rt15..rt1, vdd at the bottom of unit 20
+fold(reference_heads, 6, 20, True)     # rt15..rt1, vocm at the bottom of units 10 and 11, rtop at the bottom of unit 20
 sense_heads = divider(SENSE_BOTTOM, 17)
 fold(sense_heads, 1, 6, False)         # sp1..sp6, sensep at the bottom of unit 1
 fold(sense_heads, 6, 9, True)          # sg1..sg3, vcs at the bottom of unit 6, vss at the top of unit 9
@@ -255,12 +255,32 @@ via(2, 58.5, y, 2, 1)
 via(1, x20, y)
 via(1, x21, y)
 hwire("Metal2", y, x20 - 0.2, x21 + 0.2, 0.4)
-box("Metal2", x20 - 0.2, 33.72, x20 + 0.2, y)
-box("Metal2", cmfb_tail.right - 1.0, 33.72, x20 + 0.2, 34.72)
+box("Metal2", cmfb_tail.right - 1.0, 33.72, x20 + 0.8, 34.72)
 vref_x = (reference_heads[5][1][0] + reference_heads[6][1][0]) / 2
 stack(vref_x, reference_heads[5][1][1], 1, 3)
 vwire("Metal3", vref_x, vref_y - 0.2, reference_heads[5][1][1] + 0.2, 0.8)
 via(2, vref_x, vref_y, 2, 1)
+
+# divider switch under unit 20, in the tail's NWell: sources up to the vdd
+# strap, the drain straight up to rtop under it on Metal1
+SWITCH_Y = 29.0
+switch = primitives.Transistor(canvas, "pmos", 3.0, 0.13, 2, x20 - 0.66, SWITCH_Y)
+box("NWell", 86.0, 27.7, switch.right + 0.31, 35.1)
+for x in (switch.strips[0], switch.strips[2]):
+    vwire("Metal1", x, switch.top, 34.6, 0.16)
+    via(1, x, 34.22, 1, 2)
+vwire("Metal1", x20, switch.top, y, 0.26)
+switch_gate_y = SWITCH_Y - 0.38
+box("GatPoly", switch.gates[0] - 0.065, SWITCH_Y - 0.58, switch.gates[-1] + 0.065, SWITCH_Y - 0.18)
+box("Cont", x20 - 0.08, switch_gate_y - 0.08, x20 + 0.08, switch_gate_y + 0.08)
+hwire("Metal1", switch_gate_y, x20 - 0.3, x20 + 0.3, 0.29)
+via(1, x20, switch_gate_y)
+
+# vocm tap, out to the right edge on Metal3
+EDGE = canvas.top.dbbox().right
+vocm_x, vocm_y = (reference_heads[10][0][0] + reference_heads[11][0][0]) / 2, reference_heads[10][0][1]
+stack(vocm_x, vocm_y, 1, 3)
+hwire("Metal3", vocm_y, vocm_x - 0.2, EDGE, 0.4)
 
 # sense ends
 (x0, y), (x9, _) = sense_heads[0][1], sense_heads[9][1]
@@ -298,6 +318,35 @@ box("Metal5", 92.0, 7.0, 94.0, CSG_Y)
 stack(93.0, 7.3, 1, 5)
 
 
+# POWER-DOWN
+# The o1 pull-downs sit over the ptap row, their drains on the Rz straps,
+# which carry o1. pd runs under the NMOS row on Metal3, ducks under the
+# right trunks on Metal2 and rises at the right edge to the divider switch.
+
+PULL_Y, PD_LANE, PD_HOP, PD_X = 8.6, 0.3, 3.9, EDGE - 0.4
+pull_gates = []
+for sign in (-1, 1):
+    drain_x = 36.0 * sign
+    source_x = drain_x + 0.88 * sign
+    pull = primitives.Transistor(canvas, "nmos", 0.5, 0.5, 1, min(drain_x, source_x) - 0.15, PULL_Y)
+    vwire("Metal1", source_x, 7.5, PULL_Y, 0.16)
+    via(1, drain_x, PULL_Y + 0.25)
+    hwire("Metal2", PULL_Y + 0.25, drain_x, 33.0 * sign, 0.3)
+    via(2, 33.0 * sign, PULL_Y + 0.25)
+    pull_gate_y = gate_bar([pull], 1)
+    stack(pull.gates[0], pull_gate_y, 1, 3)
+    vwire("Metal3", pull.gates[0], PD_LANE - 0.2, pull_gate_y, 0.4)
+    pull_gates.append(pull.gates[0])
+hwire("Metal3", PD_LANE, pull_gates[0] - 0.2, 55.5, 0.4)
+vwire("Metal3", 55.3, PD_LANE - 0.2, PD_HOP + 0.2, 0.4)
+via(2, 55.3, PD_HOP)
+hwire("Metal2", PD_HOP, 55.1, PD_X + 0.2, 0.4)
+via(2, PD_X, PD_HOP)
+vwire("Metal3", PD_X, PD_HOP - 0.2, switch_gate_y + 0.2, 0.8)
+via(2, PD_X, switch_gate_y)
+hwire("Metal2", switch_gate_y, x20, PD_X, 0.29)
+
+
 # TRUNKS AND TIES
 # vss up both outer edges, the right one on to the dividers
 
@@ -321,6 +370,8 @@ label("outp", "Metal3", -56.5, 20.0)
 label("outn", "Metal3", 56.5, 20.0)
 label("sensep", "Metal3", sense_heads[1][0][0], 60.0)
 label("sensen", "Metal3", sense_heads[15][0][0], 60.0)
+label("vocm", "Metal3", EDGE - 0.2, vocm_y)
+label("pd", "Metal3", EDGE - 0.2, 16.0)
 
 
 canvas.write("build/gds/ota_core.gds")
