@@ -3,9 +3,10 @@
 .include ../cells/bias.spice
 
 * SUPPLY AND BIAS
+* pd is tied low, so the block runs as in the driver's default mode.
 vsup vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbp vdd 0 bias
+xbias iref vbp 0 vdd 0 bias
 
 * TAIL REPLICA
 * The drain is held at the tail node's rest level in the driver at tt.
