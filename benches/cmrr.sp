@@ -12,7 +12,7 @@ vsn sn 0 dc 0.25 ac 1
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut inp inn outp outn iref vdd 0 adc_driver
+xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
 cload outp outn 2p
 
 .control

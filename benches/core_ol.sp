@@ -5,7 +5,7 @@
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbp vdd 0 bias
+xbias iref vbp 0 vdd 0 bias
 
 * CORE
 * The sense ports are tied to the outputs as in the driver. The network is

@@ -16,8 +16,8 @@ vcm cm 0 0.25
 rsp cm inp 1k
 rsn cm inn 1k
 
-xbias iref vbp vdd 0 bias
-xcore gp gn outp_core outn_core outp outn vbp vdd 0 ota_core
+xbias iref vbp 0 vdd 0 bias
+xcore gp gn outp_core outn_core outp outn vbp vocm 0 vdd 0 ota_core
 xnetwork inp inn gp_net gn_net outp outn 0 gain_network
 cload outp outn 2p
 

@@ -23,7 +23,7 @@ vsp sp 0 dc 0.25 ac 0.5
 vsn sn 0 dc 0.25 ac -0.5
 rsp sp inp 1k
 rsn sn inn 1k
-xdut inp inn outp outn iref vdd 0 adc_driver
+xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
 cload outp outn 2p
 
 * At 10 Hz the Miller capacitor loads o1 by less than 0.1 % of its own

@@ -15,7 +15,7 @@ vsn sn 0 0.25
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut inp inn outp outn iref vdd 0 adc_driver
+xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
 cload outp outn 2p
 
 .control

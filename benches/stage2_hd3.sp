@@ -11,13 +11,13 @@
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbp vdd 0 bias
+xbias iref vbp 0 vdd 0 bias
 
 * STAGE 2 AND ITS LOAD
 * The error amplifier's vcmfb drives nothing here, so its diode alone holds it.
-xstage2 o1p o1n outp outn vbp vdd 0 stage2
+xstage2 o1p o1n outp outn vbp 0 vdd 0 stage2
 cload outp outn 2p
-xcmfb outp outn vcmfb vbp vdd 0 cmfb
+xcmfb outp outn vcmfb vbp vocm 0 vdd 0 cmfb
 xnetwork inp inn gp gn outp outn 0 gain_network
 vcm cm 0 0.25
 rsp cm inp 1k

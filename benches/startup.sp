@@ -8,7 +8,7 @@ vcm cm 0 0.25
 rsp cm inp 1k
 rsn cm inn 1k
 
-xdut inp inn outp outn iref vdd 0 adc_driver
+xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
 cload outp outn 2p
 
 .control

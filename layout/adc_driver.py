@@ -108,6 +108,7 @@ VSS_TRUNK = 58.5                 # vss Metal3 trunks at -58.5 and 58.5, down to 
 VDD_STRAPS = [3.0, 9.0, 15.0, 22.0, 29.0, 36.0, 43.0, 50.0]   # vdd Metal3 straps, mirrored, y 28.4 to 46.2
 VDD_Y, VBP_Y = 43.5, 38.0
 VDD_RISER = 88.0                 # clear of the csg stack's Metal4 at x 93
+CORE_PD = (101.7, 16.0)          # on the pd strap at the right edge, x 101.3 to 102.1, y 3.7 to 28.8
 
 
 # GAIN NETWORK TO THE CORE
@@ -170,6 +171,21 @@ vwire("Metal4", VDD_RISER, LANE, VDD_Y, 0.8)
 stack(VDD_RISER, VDD_Y, 4, 5)
 
 
+# POWER-DOWN AND VOCM
+# pd leaves the bias's bottom edge as the top's pin and rises on Metal4 over
+# the bias to the core's pd strap at its right edge. vocm runs on Metal3 from
+# the core's right edge to the top's.
+
+pd_x, pd_y = bias.pin("pd")
+stack(pd_x, pd_y, 3, 4)
+vwire("Metal4", pd_x, pd_y, CORE_PD[1] + 0.4, 0.8)
+hwire("Metal4", CORE_PD[1], CORE_PD[0] - 0.4, pd_x + 0.4, 0.8)
+stack(*CORE_PD, 3, 4)
+
+vocm_x, vocm_y = core.pin("vocm")
+hwire("Metal3", vocm_y, vocm_x, RIGHT, 0.5)
+
+
 # SUPPLY STRAPS
 # vdd on Metal5 across the whole top over the core's vdd straps; vss on
 # Metal5 along the bottom edge, over the blocks' lower edges, fed by the
@@ -191,16 +207,18 @@ for block in (network, bias):
 
 
 # PORTS
-# inp, inn and iref leave the bottom edge on Metal3, outp and outn the top
-# edge on Metal4; vdd and vss are the Metal5 straps.
+# inp, inn, iref and pd leave the bottom edge on Metal3, vocm the right edge
+# on Metal3, outp and outn the top edge on Metal4; vdd and vss are the Metal5
+# straps.
 
 pins = {}
-for block, net in ((network, "inp"), (network, "inn"), (bias, "iref")):
+for block, net in ((network, "inp"), (network, "inn"), (bias, "iref"), (bias, "pd")):
     x = extend(block, net, BOTTOM)
     half = block.stub_width(net) / 2
     pins[net] = ("Metal3", (x - half, BOTTOM, x + half, block.bottom()))
 for net, x in (("outp", -TRUNK), ("outn", TRUNK)):
     pins[net] = ("Metal4", (x - 0.4, TRUNK_STACK, x + 0.4, TOP))
+pins["vocm"] = ("Metal3", (RIGHT - 1.0, vocm_y - 0.25, RIGHT, vocm_y + 0.25))
 pins["vdd"] = ("Metal5", (LEFT, VDD_Y - 1.0, RIGHT, VDD_Y + 1.0))
 pins["vss"] = ("Metal5", (LEFT, BOTTOM, RIGHT, BOTTOM + 3.0))
 
@@ -224,10 +242,10 @@ canvas.write(GDS)
 # Each pin on its own metal, and every other piece of metal under an
 # obstruction: the block's outline on every metal, less the pins' shapes.
 
-DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "iref": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT",
-              "vdd": "INOUT", "vss": "INOUT"}
-USES = {"vdd": "POWER", "vss": "GROUND"}
-ORDER = ["inp", "inn", "outp", "outn", "iref", "vdd", "vss"]
+DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "vocm": "INPUT", "pd": "INPUT", "iref": "INPUT",
+              "outp": "OUTPUT", "outn": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"}
+USES = {"pd": "SIGNAL", "vdd": "POWER", "vss": "GROUND"}
+ORDER = ["inp", "inn", "outp", "outn", "vocm", "pd", "iref", "vdd", "vss"]
 
 
 def rectangle(x1, y1, x2, y2):
