@@ -1,0 +1,28 @@
+* Supply current in power-down, the reference's mirror included
+
+.include ../cells/adc_driver.spice
+
+* REFERENCE
+* The chip's reference is a PMOS mirror on vdd. Its diode runs from its own
+* supply and is not counted; the mirror's output device is, because in
+* power-down the transmission gate in the bias must stop its current.
+vsup vdd 0 {vdd}
+vdio dio 0 {vdd}
+vmir mir 0 {vdd}
+xmdio mgate mgate dio dio sg13_lv_pmos w=4.8u l=1.04u ng=1 m=2 as=1.63p ad=1.63p ps=10.28u pd=10.28u
+iset mgate 0 10u
+xmout iref mgate mir mir sg13_lv_pmos w=4.8u l=1.04u ng=1 m=2 as=1.63p ad=1.63p ps=10.28u pd=10.28u
+
+* SOURCE
+vcm cm 0 0.25
+rsp cm inp 1k
+rsn cm inn 1k
+vpd pd 0 {vdd}
+
+xdut inp inn outp outn vocm pd iref vdd 0 adc_driver
+cload outp outn 2p
+
+.tran 10n 20u
+.meas tran pd_current_ua avg par('(-i(vsup) - i(vmir))*1e6') from=15u to=20u
+.meas tran pd_iref_ua avg par('-i(vmir)*1e6') from=15u to=20u
+.end

@@ -1,0 +1,30 @@
+* Settling of a full-scale step, -0.4 V to +0.4 V out
+
+.include ../cells/adc_driver.spice
+
+* SOURCE AND SUPPLY
+* The sources step by 0.1 V differential in 0.2 ns at 2 us, which takes the
+* output across 0.8 V.
+vsup vdd 0 {vdd}
+iref vdd iref 10u
+vsp sp 0 pwl(0 0.2 2u 0.2 2.0002u 0.3)
+vsn sn 0 pwl(0 0.3 2u 0.3 2.0002u 0.2)
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
+cload outp outn 2p
+
+.control
+tran 0.1n 5u 0 0.2n
+let vod = v(outp) - v(outn)
+meas tran start avg vod from=1.8u to=2u
+meas tran final avg vod from=4.8u to=5u
+let error = abs(vod - final)
+let band = 122u
+meas tran settle_end when error=band fall=last from=2u to=5u
+let settle_ns = (settle_end - 2u)*1e9
+meas tran error_end find error at=5u
+print start final error_end settle_ns
+.endc
+.end

@@ -1,0 +1,40 @@
+* THD at 100 kHz and 1 Vppd with vocm driven at one end of its range
+
+.include ../cells/adc_driver.spice
+
+* SOURCE AND SUPPLY
+.param amp=0.0625
+* vocm_end 0 drives the pin at 0.54 V and 1 at VDD - 0.54 V.
+.param vocm_end=0
+.param vocm_fraction={vocm_end}
+.param vocm_level={0.54 + vocm_fraction*(vdd - 1.08)}
+vsup vdd 0 {vdd}
+iref vdd iref 10u
+vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {amp} 100k)
+vsn sn 0 dc 0.25 ac -0.5 sin(0.25 {-amp} 100k)
+rsp sp inp 1k
+rsn sn inn 1k
+vvocm vocm 0 {vocm_level}
+
+xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
+cload outp outn 2p
+
+.control
+* The tone is sized from the small-signal gain at 100 kHz, so the output is
+* 1 Vppd at every corner and not only where the gain is exactly 4.
+ac lin 1 100k 100k
+let gain_small = mag(v(outp)-v(outn))
+let amp_new = 0.25/gain_small
+alterparam amp = $&amp_new
+reset
+
+* Five periods after 10 us of settling, on a uniform 2 ns grid.
+tran 2n 60u 10u 2n
+linearize v(outp) v(outn) v(sp) v(sn)
+let vout = v(outp)-v(outn)
+let vsrc = v(sp)-v(sn)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.dat vout vsrc
+.endc
+.end
