@@ -1,8 +1,8 @@
 `include "disciplines.vams"
 
-module adc_driver_model(gp, gn, outp, outn, vdd, vss);
-    inout gp, gn, outp, outn, vdd, vss;
-    electrical gp, gn, outp, outn, vdd, vss;
+module adc_driver_model(gp, gn, outp, outn, vocm, pd, vdd, vss);
+    inout gp, gn, outp, outn, vocm, pd, vdd, vss;
+    electrical gp, gn, outp, outn, vocm, pd, vdd, vss;
     electrical o1p, o1n, zp, zn;
 
     // FIRST STAGE
@@ -24,13 +24,25 @@ module adc_driver_model(gp, gn, outp, outn, vdd, vss);
 
     // OUTPUT COMMON MODE
     parameter real gcm = 1.0 from (0:inf);        // S, ideal common-mode loop
+    // The open pin sees the CMFB reference divider, 10 rhigh units of about
+    // 19 kohm to vdd and 10 to vss, so its source resistance is 5 units.
+    parameter real rvocm = 95e3 from (0:inf);     // Ohm, vocm pin to its open level
 
-    real vid, vmid, vocm, wp, wn, up, un;
+    // POWER-DOWN
+    parameter real vpd = 30e-3 from (0:inf);      // V, width of the pd threshold
+
+    real vid, vmid, vcm, enable, wp, wn, up, un;
 
     analog begin
         vid = V(gp, gn) + vos;
         vmid = (V(vdd) + V(vss)) / 2;
-        vocm = (V(outp) + V(outn)) / 2;
+        vcm = (V(outp) + V(outn)) / 2;
+        // pd high fades out the output drive, the output conductance and the
+        // common-mode loop, and leaves only c2 and Cc on the outputs.
+        enable = (1 - tanh((V(pd, vss) - V(vdd, vss) / 2) / vpd)) / 2;
+
+        // VOCM PIN
+        I(vocm, vss) <+ (V(vocm, vss) - V(vdd, vss) / 2) / rvocm;
 
         // FIRST STAGE
         // gp rising pulls o1p down, as in the PMOS pair over NMOS loads.
@@ -44,8 +56,8 @@ module adc_driver_model(gp, gn, outp, outn, vdd, vss);
         wn = vlim * tanh(V(o1n) / vlim);
         up = wp + k3 * wp * wp * wp;
         un = wn + k3 * wn * wn * wn;
-        I(outp) <+ gm2 * up + g2 * (V(outp) - vmid) + c2 * ddt(V(outp));
-        I(outn) <+ gm2 * un + g2 * (V(outn) - vmid) + c2 * ddt(V(outn));
+        I(outp) <+ enable * (gm2 * up + g2 * (V(outp) - vmid)) + c2 * ddt(V(outp));
+        I(outn) <+ enable * (gm2 * un + g2 * (V(outn) - vmid)) + c2 * ddt(V(outn));
 
         // MILLER COMPENSATION
         I(outp, zp) <+ cc * ddt(V(outp, zp));
@@ -54,7 +66,7 @@ module adc_driver_model(gp, gn, outp, outn, vdd, vss);
         I(zn, o1n) <+ V(zn, o1n) / rz;
 
         // OUTPUT COMMON MODE
-        I(outp) <+ gcm * (vocm - vmid);
-        I(outn) <+ gcm * (vocm - vmid);
+        I(outp) <+ enable * gcm * (vcm - V(vocm));
+        I(outn) <+ enable * gcm * (vcm - V(vocm));
     end
 endmodule

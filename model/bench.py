@@ -34,8 +34,9 @@ xbias iref vbp vdd 0 bias
 xcore gp gn outp outn outp outn vbp vdd 0 ota_core
 """
 
+# Default mode: vocm open and pd low
 MODEL = """.model behaviour adc_driver_model {parameters}
-ndriver gp gn outp outn vdd 0 behaviour
+ndriver gp gn outp outn vocm 0 vdd 0 behaviour
 """
 
 HEAD = """* {title}
