@@ -23,7 +23,7 @@ vs- --1k-- inn o--Rin 1k---+-- gn --+                   +-- outn -----o outn --+
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, @CITIME@ on 8 cores), which ran `signoff run` on all five configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks: in every one of its 391 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The same three headers were first read in a run of `signoff run signoff/adc_driver.toml` on the same commit outside CI, whose figures are the same. The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures.
+Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, 1434 s on 8 cores, shared with other simulations), which ran `signoff run` on all five configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks: in every one of its 391 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The same three headers were first read in a run of `signoff run signoff/adc_driver.toml` outside CI, on the same circuits and layouts; its figures are the same to the last digit printed. The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures.
 
 | Row | Limit | At tt | Worst | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ make typical    # builds the tables and the layout, runs every bench at tt on th
 make test       # builds the tables and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/` (the driver over every corner with its faults F1 and F2; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took @CITIME@ in all, and every configuration ended SIGNOFF PASS.
+`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/` (the driver over every corner with its faults F1 and F2; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took 1434 s in all (23.9 min, while other simulations shared the machine), of which the driver's spec check was 961 s and the top's 188 s, and every configuration ended SIGNOFF PASS.
 
 ## Layout of the project
 

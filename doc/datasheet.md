@@ -81,7 +81,7 @@ All curves are from the three extracted blocks unless the legend says model, dra
 
 ![THD and SNR against output amplitude](dynamic_range.png)
 
-The sweep runs the fitted model at 100 kHz from 10 mVppd to 2.5 Vppd at tt and ss_hot, the corner with the worst THD. SNR is the model's output amplitude over the output noise of the noise bench's .noise run at the same corner (1 kHz to 10 MHz, 176 uVrms at tt and 212 uVrms at ss_hot), not a noise simulation of the model. By the model, THD meets the noise near 1.45 Vppd at tt (both about -69 dB) and near 1.2 Vppd at ss_hot (about -67 dB). The circles are transistor runs of the extracted core at 0.1, 1 and 2 Vppd. The model agrees within 1.1 dB at 1 Vppd, reads 3 to 5 dB low at 0.1 Vppd, where both lie below -115 dBc, and reads 9 dB (tt) and 18 dB (ss_hot) low at 2 Vppd, because the transistors start to compress before the model's limit, which is set by the ends of the DC sweep. Above about 1.5 Vppd the model's THD is therefore optimistic.
+The sweep runs the fitted model at 100 kHz from 10 mVppd to 2.5 Vppd at tt and ss_hot, the corner with the worst THD. SNR is the model's output amplitude over the output noise of the noise bench's .noise run at the same corner (1 kHz to 10 MHz, 176 uVrms at tt and 212 uVrms at ss_hot), not a noise simulation of the model. By the model, THD meets the noise near 1.45 Vppd at tt (both about -69 dB) and near 1.3 Vppd at ss_hot (about -67 dB). The circles are transistor runs of the three extracted blocks at 0.1, 1 and 2 Vppd. The model agrees within 1.1 dB at 1 Vppd, reads 1 to 3 dB low at 0.1 Vppd, where both lie below -115 dBc, and reads 9 dB (tt) and 18 dB (ss_hot) low at 2 Vppd, because the transistors start to compress before the model's limit, which is set by the ends of the DC sweep. Above about 1.5 Vppd the model's THD is therefore optimistic.
 
 ![Offset over 30 mismatch samples at tt](offset_histogram.png)
 
@@ -95,7 +95,7 @@ The table tool predicts the first-stage gain with each device's spread and the s
 
 `model/adc_driver.va` (OpenVAF, `make model`) follows the core: a first stage of transconductance gm1 and output conductance g1 with an input offset, a second stage whose input is limited softly (vlim) and then bent by a cubic (k3), with gm2 into g2 and Cc with Rz from its output back to its input. An ideal loop inside the model holds the output common mode. The model bench fits it at the corner from the transistors' loaded open loop (gain, unity-gain frequency and margin) and from a slow DC sweep of the closed loop (swing and static third harmonic at 0.35 of the swing), never at the 100 kHz, 1 Vppd point where it is compared.
 
-The fitted figures at tt and ss_hot, from `make dynamic-range`, which runs the model bench at both corners, are below. The transistors' open-loop figures are those of the loaded core, with the network on the outputs and the loop broken at gp and gn.
+The fitted figures at tt and ss_hot, from `make dynamic-range` (run on 2026-12-25 on the three extracted blocks), which runs the model bench at both corners, are below. The transistors' open-loop figures are those of the loaded core, with the network on the outputs and the loop broken at gp and gn.
 
 | Figure | tt, transistors | tt, model | ss_hot, transistors | ss_hot, model |
 |---|---|---|---|---|

@@ -77,17 +77,17 @@ We first fitted k3 to the cubic of a polynomial over 0.7 of the swing. At tt tha
 
 | Figure | Transistors, tt | Model, tt | Transistors, ss_hot | Model, ss_hot |
 |---|---|---|---|---|
-| Open-loop gain (dB) | 50.32 | 50.32 | 48.60 | 48.60 |
-| Unity-gain frequency (MHz) | 131.6 | 131.6 | 100.9 | 100.9 |
-| Static HD3 at 0.35 of the swing (dBc) | -85.07 | -85.06 | -81.73 | -81.72 |
-| Swing (V) | 1.144 | 1.144 | 1.012 | 1.012 |
-| HD3 at 100 kHz, 1 Vppd (dBc) | -80.73 | -79.61 | -73.76 | -73.78 |
+| Open-loop gain (dB) | 50.40 | 50.40 | 48.64 | 48.64 |
+| Unity-gain frequency (MHz) | 138.0 | 138.0 | 106.1 | 106.1 |
+| Static HD3 at 0.35 of the swing (dBc) | -84.99 | -84.98 | -81.46 | -81.46 |
+| Swing (V) | 1.144 | 1.144 | 1.011 | 1.011 |
+| HD3 at 100 kHz, 1 Vppd (dBc) | -80.64 | -79.57 | -73.38 | -73.60 |
 
-These are from `make dynamic-range`, which runs the model bench at tt and ss_hot on the extracted core.
+These are from `make dynamic-range` (2026-12-25), which runs the model bench at tt and ss_hot on the three extracted blocks. The fit made on the extracted core alone, with the bias and the network schematic, read 131.6 MHz and 100.9 MHz; the drawn bias runs the stages 4.6 % higher in current (supply current 1.007 mA against 0.963 mA), because its PMOS diode was narrowed (design failures, "Stage-1 tail 11 % short at ss_cold").
 
 ## Dynamic range
 
-`make dynamic-range` sweeps the fitted model from 40 dB below 1 Vppd to 2.5 Vppd at tt and ss_hot, and runs the extracted core at 0.1, 1 and 2 Vppd beside it. SNR takes the noise bench's .noise figure at each corner. The model follows the transistors within 1.1 dB at 1 Vppd and is optimistic near clipping, by 9 dB at tt and 18 dB at ss_hot at 2 Vppd. Its limit is set by the ends of the DC sweep, while the transistors start to compress well before them: at tt their incremental gain has fallen from 3.93 to 3.71 at 0.94 V of a 1.14 V swing. We tried, in a scratch copy, a limit of fitted order with a second static point at 0.85 of the swing in place of the swing itself. At tt it brought 2 Vppd within 1.2 dB, but it moved the swing to 0.93 V and 1 Vppd by 1.5 dB, and its search did not converge at ss_hot, so it was not kept. The plot marks which points are the model's.
+`make dynamic-range` sweeps the fitted model from 40 dB below 1 Vppd to 2.5 Vppd at tt and ss_hot, and runs the three extracted blocks at 0.1, 1 and 2 Vppd beside it. SNR takes the noise bench's .noise figure at each corner. The model follows the transistors within 1.1 dB at 1 Vppd and is optimistic near clipping, by 9 dB at tt and 18 dB at ss_hot at 2 Vppd. Its limit is set by the ends of the DC sweep, while the transistors start to compress well before them: at tt their incremental gain has fallen from 3.93 to 3.71 at 0.94 V of a 1.14 V swing. We tried, in a scratch copy, a limit of fitted order with a second static point at 0.85 of the swing in place of the swing itself. At tt it brought 2 Vppd within 1.2 dB, but it moved the swing to 0.93 V and 1 Vppd by 1.5 dB, and its search did not converge at ss_hot, so it was not kept. The plot marks which points are the model's.
 
 ## Planted fault F2
 
