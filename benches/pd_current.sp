@@ -22,7 +22,13 @@ vpd pd 0 {vdd}
 xdut inp inn outp outn vocm pd iref vdd 0 adc_driver
 cload outp outn 2p
 
-.tran 10n 20u
-.meas tran pd_current_ua avg par('(-i(vsup) - i(vmir))*1e6') from=15u to=20u
-.meas tran pd_iref_ua avg par('-i(vmir)*1e6') from=15u to=20u
+* In power-down the driver has no loop and no state to settle, and a
+* transient crawls on its leakage-level nodes, so the currents come from the
+* operating point.
+.control
+op
+let pd_current_ua = (-i(vsup) - i(vmir))*1e6
+let pd_iref_ua = -i(vmir)*1e6
+print pd_current_ua pd_iref_ua
+.endc
 .end

@@ -30,8 +30,8 @@ NOISE_GAIN = 5.0      # 1 + Rf / (Rs + Rin)
 # DECK PARTS
 
 TRANSISTORS = """iref vdd iref 10u
-xbias iref vbp vdd 0 bias
-xcore gp gn outp outn outp outn vbp vdd 0 ota_core
+xbias iref vbp 0 vdd 0 bias
+xcore gp gn outp outn outp outn vbp vocm 0 vdd 0 ota_core
 """
 
 # Default mode: vocm open and pd low
