@@ -175,9 +175,8 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 A review of the plan for the drawn driver and its modes found five cases, N1
-to N5. N2 and N3 belong to the drawn driver and are built; N1, N4 and N5
-belong to the modes (the vocm and power-down pins, wake and settle), which are
-not built yet, so they have no test and no run.
+to N5. N2 and N3 belong to the drawn driver, N1, N4 and N5 to the modes (the
+vocm and power-down pins, wake and settle).
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +191,11 @@ not built yet, so they have no test and no run.
      - A vocm range down to 0.45 V puts each output's negative peak at the
        stage-2 drivers' knee.
      - serious
-     - Not built: belongs to the modes.
-     - none yet
+     - The range is 0.54 V to VDD - 0.54 V, so both swing ends stay where
+       the drivers were sized.
+     - ``vocm_track`` and ``vocm_thd`` at both ends at every corner, on the
+       three extractions, in CI; ``make headroom`` with vocm open and at both
+       ends (outside CI)
    * - N2
      - psrr at 50 dB output-referred on every one of 30 samples passes or
        fails by the seed, since the feedback-factor mismatch turns part of the
@@ -224,11 +226,14 @@ not built yet, so they have no test and no run.
      - In power-down a reference that keeps flowing through rcas draws
        10 uA from the supply.
      - moderate
-     - Not built: belongs to the modes.
-     - none yet
+     - A transmission gate between the iref pin and the node of rcas and
+       mb1c's gate opens in power-down. The power-down benches feed iref from
+       a PMOS mirror on vdd and count its output current.
+     - ``pd_current_tt`` and ``pd_current`` on the three extractions, in CI
    * - N5
      - A 200 ns settle limit passes a 7 MHz loop, and a 0.8 V final value lay
        outside the 1 Vppd range.
      - moderate
-     - Not built: belongs to the modes.
-     - none yet
+     - The output steps from -0.4 V to +0.4 V and must settle within 122 uV
+       in 100 ns.
+     - ``settle`` at every corner on the three extractions, in CI

@@ -12,6 +12,8 @@ vs- --1k-- inn o--Rin 1k---+-- gn --+                   +-- outn -----o outn --+
                |           +<-Rf 8k------ outp                        |
                |   gain_network                                       |
 10 uA --> iref o--> bias --> vbp --> ota_core                         |
+               |                      ota_core (cmfb) <---------------o vocm (open: VDD/2)
+   CMOS --> pd o--> bias, ota_core: power-down                        |
                |                                                      |
       vdd, vss o: wide straps to every block                          |
                +------------------------------------------------------+
@@ -98,7 +100,7 @@ make test       # builds the tables and runs the tests
 | `tests/` | the tests, their cases in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `doc/` | datasheet, sizing report (generated), design notes and changes to the plan, design review, design failures, and the datasheet's plots with their generators |
 
-The design has no logic (no trim, clock or enable), so the check's logic items (a bench around a model, a reset test, the OpenROAD flow and a logic fault) do not apply.
+The design has no synthesised logic. Its one digital input, pd, drives one transistor-level inverter and the power-down switches, drawn by hand in the bias and the core, and there is no trim, clock or register, so the check's logic items (a bench around a model, a reset test, the OpenROAD flow and a logic fault) still do not apply.
 
 ## Design checks without rows
 

@@ -117,4 +117,4 @@ The fitted figures at tt and ss_hot, from `make dynamic-range` (run on 2026-12-2
 
 ## Logic
 
-The driver has no logic (no trim, clock or enable).
+The driver has no synthesised logic and no trim, clock or register. pd drives one transistor-level inverter in the bias and the power-down switches.

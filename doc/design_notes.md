@@ -114,3 +114,11 @@ With the bias and the gain network drawn and extracted as well (the driver's run
 `layout/ota_core.py` draws the core from the kit's PCells (161.1 um by 82.9 um, 13355 um2, by its own printout). The NMOS row holds the stage-2 drivers outside, then the error-amplifier diodes, with the stage-1 loads interdigitated between them; the input pair is two rows, ABBA over BAAB, with dummies at both ends; the PMOS sources are three rows on one vbp line; Cc and Rz are mirrored about the centre line; the CMFB error amplifier, its rhigh dividers and its capacitors stand to the right. `doc/layout.png` is drawn from the GDS by `layout/plot_layout.py`.
 
 The kit's DRC deck tests the wide-metal spacing rules only between a wide shape and a narrow one, so two wide shapes near each other pass it. `layout/kit_rules.py` measures those rules and LU.b by distance on the core, and CI runs it.
+
+## Modes
+
+vocm is the tap between the upper ten and the lower ten units of the CMFB's reference divider, so vref is half of vocm and the output common mode, sensed at half its level, follows vocm. Left open, the pin rests at VDD/2 behind five units in parallel. A PMOS switch at the top of the divider (6 um by 0.13 um) opens in power-down and cuts its current. Its on-resistance is 0.11 % of the divider at ss_hot, its worst corner, which moves the open level by under 1 mV (0.59952 V at tt against 0.6 V, schematic). We sized the one switch rather than match it with an always-on NMOS in the lower leg, because an NMOS does not track the PMOS over the corners.
+
+In power-down the bias opens a transmission gate between the iref pin and the node of rcas and mb1c's gate, pulls vbp to vdd and ngate to vss, and the core pulls o1p and o1n to vss. The gate's PMOS is five 4 um fingers, so its drop at 10 uA stays under 9 mV at ss_cold and 1.08 V. The chip's reference mirror then keeps 0.399 V across it. The o1 pull-downs are 0.5 um by 0.5 um, so they add about 0.5 fF to the drivers' gates.
+
+Planted fault F5 wires the vocm pin straight to vref. Run by hand in a copy of the project (`signoff sim signoff/adc_driver.toml vocm --corner tt`, the three extractions with the patch applied and the layout redrawn), it set the output common mode at 1.069 V with vocm driven at 0.54 V and at 1.179 V with vocm at 0.66 V, 529 mV and 519 mV above the pin. Left open, the output common mode stays at VDD/2, so only the vocm rows can catch it.

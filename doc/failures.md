@@ -87,3 +87,7 @@ The first drawn gain network failed the kit's DRC at the four corners of its pta
 The first run of the bias block's own configuration missed bias_tail_current at ss_cold, 160.6 uA against 162 uA (172.5 uA at tt, 183.5 uA at ff_hot), on the drawn bias with rcas in eight units. The single 166 um resistor read the same, so the cut was not the cause. Both mirrors lose current to channel-length modulation: at ss_cold mb1 sits at 0.29 V against mb0's 0.44 V and gives 18.4 uA for 20, and the replica tail at 0.31 V against the PMOS diode's 0.54 V carries 8.73 times the diode current for 9. The PMOS diode's fingers were narrowed to 0.95 of the tail unit (4.56 um), which lifts the ratio to 9.47 and centres the row: 180.8, 168.2 and 192.2 uA at tt, ss_cold and ff_hot (`signoff sim signoff/bias.toml bias_tail`, extracted bias).
 
 The narrower diode raised its Vsg by about 5 mV, and `make headroom` then put the cascode mb1c at 99.2 mV above Vdsat at ss_hot. rcas was shortened by 1.8 % (eight units of 20.14 um, 21.1 kohm), which moves 4 mV of the shared window from mb1 to mb1c: mb1c keeps 103.0 mV at ss_hot and mb1 103.7 mV at ff_hot and 1.08 V, and the worst device over the nine runs is the reference diode mb0 at 102.1 mV (`make headroom`, schematic).
+
+## Power-down current bench that never ended
+
+The first power-down bench took its currents from a 20 us transient, as the rest benches do. With pd high most internal nodes (the stage-1 tail, vcmfb, the iref pin behind its open transmission gate) are held only by leakage, and the transient at tt had not finished after 8.5 min of CPU, so it was stopped. In power-down there is no loop and no state to settle, so the bench now reads the currents from the operating point, which at tt takes seconds on the three extractions (4.7 nA in all, `signoff sim signoff/adc_driver.toml pd_current --corner tt`).
