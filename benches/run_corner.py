@@ -2,6 +2,7 @@
 """Run one bench deck at one or more corners outside sign-off, and print its post figures."""
 
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,15 +16,36 @@ from simulate.runner import RunError  # noqa: E402
 
 CHECKS = ROOT / "build" / "checks"
 MOST_JOBS = 4
+# Values stay plain words or numbers, because they also name the run folders.
+PARAMETER = re.compile(r"(?P<name>[A-Za-z_]\w*)=(?P<value>[\w.+-]+)")
+HEADER_PARAMETERS = {"vdd"}
 
 
-def one(deck, name, post, post_options):
+def parameter(text):
+    match = PARAMETER.fullmatch(text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=VALUE")
+    if match["name"].lower() in HEADER_PARAMETERS:
+        raise argparse.ArgumentTypeError(f"{match['name']} is set by the corner")
+    return match["name"], match["value"]
+
+
+def run_name(name, parameters):
+    return " ".join([name, *(f"{key}={value}" for key, value in parameters)])
+
+
+def folder_name(name, parameters):
+    return "_".join([name, *(f"{key}={value}" for key, value in parameters)])
+
+
+def one(deck, name, post, post_options, parameters=()):
     """What the run printed, or the reason it failed."""
     try:
         corner = corners.corner(name)
-        result = bench.run(deck, corner, CHECKS / deck.stem / name, post, post_options)
+        result = bench.run(deck, corner, CHECKS / deck.stem / folder_name(name, parameters),
+                           post, post_options, parameters=parameters)
     except (RunError, CornerError, OSError) as error:
-        return None, f"run_corner: {deck.name} at {name}: {error}"
+        return None, f"run_corner: {deck.name} at {run_name(name, parameters)}: {error}"
     return result.post, None
 
 
@@ -34,6 +56,9 @@ def main():
                          help="locked corner or crossing, repeatable")
     command.add_argument("--locked", action="store_true", help="every locked corner")
     command.add_argument("--crossings", action="store_true", help="every crossing")
+    command.add_argument("--param", type=parameter, action="append", default=[],
+                         metavar="NAME=VALUE",
+                         help="parameter added to the deck's header, repeatable")
     command.add_argument("--post", help="measure module run on the run folder")
     command.add_argument("--post-option", action="append", default=[],
                          help="option passed to the post module, repeatable")
@@ -56,16 +81,19 @@ def main():
         command.error("give --corner, --locked or --crossings")
     if not 1 <= arguments.jobs <= MOST_JOBS:
         command.error(f"--jobs is 1 to {MOST_JOBS}")
+    given = [name.lower() for name, _ in arguments.param]
+    if len(set(given)) < len(given):
+        command.error("a --param is given twice")
 
     # RUNS
     # Results are printed in the order asked, whichever run ends first. With
-    # more than one corner each result is headed by its corner, and a failed
-    # run is told in its place on stdout.
+    # more than one corner each result is headed by its corner and parameters,
+    # and a failed run is told in its place on stdout.
     deck = arguments.deck.resolve()
     names = list(dict.fromkeys(names))
     status = 0
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        runs = [pool.submit(one, deck, name, arguments.post, arguments.post_option)
+        runs = [pool.submit(one, deck, name, arguments.post, arguments.post_option, arguments.param)
                 for name in names]
         for name, run in zip(names, runs):
             printed, failed = run.result()
@@ -76,7 +104,7 @@ def main():
                 if failed:
                     print(failed, file=sys.stderr)
             else:
-                print(f"corner = {name}")
+                print(f"corner = {run_name(name, arguments.param)}")
                 print(f"run failed: {failed}" if failed else printed.rstrip("\n"))
                 print(flush=True)
     return status

@@ -13,6 +13,10 @@ from simulate.runner import RunError
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "adc_driver.toml"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+# Every deck sees these, so that a bench can test them in an .if. vocm_end
+# picks where a bench drives vocm: 0 leaves the pin open, -1 and 1 are the
+# bottom and top of its range.
+DEFAULT_PARAMETERS = {"vocm_end": "0"}
 
 
 @dataclass
@@ -65,7 +69,7 @@ def library_cells(path=CONFIG):
     return cells
 
 
-def header(corner, kit, options):
+def header(corner, kit, options, parameters=()):
     models = kit / "models"
     lines = [
         f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
@@ -74,7 +78,10 @@ def header(corner, kit, options):
     ]
     if options:
         lines.append(f".option {options}")
-    return lines + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    given = {name.lower() for name, _ in parameters}
+    defaults = [(name, value) for name, value in DEFAULT_PARAMETERS.items() if name not in given]
+    return lines + [f".param {name}={value}" for name, value in [*defaults, *parameters]]
 
 
 def deck_body(deck):
@@ -91,11 +98,11 @@ def deck_body(deck):
     return lines[0], body
 
 
-def write_deck(deck, corner, folder, kit, path=CONFIG):
+def write_deck(deck, corner, folder, kit, path=CONFIG, parameters=()):
     title, body = deck_body(deck)
     options = config(path).get("spice", {}).get("options", "")
     text = [f"{title}, {corner.name} ({corner})"]
-    text += header(corner, kit, options)
+    text += header(corner, kit, options, parameters)
     text += [f".include {cell}" for cell in library_cells(path)]
     text += body
     (folder / "run.sp").write_text("\n".join(text) + "\n")
@@ -112,13 +119,16 @@ def post(module, folder, options=()):
     return done.stdout
 
 
-def run(deck, corner, folder, post_module=None, post_options=(), outputs=()):
-    """Run a bench deck at a corner in a fresh folder, then its post if it has one."""
+def run(deck, corner, folder, post_module=None, post_options=(), outputs=(), parameters=()):
+    """Run a bench deck at a corner in a fresh folder, then its post if it has one.
+
+    parameters are (name, value) pairs, each added to the header as a .param line.
+    """
     kit = kit_root()
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    write_deck(Path(deck), corner, folder, kit)
+    write_deck(Path(deck), corner, folder, kit, parameters=parameters)
     log = runner.run(folder, "run.sp", init=kit_init(kit), outputs=outputs, log="run.log")
     printed = post(post_module, folder, post_options) if post_module else ""
     return Result(folder, log, printed)

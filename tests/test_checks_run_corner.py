@@ -36,6 +36,14 @@ def test_header_for_corner(tmp_path):
     assert ".param vdd=1.08" in lines
 
 
+def test_header_sets_vocm_end_unless_given(tmp_path):
+    corner = corners.corner("tt")
+    assert ".param vocm_end=0" in bench.header(corner, tmp_path, "")
+    lines = bench.header(corner, tmp_path, "", [("vocm_end", "-1"), ("step", "2")])
+    assert lines[-2:] == [".param vocm_end=-1", ".param step=2"]
+    assert ".param vocm_end=0" not in lines
+
+
 def test_header_for_crossing(tmp_path):
     lines = bench.header(corners.corner("ss_bcs"), tmp_path, "")
     assert f".lib {tmp_path / 'models' / 'cornerCAP.lib'} cap_bcs" in lines
@@ -92,3 +100,29 @@ def test_corners_print_in_order_and_a_failure_counts(monkeypatch, capsys, tmp_pa
     assert printed[1].startswith("run failed: run_corner: op.sp at tt:")
     assert printed[3] == "corner = ff_wcs"
     assert (tmp_path / "op" / "ff_wcs" / "run.log").is_file()
+
+
+def test_param_reaches_the_header_and_names_the_run(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(run_corner, "CHECKS", tmp_path)
+    monkeypatch.setattr(bench.runner, "run", lambda folder, deck, **options: "")
+    monkeypatch.setattr(sys, "argv", ["run_corner", str(ROOT / "benches" / "op.sp"), "--corner", "tt",
+                                      "--corner", "ss_hot", "--param", "vocm_end=-1"])
+    assert run_corner.main() == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "corner = tt vocm_end=-1"
+    assert printed[3] == "corner = ss_hot vocm_end=-1"
+    deck = (tmp_path / "op" / "ss_hot_vocm_end=-1" / "run.sp").read_text().splitlines()
+    header = deck[:deck.index(next(line for line in deck if line.startswith(".include")))]
+    assert ".param vocm_end=-1" in header and ".param vocm_end=0" not in deck
+
+
+@pytest.mark.parametrize("given", [["vdd=1.3"], ["vocm_end"], ["vocm_end=0", "vocm_end=1"],
+                                   ["vocm_end=../x"]])
+def test_bad_param_is_refused(monkeypatch, tmp_path, given):
+    monkeypatch.setattr(run_corner, "CHECKS", tmp_path)
+    options = [word for value in given for word in ("--param", value)]
+    monkeypatch.setattr(sys, "argv", ["run_corner", "benches/op.sp", "--corner", "tt", *options])
+    with pytest.raises(SystemExit) as error:
+        run_corner.main()
+    assert error.value.code == 2
+    assert not any(tmp_path.iterdir())
