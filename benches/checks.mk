@@ -21,12 +21,16 @@ stage2-hd3:
 	cat $(CHECKS_DIR)/stage2_hd3.part; \
 	[ $$status -eq 0 ] && mv $(CHECKS_DIR)/stage2_hd3.part $(CHECKS_DIR)/stage2_hd3.txt
 
+# headroom runs with vocm open (vocm_end 0), then driven at the bottom (-1)
+# and the top (1) of its range.
 headroom:
 	@mkdir -p $(CHECKS_DIR)
 	@rm -f $(CHECKS_DIR)/headroom.txt $(CHECKS_DIR)/headroom.part
 	@status=0; \
-	$(RUN_CORNER) benches/headroom.sp --locked --crossings --jobs $(CHECK_JOBS) \
-	  --post measure.headroom > $(CHECKS_DIR)/headroom.part || status=1; \
+	for end in 0 -1 1; do \
+	  $(RUN_CORNER) benches/headroom.sp --locked --crossings --param vocm_end=$$end \
+	    --jobs $(CHECK_JOBS) --post measure.headroom >> $(CHECKS_DIR)/headroom.part || status=1; \
+	done; \
 	$(PYTHON) -m measure.headroom --summary $(CHECKS_DIR)/headroom.part \
 	  > $(CHECKS_DIR)/headroom.summary || status=1; \
 	cat $(CHECKS_DIR)/headroom.summary >> $(CHECKS_DIR)/headroom.part; \

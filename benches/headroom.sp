@@ -9,10 +9,18 @@ vcm cm 0 0.25
 rsp cm inp 1k
 rsn cm inn 1k
 
+* VOCM
+* Open unless vocm_end, which the header always sets, picks an end of the range.
+.if (vocm_end == -1)
+vvocm vocm 0 0.54
+.elseif (vocm_end == 1)
+vvocm vocm 0 {vdd-0.54}
+.endif
+
 xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
 cload outp outn 2p
 
-.save v(vdd) v(outp) v(outn) v(xdut.xcore.o1p) v(xdut.xcore.o1n)
+.save v(vdd) v(vocm) v(outp) v(outn) v(xdut.xcore.o1p) v(xdut.xcore.o1n)
 
 .control
 * Device values are read after the transient, at its last point, so they
@@ -20,11 +28,12 @@ cload outp outn 2p
 tran 10n 20u
 let last = length(time) - 1
 let rest_vdd = v(vdd)[last]
+let rest_vocm = v(vocm)[last]
 let rest_outp = v(outp)[last]
 let rest_outn = v(outn)[last]
 let rest_o1p = v(xdut.xcore.o1p)[last]
 let rest_o1n = v(xdut.xcore.o1n)[last]
-print rest_vdd rest_outp rest_outn rest_o1p rest_o1n > rest.txt
+print rest_vdd rest_vocm rest_outp rest_outn rest_o1p rest_o1n > rest.txt
 
 * NMOS
 foreach device xbias.xmb0 xbias.xmb1c xbias.xmb1 xcore.xstage1.xldp1 xcore.xstage1.xldp2 xcore.xstage1.xldp3 xcore.xstage1.xldp4 xcore.xstage1.xldp5 xcore.xstage1.xldp6 xcore.xstage1.xldp7 xcore.xstage1.xldp8 xcore.xstage1.xldp9 xcore.xstage1.xldn1 xcore.xstage1.xldn2 xcore.xstage1.xldn3 xcore.xstage1.xldn4 xcore.xstage1.xldn5 xcore.xstage1.xldn6 xcore.xstage1.xldn7 xcore.xstage1.xldn8 xcore.xstage1.xldn9 xcore.xstage2.xdrvp xcore.xstage2.xdrvn xcore.xcmfb.xdcm1 xcore.xcmfb.xdcm2 xcore.xcmfb.xdcm3 xcore.xcmfb.xdref1 xcore.xcmfb.xdref2 xcore.xcmfb.xdref3

@@ -13,8 +13,16 @@ CELLS = Path(__file__).resolve().parents[1] / "cells"
 TOP = "adc_driver"
 KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 PARAMETERS = ("vgs", "vds", "vdss", "ids", "gm")
-REST = ("rest_vdd", "rest_outp", "rest_outn", "rest_o1p", "rest_o1n")
+REST = ("rest_vdd", "rest_vocm", "rest_outp", "rest_outn", "rest_o1p", "rest_o1n")
 LOW_MARGIN = 0.1  # V
+
+# Power-down switches, by cell, are left out, because none is meant to saturate:
+# with pd low the transmission gate conducts in triode and the others are off.
+SWITCHES = {
+    "bias": {"xminvn", "xminvp", "xmtgn", "xmtgp", "xmoffp", "xmoffn"},
+    "stage2": {"xpdp", "xpdn"},
+    "cmfb": {"xsw"},
+}
 
 # Limits of the rest state, as in the start-up bench.
 REST_CM_LIMIT = 25e-3  # V
@@ -27,8 +35,8 @@ DEVICE_LINE = re.compile(
     r"\[(?P<parameter>\w+)\] = (?P<value>\S+)"
 )
 REST_LINE = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
-RESULT_LINE = re.compile(r"(?P<name>corner|run failed|worst_margin_mv|worst_device|low_count)"
-                         r"(?: = |: )(?P<value>.+)")
+RESULT_LINE = re.compile(r"(?P<name>corner|run failed|worst_margin_mv|worst_device|low_count"
+                         r"|low_devices)(?: = |: )(?P<value>.+)")
 
 
 @dataclass
@@ -141,18 +149,18 @@ def _subcircuits(folder):
     return cells
 
 
-def expected_devices(folder=CELLS, top=TOP):
-    """Every kit MOS instance below the top cell, as path -> type, in netlist order."""
+def _walk(folder, top):
+    """(path, cell, instance, type) of each kit MOS instance below the top, in netlist order."""
     cells = _subcircuits(folder)
     if top not in cells:
         raise MeasureError(f"{folder}: no subcircuit {top}")
-    devices = {}
+    devices = []
 
     def walk(cell, prefix):
         for name, subcircuit in cells[cell]:
             path = prefix + name
             if subcircuit in KIT_MOS:
-                devices[path] = KIT_MOS[subcircuit]
+                devices.append((path, cell, name, KIT_MOS[subcircuit]))
             elif subcircuit in cells:
                 walk(subcircuit, path + ".")
 
@@ -160,7 +168,27 @@ def expected_devices(folder=CELLS, top=TOP):
     return devices
 
 
-def check(devices, rest, expected):
+def mos_devices(folder=CELLS, top=TOP):
+    """Every kit MOS instance below the top cell, as path -> type, in netlist order."""
+    return {path: kind for path, _, _, kind in _walk(folder, top)}
+
+
+def switches(folder=CELLS, top=TOP):
+    return {path for path, cell, name, _ in _walk(folder, top) if name in SWITCHES.get(cell, ())}
+
+
+def expected_devices(folder=CELLS, top=TOP):
+    """The kit MOS instances that the bench must print, which are all but the switches."""
+    return {path: kind for path, cell, name, kind in _walk(folder, top)
+            if name not in SWITCHES.get(cell, ())}
+
+
+def check(devices, rest, expected, left_out=frozenset()):
+    printed_switches = sorted(set(devices) & set(left_out))
+    if printed_switches:
+        raise MeasureError(f"switches printed: {', '.join(printed_switches)}; "
+                           "a switch has no saturation margin to check")
+
     printed = {name: device.type for name, device in devices.items()}
     if printed != expected:
         missing = sorted(set(expected) - set(printed))
@@ -172,11 +200,13 @@ def check(devices, rest, expected):
             f"extra {extra or 'none'}, wrong type {wrong or 'none'}"
         )
 
-    common = (rest["rest_outp"] + rest["rest_outn"]) / 2 - rest["rest_vdd"] / 2
+    # The loop sets the output CM to vocm, open or driven.
+    common = (rest["rest_outp"] + rest["rest_outn"]) / 2 - rest["rest_vocm"]
     differential = rest["rest_outp"] - rest["rest_outn"]
     if abs(common) > REST_CM_LIMIT or abs(differential) > REST_DM_LIMIT:
         raise MeasureError(
-            f"driver is not at rest: output CM {common * 1e3:.1f} mV from VDD/2, "
+            f"driver is not at rest: output CM {common * 1e3:.1f} mV from vocm "
+            f"({rest['rest_vocm']:.3f} V), "
             f"differential {differential * 1e3:.1f} mV"
         )
 
@@ -190,7 +220,7 @@ def check(devices, rest, expected):
                 )
 
 
-def table(devices, label=None):
+def table(devices, label=None, vocm=None):
     heading = (
         f"{'device':<24} {'type':<4} {'|Vgs| V':>8} {'|Vds| V':>8} {'Vdsat V':>8} "
         f"{'margin mV':>10} {'gm/ID':>6} {'2ID/gm V':>9} {'ID uA':>8}"
@@ -207,8 +237,10 @@ def table(devices, label=None):
 
     ranked = sorted(devices, key=lambda device: device.margin)
     low = [device.path for device in ranked if device.margin < LOW_MARGIN]
+    lines.append("")
+    if vocm is not None:
+        lines.append(f"vocm_v = {vocm:.3f}")
     lines += [
-        "",
         f"worst_margin_mv = {ranked[0].margin * 1e3:.1f}",
         f"worst_device = {ranked[0].path}",
         f"low_count = {len(low)}",
@@ -240,13 +272,14 @@ def summary(path):
     if not runs:
         raise MeasureError(f"{path}: no corner line")
 
-    heading = f"{'run':<18} {'worst device':<24} {'margin mV':>10} {'low':>4}"
+    width = max(18, *(len(run["corner"]) for run in runs))
+    heading = f"{'run':<{width}} {'worst device':<24} {'margin mV':>10} {'low':>4}"
     lines = [heading, "-" * len(heading)]
     failed = []
     for run in runs:
         if "run failed" in run:
             failed.append(run["corner"])
-            lines.append(f"{run['corner']:<18} failed: {run['run failed']}")
+            lines.append(f"{run['corner']:<{width}} failed: {run['run failed']}")
             continue
         missing = [key for key in ("worst_margin_mv", "worst_device", "low_count") if key not in run]
         if missing:
@@ -258,10 +291,14 @@ def summary(path):
                                f"{run['worst_margin_mv']!r} is not a number") from None
         if not math.isfinite(run["margin"]):
             raise MeasureError(f"{path}: {run['corner']} worst_margin_mv is not finite")
-        lines.append(f"{run['corner']:<18} {run['worst_device']:<24} {run['margin']:10.1f} "
+        lines.append(f"{run['corner']:<{width}} {run['worst_device']:<24} {run['margin']:10.1f} "
                      f"{run['low_count']:>4}")
 
     done = [run for run in runs if "margin" in run]
+    for run in done:
+        if "low_devices" in run:
+            lines.append(f"under {LOW_MARGIN * 1e3:.0f} mV at {run['corner']}: "
+                         f"{run['low_devices']}")
     if done:
         worst = min(done, key=lambda run: run["margin"])
         lines.append(f"worst over {len(done)} runs: {worst['worst_device']} at {worst['corner']}, "
@@ -285,12 +322,12 @@ def main(arguments):
         devices = read_devices(folder / "devices.txt")
         rest = read_rest(folder / "rest.txt")
         expected = expected_devices()
-        check(devices, rest, expected)
+        check(devices, rest, expected, switches())
     except MeasureError as error:
         print(f"measure.headroom: error: {error}", file=sys.stderr)
         return 1
     ordered = [devices[name] for name in expected]
-    print("\n".join(table(ordered, arguments.label)))
+    print("\n".join(table(ordered, arguments.label, rest["rest_vocm"])))
     return 0
 
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError
-from measure.headroom import expected_devices, read_devices, read_rest
+from measure.headroom import (SWITCHES, expected_devices, mos_devices, read_devices, read_rest,
+                              switches)
 
 ROOT = Path(__file__).resolve().parents[1]
 VDS, VGS, VDSS = 0.6, 0.4, 0.15
@@ -24,8 +25,8 @@ def device_lines(devices, skip=None, replace=None):
     return "\n".join(lines) + "\n"
 
 
-def rest_lines(vdd=1.2, outp=VDS, outn=VDS, o1p=VGS, o1n=VGS):
-    values = {"rest_vdd": vdd, "rest_outp": outp, "rest_outn": outn,
+def rest_lines(vdd=1.2, vocm=VDS, outp=VDS, outn=VDS, o1p=VGS, o1n=VGS):
+    values = {"rest_vdd": vdd, "rest_vocm": vocm, "rest_outp": outp, "rest_outn": outn,
               "rest_o1p": o1p, "rest_o1n": o1n}
     return "\n".join(f"{name} = {value:e}" for name, value in values.items()) + "\n"
 
@@ -75,6 +76,23 @@ def test_deck_probes_every_device():
     assert probed == expected_devices()
 
 
+def test_switches_alone_are_left_out():
+    left_out = switches()
+    assert len(left_out) == sum(len(names) for names in SWITCHES.values()) == 9
+    assert set(mos_devices()) - set(expected_devices()) == left_out
+
+
+def test_walk_leaves_out_a_switch_by_its_cell(tmp_path):
+    (tmp_path / "top.spice").write_text(
+        ".subckt top a b\nxbias a b bias\nxother a b other\n.ends top\n"
+        ".subckt bias a b\nxmtgp a b 0 0 sg13_lv_pmos w=1u\n"
+        "xmb0 a b 0 0 sg13_lv_nmos w=1u\n.ends bias\n"
+        ".subckt other a b\nxmtgp a b 0 0 sg13_lv_pmos w=1u\n.ends other\n"
+    )
+    assert expected_devices(tmp_path, "top") == {"xbias.xmb0": "nmos", "xother.xmtgp": "pmos"}
+    assert switches(tmp_path, "top") == {"xbias.xmtgp"}
+
+
 # PARSING
 
 def test_good_files(run_folder, post):
@@ -115,6 +133,12 @@ def test_missing_device_fails(run_folder, post):
     assert_fails(result, "missing ['xcore.xcmfb.xtail']")
 
 
+def test_printed_switch_fails(run_folder, post):
+    devices = expected_devices() | {"xcore.xcmfb.xsw": "pmos"}
+    result = post("measure.headroom", run_folder(devices=device_lines(devices)))
+    assert_fails(result, "switches printed: xcore.xcmfb.xsw")
+
+
 def test_empty_file_fails(run_folder, post):
     assert_fails(post("measure.headroom", run_folder(devices="\n")), "file is empty")
 
@@ -132,6 +156,14 @@ def test_rest_file_incomplete_fails(tmp_path):
 def test_not_at_rest_fails(run_folder, post):
     rest = rest_lines(outp=0.7, outn=0.7)
     assert_fails(post("measure.headroom", run_folder(rest=rest)), "not at rest")
+
+
+def test_rest_is_judged_against_vocm(run_folder, post):
+    result = post("measure.headroom", run_folder(rest=rest_lines(vdd=1.32, vocm=VDS)))
+    assert result.returncode == 0, result.stderr
+    assert f"vocm_v = {VDS:.3f}" in result.stdout
+    rest = rest_lines(vdd=1.2, vocm=0.54)
+    assert_fails(post("measure.headroom", run_folder(rest=rest)), "output CM 60.0 mV from vocm")
 
 
 def test_values_from_another_point_fail(run_folder, post):
@@ -167,6 +199,16 @@ def test_summary_names_the_worst_run(cases, post):
     assert re.fullmatch(r"tt +xbias\.xmb1 +139\.5 +0", lines[2])
     assert re.fullmatch(r"ss_hot +xbias\.xmb1c +90\.6 +1", lines[3])
     assert lines[-1].startswith("worst over 2 runs: xbias.xmb1c at ss_hot, 90.6 mV")
+
+
+def test_summary_names_runs_by_their_parameters(cases, post):
+    result = post("measure.headroom", "--summary", cases / "headroom_printout_vocm.txt")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert re.fullmatch(r"ff_hot_lowvdd vocm_end=-1 +xbias\.xmb1 +103\.7 +0", lines[2])
+    assert re.fullmatch(r"ss_cold vocm_end=1 +xcore\.xcmfb\.xtail +95\.0 +1", lines[3])
+    assert lines[4] == "under 100 mV at ss_cold vocm_end=1: xcore.xcmfb.xtail"
+    assert lines[5].startswith("worst over 2 runs: xcore.xcmfb.xtail at ss_cold vocm_end=1, 95.0")
 
 
 def test_summary_with_a_failed_run_fails(cases, post):
