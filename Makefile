@@ -51,8 +51,9 @@ dynamic-range: lut layout model
 
 # DESIGN CHECKS WITHOUT ROWS
 # make stage2-hd3 (open-loop HD3 of stage 2 at the five locked corners),
-# make headroom (|Vds| - Vdsat of every device at the five corners and the
-# four crossings) and make crossings (the shortest bench of each block at the
+# make headroom (|Vds| - Vdsat of every device but the power-down switches,
+# at the five corners and the four crossings, with vocm open and at both ends
+# of its range) and make crossings (the shortest bench of each block at the
 # crossings, outside CI)
 include benches/checks.mk
 

@@ -219,9 +219,10 @@ vocm and power-down pins, wake and settle).
        resistor was shortened by 1.8 % to give it back (design failures,
        "Stage-1 tail 11 % short at ss_cold").
      - ``function_tt`` on the three extractions and ``network_ratio_mismatch``
-       in CI; ``make headroom`` (nine runs, schematic, outside CI): worst
+       in CI; ``make headroom`` (27 runs, schematic, outside CI): worst
        device the reference diode mb0 at 102.1 mV above Vdsat at ff_hot,
-       mb1c 103.0 mV at ss_hot
+       mb1c 102.9 mV at ss_hot, with the power-down switches in place and
+       vocm open and at both ends
    * - N4
      - In power-down a reference that keeps flowing through rcas draws
        10 uA from the supply.

@@ -64,7 +64,7 @@ Planted faults, each a patch applied to a copy: F1 (CMFB inputs exchanged) faile
 
 The stochastic tables predict a first-stage gain of 27.46 dB at tt (sizing report, "Gain of stage1"), and ngspice reads 27.17 dB on average over 30 mismatch samples inside the whole amplifier. `make lut` built all 14 tables (sg13_lv NMOS and PMOS at seven process and temperature conditions, 100 mismatch samples a point) in 3 min 4 s of wall time on 8 cores, using 1274 s of CPU (user plus system), while other simulations shared the machine.
 
-`make headroom` (schematic, outside CI, after the last change to the bias) keeps every device 100 mV or more above Vdsat at the five corners and the four crossings; the least is the reference diode mb0 at 102.1 mV at ff_hot, and the mirror cascode mb1c keeps 103.0 mV at ss_hot.
+`make headroom` (schematic, outside CI, on 2026-12-25 with the power-down switches in place) keeps every device of the amplifier 100 mV or more above Vdsat at the five corners and the four crossings, each with vocm open and driven at 0.54 V and at VDD - 0.54 V (27 runs); the least is the reference diode mb0 at 102.1 mV at ff_hot, the mirror cascode mb1c keeps 102.9 mV at ss_hot, and the least outside the bias is the CMFB diode xdcm1 at 104.0 mV at ff_hot with 1.08 V. The nine power-down switches are left out of the check, because a switch is never meant to be in saturation.
 
 The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum over the corners, the pins and their places, and the main curves. The placed top and the drawn core, from `layout/plot_layout.py`:
 
@@ -107,7 +107,7 @@ The design has no synthesised logic. Its one digital input, pd, drives one trans
 | Command | What it runs |
 |---|---|
 | `make stage2-hd3` | stage 2 open loop into its real load, 0.25 V peak a side at 100 kHz, at the five locked corners |
-| `make headroom` | abs(Vds) - Vdsat of every device of the amplifier at rest, at the five locked corners and the four crossings; flags any under 100 mV |
+| `make headroom` | abs(Vds) - Vdsat of every device of the amplifier at rest (the power-down switches aside), at the five locked corners and the four crossings, with vocm open and at both ends of its range; flags any under 100 mV |
 | `make crossings` | the shortest bench of each block at the four crossings (ff hot at 1.08 V, ss cold at 1.32 V, ss with bcs passives, ff with wcs passives), against the rows; outside CI, results in the design notes, section "Crossings" |
 | `make layout` | draws the three blocks and the top to `build/gds/`, and the top's LEF to `build/lef/adc_driver.lef` |
 | `python -m tiledlut intrinsic` | gds/ID and gm/gds against length from the tables |
