@@ -22,6 +22,12 @@ vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 8u {vdd} 8.001u 0)
 xdut inp inn outp outn vocm pd iref vdd 0 adc_driver
 cload outp outn 2p
 
+* In power-down at the cold corners the extracted netlist holds nodes that
+* only leakage and parasitic capacitance tie down, and the transient then
+* stalls on timestep too small. A 1 Tohm shunt on every node holds them; it
+* draws 1 pA a volt, far below any current that sets the wake.
+.option rshunt=1e12
+
 .control
 tran 1n 16u 0 5n
 let vod = v(outp) - v(outn)
