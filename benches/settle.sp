@@ -26,5 +26,17 @@ meas tran settle_end when error=band fall=last from=2u to=5u
 let settle_ns = (settle_end - 2u)*1e9
 meas tran error_end find error at=5u
 print start final error_end settle_ns
+
+* WAVEFORM FOR THE DATASHEET
+* Only the points from 1.9 us on are written. The slice needs a time vector
+* of its own as its scale, because the plot's scale keeps every point.
+let first = floor(length(time)*mean(time lt 1.9u) + 0.5)
+let last = length(time) - 1
+let step_time = time[first,last]
+let step_vod = vod[first,last]
+setscale step_vod step_time
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat step_vod
 .endc
 .end

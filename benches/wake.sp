@@ -33,5 +33,10 @@ meas tran wake_end when error=band fall=last from=8u to=16u
 let wake_us = (wake_end - 8u)*1e6
 meas tran error_end find error at=16u
 print final first_final error_end wake_us
+
+* WAVEFORM FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat vod v(pd)
 .endc
 .end
