@@ -26,15 +26,26 @@ LOOP_CORNER = "ff_hot"
 SPECTRUM_CORNERS = ("tt", "ss_hot")
 OFFSET_CORNER = "tt"
 OFFSET_SAMPLES = 30
+WAKE_CORNERS = ("tt", "ss_hot")
+SETTLE_CORNERS = ("tt", "ss_hot")
 
 F0 = 100e3  # Hz, the tran bench's tone
 HIGHEST = 9  # harmonics in THD, as the tran post
 SPECTRUM_TOP = 1.05e6  # Hz
 SPECTRUM_FLOOR = -160  # dBc
 
+# As the wake and settle benches measure them
+BAND = 122e-6  # V
+WAKE_AT = 8e-6  # s, pd falls for the later wake
+WAKE_FINAL = (15e-6, 16e-6)  # s
+STEP_AT = 2e-6  # s
+SETTLE_FINAL = (4.8e-6, 5e-6)  # s
+SETTLE_FLOOR = 1e-7  # V
+
 # A plotted figure that strays further than this from what its bench printed
 # means the curve and the printout are not from the same run.
-AGREEMENT = {"bw_mhz": 0.05, "pm_dm_deg": 0.1, "pm_cm_deg": 0.1, "thd_db": 0.05}
+AGREEMENT = {"bw_mhz": 0.05, "pm_dm_deg": 0.1, "pm_cm_deg": 0.1, "thd_db": 0.05,
+             "wake_us": 0.005, "settle_ns": 0.05}
 
 BLOCKS = ("bias", "ota_core", "gain_network")
 SIZE = (6.4, 4.0)  # inches
@@ -176,6 +187,47 @@ def offsets(folders):
     return np.array([printed(folder / "run.log", "vos_mv") for folder in folders])
 
 
+def wake(folder):
+    """Time, differential output, pd, final value and the later wake's time in s of one wake run."""
+    table = read_wrdata(Path(folder) / "wake.dat", "time", ["vod", "v(pd)"])
+    time, output = table.scale, table["vod"]
+    final = average(table, output, *WAKE_FINAL)
+    return time, output, table["v(pd)"], final, last_fall(table, abs(output - final), WAKE_AT) - WAKE_AT
+
+
+def settling(folder):
+    """Time after the step, settling error and settling time in s of one settle run."""
+    table = read_wrdata(Path(folder) / "settle.dat", "step_time", ["step_vod"])
+    if table.scale[0] > STEP_AT:
+        raise MeasureError(f"{table.path}: starts at {table.scale[0]:g} s, after the step at {STEP_AT:g} s")
+    output = table["step_vod"]
+    error = abs(output - average(table, output, *SETTLE_FINAL))
+    return table.scale - STEP_AT, error, last_fall(table, error, STEP_AT) - STEP_AT
+
+
+def average(table, values, start, stop):
+    """Trapezoidal mean over the points from start to stop, as meas avg takes it."""
+    if table.scale[-1] < stop:
+        raise MeasureError(f"{table.path}: ends at {table.scale[-1]:g} s, before {stop:g} s")
+    keep = (table.scale >= start) & (table.scale <= stop)
+    time, kept = table.scale[keep], values[keep]
+    if len(time) < 2:
+        raise MeasureError(f"{table.path}: fewer than two points from {start:g} s to {stop:g} s")
+    return float(np.sum((kept[1:] + kept[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0]))
+
+
+def last_fall(table, error, start):
+    """Last fall of the error through BAND after start, as meas when ... fall=last."""
+    keep = table.scale >= start
+    time, error = table.scale[keep], error[keep]
+    falls = np.nonzero((error[:-1] > BAND) & (error[1:] <= BAND))[0]
+    if len(falls) == 0:
+        raise MeasureError(f"{table.path}: the error never falls through {BAND * 1e6:g} uV after {start:g} s")
+    k = falls[-1]
+    share = (error[k] - BAND) / (error[k] - error[k + 1])
+    return float(time[k] + share * (time[k + 1] - time[k]))
+
+
 # PLOTS
 
 def save(figure, path):
@@ -284,11 +336,77 @@ def plot_offset(runs, out):
     return save(figure, Path(out) / "offset_histogram.png")
 
 
+def plot_wake(runs, out):
+    figure, ((whole, zoom), (pd_whole, pd_zoom)) = plt.subplots(
+        2, 2, sharex="col", figsize=SIZE, gridspec_kw={"height_ratios": (3, 1), "width_ratios": (3, 2)})
+    figures = []
+    for number, corner in enumerate(WAKE_CORNERS):
+        folder = run_folder(runs, "wake", corner)
+        time, output, pd, _, later = wake(folder)
+        bench_value = printed(folder / "run.log", "wake_us")
+        agree("wake_us", later * 1e6, bench_value, folder / "run.log")
+        figures.append(bench_value)
+
+        color = f"C{number}"
+        for axes in (whole, zoom):
+            axes.plot(time * 1e6, output, color=color, linewidth=1)
+            axes.axvline(WAKE_AT * 1e6 + bench_value, color=color, linestyle=":", linewidth=1)
+        for axes in (pd_whole, pd_zoom):
+            axes.plot(time * 1e6, pd, color=color, linewidth=1)
+        zoom.plot([], [], color=color, label=f"{corner}, {bench_value:.3f} us")
+
+    # The later wake is short beside the run, so it is shown again on its own.
+    span = max(3 * max(figures), 0.5)  # us
+    pd_zoom.set_xlim(WAKE_AT * 1e6 - 0.1 * span, WAKE_AT * 1e6 + span)
+    pd_whole.set_xlim(0, time[-1] * 1e6)
+
+    whole.set_title("Wake from power-down, extracted blocks", loc="left")
+    zoom.set_title("later wake, to 122 uV", fontsize="medium")
+    whole.set_ylabel("output (V)")
+    pd_whole.set_ylabel("pd (V)")
+    for axes in (pd_whole, pd_zoom):
+        axes.set_xlabel("time (us)")
+    zoom.legend(loc="lower right", fontsize="small")
+    for axes in (whole, zoom, pd_whole, pd_zoom):
+        axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    return save(figure, Path(out) / "wake.png")
+
+
+def plot_settling(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    figures = []
+    for number, corner in enumerate(SETTLE_CORNERS):
+        folder = run_folder(runs, "settle", corner)
+        time, error, settle = settling(folder)
+        bench_value = printed(folder / "run.log", "settle_ns")
+        agree("settle_ns", settle * 1e9, bench_value, folder / "run.log")
+        figures.append(bench_value)
+
+        color = f"C{number}"
+        after = time >= 0
+        axes.semilogy(time[after] * 1e9, np.maximum(error[after], SETTLE_FLOOR), color=color, linewidth=1,
+                      label=f"{corner}, {bench_value:.1f} ns")
+        axes.axvline(bench_value, color=color, linestyle=":", linewidth=1)
+
+    axes.axhspan(SETTLE_FLOOR, BAND, color="0.9", label="within 122 uV")
+    axes.axhline(BAND, color="0.5", linewidth=0.8)
+    axes.set_title("Settling of a -0.4 V to +0.4 V step, extracted blocks")
+    axes.set_xlabel("time after the step (ns)")
+    axes.set_ylabel("|output - final| (V)")
+    axes.set_xlim(0, max(2 * max(figures), 100))
+    axes.set_ylim(SETTLE_FLOOR, 2)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper right", fontsize="small")
+    figure.tight_layout()
+    return save(figure, Path(out) / "settling.png")
+
+
 def main(arguments):
     # A failed run leaves the previous PNGs as they were, never a mix of old and new.
     parts = []
     try:
-        for plot in (plot_closed_loop, plot_loop_gain, plot_spectrum, plot_offset):
+        for plot in (plot_closed_loop, plot_loop_gain, plot_spectrum, plot_offset, plot_wake, plot_settling):
             parts.append(plot(arguments.runs, arguments.out))
     except MeasureError as error:
         for part in parts:

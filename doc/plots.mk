@@ -26,4 +26,8 @@ plots: layout
 	$(call plot_run,tran,tt,1)
 	$(call plot_run,tran,ss_hot,1)
 	$(call plot_run,offset,tt,$(PLOT_JOBS))
+	$(call plot_run,wake,tt,1)
+	$(call plot_run,wake,ss_hot,1)
+	$(call plot_run,settle,tt,1)
+	$(call plot_run,settle,ss_hot,1)
 	$(PYTHON) doc/plot_curves.py --runs $(PLOT_RUNS) --out doc

@@ -159,3 +159,113 @@ def test_offset_histogram_png(tmp_path, good, monkeypatch):
     png = plot_curves.plot_offset(good, tmp_path)
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert png.stat().st_size < plot_curves.MAX_BYTES
+
+
+# WAKE
+
+def test_wake_typed_in(good):
+    folder = plot_curves.run_folder(good, "wake", "tt")
+    time, output, pd, final, later = plot_curves.wake(folder)
+    assert len(time) == len(output) == len(pd) == 16
+    assert final == pytest.approx(0.4, abs=1e-12)
+
+    # The error dips under the band at 8.2 us and leaves it again, so the later fall counts.
+    assert later == pytest.approx(0.3e-6, rel=1e-9)
+    assert plot_curves.printed(folder / "run.log", "wake_us") == pytest.approx(later * 1e6, abs=1e-9)
+
+
+def test_wake_garbled_fails(garbled):
+    folder = plot_curves.run_folder(garbled, "wake", "tt")
+    with pytest.raises(MeasureError, match=r"wake.dat:14: '3.99756OOOOOe-01' is not a number"):
+        plot_curves.wake(folder)
+
+
+def test_wake_missing_file_fails(copy):
+    (copy / "wake.tt/spec/wake/tt/wake.dat").unlink()
+    folder = plot_curves.run_folder(copy, "wake", "tt")
+    with pytest.raises(MeasureError, match="wake.dat: cannot read"):
+        plot_curves.wake(folder)
+
+
+def test_wake_short_run_fails(copy):
+    data = copy / "wake.tt/spec/wake/tt/wake.dat"
+    data.write_text("".join(data.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(MeasureError, match="ends at 1.5e-05 s, before 1.6e-05 s"):
+        plot_curves.wake(data.parent)
+
+
+def test_wake_printed_apart_from_data_fails(copy, tmp_path, monkeypatch):
+    monkeypatch.setattr(plot_curves, "WAKE_CORNERS", ("tt",))
+    log = copy / "wake.tt/spec/wake/tt/run.log"
+    log.write_text(log.read_text().replace("wake_us = 3.0000000000e-01", "wake_us = 3.1000000000e-01"))
+    with pytest.raises(MeasureError, match="wake_us off the curve is 0.3, but .* printed 0.31"):
+        plot_curves.plot_wake(copy, tmp_path)
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_wake_png(tmp_path, good, monkeypatch):
+    monkeypatch.setattr(plot_curves, "WAKE_CORNERS", ("tt",))
+    png = plot_curves.plot_wake(good, tmp_path)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert png.stat().st_size < plot_curves.MAX_BYTES
+
+
+# SETTLING
+
+def test_settling_typed_in(good):
+    folder = plot_curves.run_folder(good, "settle", "tt")
+    time, error, settle = plot_curves.settling(folder)
+    assert time[0] == pytest.approx(-0.1e-6, rel=1e-9)
+    assert error[0] == pytest.approx(0.8, abs=1e-12)
+
+    # The first fall through the band, near 39 ns, is not the settling time.
+    assert settle == pytest.approx(60e-9, rel=1e-9)
+    assert plot_curves.printed(folder / "run.log", "settle_ns") == pytest.approx(settle * 1e9, abs=1e-9)
+
+
+def test_settling_garbled_fails(garbled):
+    folder = plot_curves.run_folder(garbled, "settle", "tt")
+    with pytest.raises(MeasureError, match=r"settle.dat:6: 1 columns, expected 2"):
+        plot_curves.settling(folder)
+
+
+def test_settling_after_the_step_fails(copy):
+    data = copy / "settle.tt/spec/settle/tt/settle.dat"
+    lines = data.read_text().splitlines(keepends=True)
+    data.write_text("".join(lines[:1] + lines[3:]))
+    with pytest.raises(MeasureError, match="after the step"):
+        plot_curves.settling(data.parent)
+
+
+def test_settling_never_within_band_fails(tmp_path, wrdata):
+    time = np.array([1.9e-6, 2e-6, 2.1e-6, 4.8e-6, 5e-6])
+    wrdata(tmp_path / "settle.dat", ["step_time", "step_vod"], time, [-0.4, -0.4, -0.4, -0.4, -0.4])
+    with pytest.raises(MeasureError, match="never falls through 122 uV"):
+        plot_curves.settling(tmp_path)
+
+
+def test_settling_printed_apart_from_data_fails(copy, tmp_path, monkeypatch):
+    monkeypatch.setattr(plot_curves, "SETTLE_CORNERS", ("tt",))
+    log = copy / "settle.tt/spec/settle/tt/run.log"
+    log.write_text(log.read_text().replace("settle_ns = 6.0000000000e+01", "settle_ns = 3.9450000000e+01"))
+    with pytest.raises(MeasureError, match="settle_ns off the curve is 60, but .* printed 39.45"):
+        plot_curves.plot_settling(copy, tmp_path)
+
+
+def test_settling_png(tmp_path, good, monkeypatch):
+    monkeypatch.setattr(plot_curves, "SETTLE_CORNERS", ("tt",))
+    png = plot_curves.plot_settling(good, tmp_path)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert png.stat().st_size < plot_curves.MAX_BYTES
+
+
+def test_settling_from_ngspice(tmp_path, cases, kit, ngspice):
+    log = ngspice(cases / "plot_curves/settle_rlc.cir", tmp_path)
+    (tmp_path / "run.log").write_text(log)
+    time, error, settle = plot_curves.settling(tmp_path)
+
+    # A ringing step crosses the band many times, and meas takes the last fall.
+    assert np.count_nonzero((error[:-1] > plot_curves.BAND) & (error[1:] <= plot_curves.BAND)) > 3
+    assert 1.9e-6 <= time[0] + plot_curves.STEP_AT < 1.9e-6 + 0.4e-9
+    printed = plot_curves.printed(tmp_path / "run.log", "settle_ns")
+    assert settle * 1e9 == pytest.approx(printed, abs=plot_curves.AGREEMENT["settle_ns"])
