@@ -1,6 +1,6 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/adc_driver.toml
-BENCHES := op tran ac loop noise offset startup lutgain model cmrr psrr
+BENCHES := op tran ac loop noise offset startup lutgain model cmrr psrr vocm vocm_thd pd_current wake settle
 BLOCKS := bias gain_network ota_core
 
 .PHONY: setup sizing layout model dynamic-range typical test signoff clean

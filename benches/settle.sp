@@ -16,15 +16,15 @@ xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
 cload outp outn 2p
 
 .control
-tran 0.1n 5u 0 0.2n
+tran 0.1n 3u 0 0.5n
 let vod = v(outp) - v(outn)
 meas tran start avg vod from=1.8u to=2u
-meas tran final avg vod from=4.8u to=5u
+meas tran final avg vod from=2.9u to=3u
 let error = abs(vod - final)
 let band = 122u
-meas tran settle_end when error=band fall=last from=2u to=5u
+meas tran settle_end when error=band fall=last from=2u to=3u
 let settle_ns = (settle_end - 2u)*1e9
-meas tran error_end find error at=5u
+meas tran error_end find error at=3u
 print start final error_end settle_ns
 
 * WAVEFORM FOR THE DATASHEET

@@ -39,7 +39,7 @@ BAND = 122e-6  # V
 WAKE_AT = 8e-6  # s, pd falls for the later wake
 WAKE_FINAL = (15e-6, 16e-6)  # s
 STEP_AT = 2e-6  # s
-SETTLE_FINAL = (4.8e-6, 5e-6)  # s
+SETTLE_FINAL = (2.9e-6, 3e-6)  # s
 SETTLE_FLOOR = 1e-7  # V
 
 # A plotted figure that strays further than this from what its bench printed

@@ -238,7 +238,7 @@ def test_settling_after_the_step_fails(copy):
 
 
 def test_settling_never_within_band_fails(tmp_path, wrdata):
-    time = np.array([1.9e-6, 2e-6, 2.1e-6, 4.8e-6, 5e-6])
+    time = np.array([1.9e-6, 2e-6, 2.1e-6, 2.9e-6, 3e-6])
     wrdata(tmp_path / "settle.dat", ["step_time", "step_vod"], time, [-0.4, -0.4, -0.4, -0.4, -0.4])
     with pytest.raises(MeasureError, match="never falls through 122 uV"):
         plot_curves.settling(tmp_path)

@@ -7,12 +7,12 @@ ls a b {inductance}
 cs b 0 {capacitance}
 
 .control
-tran 0.1n 5u 0 0.2n
+tran 0.1n 3u 0 0.5n
 let vod = v(b)
-meas tran final avg vod from=4.8u to=5u
+meas tran final avg vod from=2.9u to=3u
 let error = abs(vod - final)
 let band = 122u
-meas tran settle_end when error=band fall=last from=2u to=5u
+meas tran settle_end when error=band fall=last from=2u to=3u
 let settle_ns = (settle_end - 2u)*1e9
 print settle_ns
 

@@ -25,42 +25,48 @@ vs- --1k-- inn o--Rin 1k---+-- gn --+                   +-- outn -----o outn --+
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, 1434 s on 8 cores, shared with other simulations), which ran `signoff run` on all five configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks: in every one of its 391 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The same three headers were first read in a run of `signoff run signoff/adc_driver.toml` outside CI, on the same circuits and layouts; its figures are the same to the last digit printed. The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures.
+Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, @CITIME@), which ran `signoff run` on all five configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its @NSIM@ simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The mismatch rows (offset, cmrr, psrr) moved by up to 1.8 dB or 0.03 mV from the run before the power-down switches were added, because the new devices change which fixed-seed draw each device receives.
 
 | Row | Limit | At tt | Worst | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
 | Phase margin, differential loop | 55 deg min | 81.6 deg | 75.6 deg | ff_hot | loop | three extractions |
-| Phase margin, common-mode loop | 45 deg min | 69.4 deg | 66.3 deg | ff_hot | loop | three extractions |
+| Phase margin, common-mode loop | 45 deg min | 69.5 deg | 66.3 deg | ff_hot | loop | three extractions |
 | Closed-loop -3 dB bandwidth | 8 MHz min | 29.9 MHz | 20.7 MHz | ss_hot | ac | three extractions |
 | THD at 100 kHz, 1 Vppd out | -66 dBc max | -80.6 dBc | -73.3 dBc | ss_hot | tran | three extractions |
 | Output noise, 1 kHz to 10 MHz | 250 uVrms max | 176 uVrms | 212 uVrms | ss_hot | noise | three extractions |
-| Input offset sigma, 30 samples | 3 mV max | 1.06 mV | 1.11 mV | ss_cold | offset | three extractions |
+| Input offset sigma, 30 samples | 3 mV max | 1.09 mV | 1.14 mV | ss_cold | offset | three extractions |
 | Supply current | 1.8 mA max | 1.007 mA | | tt only | op | three extractions |
 | Model HD3 minus transistor HD3 | within 3 dB | +1.07 dB | | tt only | model | model and three extractions |
 | Gain, typical | 3.9 to 4.1 | 3.934 | | tt only | tran | three extractions |
 | Gain, resistor spread | 3.6 to 4.4 | 3.934 | 3.745 | ff_hot | tran | three extractions |
-| Output CM minus VDD/2 | within 25 mV | 2.9 mV | 5.6 mV | ss_hot | op | three extractions |
-| Start-up settling | 10 us max | 0.17 us | 0.18 us | ff_hot | startup | three extractions |
-| CMRR at 10 kHz, referred to the gain of 4, every one of 30 samples | 50 dB min | | 56.6 dB | tt, sample 5 (greatest 92.3 dB) | cmrr | three extractions |
-| PSRR at 100 kHz, referred to the gain of 4, every one of 30 samples | 50 dB min | | 61.5 dB | tt, sample 5 (greatest 97.6 dB) | psrr | three extractions |
+| Output CM minus VDD/2 | within 25 mV | 2.5 mV | 5.0 mV | ss_hot | op | three extractions |
+| Start-up settling | 10 us max | 0.17 us | 0.18 us | ff_cold | startup | three extractions |
+| CMRR at 10 kHz, referred to the gain of 4, every one of 30 samples | 50 dB min | | 54.8 dB | tt, sample 25 (greatest 89.9 dB) | cmrr | three extractions |
+| PSRR at 100 kHz, referred to the gain of 4, every one of 30 samples | 50 dB min | | 61.0 dB | tt, sample 27 (greatest 95.9 dB) | psrr | three extractions |
+| Output CM minus a driven vocm, at 0.54 V and VDD - 0.54 V | within 25 mV | 4.0 mV (0.54 V), 1.8 mV (0.66 V) | 5.6 mV | ss_hot, 0.54 V | vocm | three extractions |
+| THD at 100 kHz, 1 Vppd, vocm at 0.54 V and VDD - 0.54 V | -66 dBc max | -80.7 dBc (0.54 V), -79.1 dBc (0.66 V) | -73.3 dBc | ss_hot, 0.54 V | vocm_thd | three extractions |
+| Supply current in power-down, reference mirror included, typical | 1 uA max | 0.0047 uA | | tt only | pd_current | three extractions |
+| Supply current in power-down, reference mirror included | 20 uA max | 0.0047 uA | 0.64 uA | ff_hot | pd_current | three extractions |
+| Wake, the later of two, to within 122 uV of 0.4 V out | 5 us max | 0.21 us | 0.25 us | ss_hot | wake | three extractions |
+| Settling of a -0.4 V to +0.4 V step to within 122 uV | 100 ns max | 52.8 ns | 74.0 ns | ss_hot | settle | three extractions |
 | Open-loop DC gain (stretch) | 66 dB min | 50.4 dB | 48.4 dB | ff_hot | loop | three extractions |
 | First-stage gain, ngspice minus table (stretch) | within 3 dB | -0.29 dB | | tt only, mean of 30 samples | lutgain | three extractions and tables |
 | First-stage gain, ngspice minus table, every corner (stretch) | within 1 dB | -0.29 dB | -1.02 dB, missed | ff_hot, mean of 30 samples | lutgain | three extractions and tables |
 
-Loop gain at 300 kHz is printed by the loop bench in the same run. The stretch row for DC gain is out of reach of this topology on sg13_lv, whose NMOS devices give an intrinsic gain of about 31 at L of 1.04 um; the design notes (section "Open-loop DC gain against the stretch row") give the analysis, and the design failures ("Open-loop DC gain, three attempts at the stretch row") the three attempts. The first-stage gain's mean error at ff_hot moved from -0.996 dB to -1.019 dB when the bias and the network were drawn; it is pending with no attempt yet (design notes, "Spread of the table prediction").
+The vocm rows run at both ends of the range at every corner; at 1.08 V (ss_cold and ss_hot) both ends are VDD/2. Loop gain at 300 kHz is printed by the loop bench in the same run. The stretch row for DC gain is out of reach of this topology on sg13_lv, whose NMOS devices give an intrinsic gain of about 31 at L of 1.04 um; the design notes (section "Open-loop DC gain against the stretch row") give the analysis, and the design failures ("Open-loop DC gain, three attempts at the stretch row") the three attempts. The first-stage gain's mean error at ff_hot moved from -0.996 dB to -1.022 dB when the bias and the network were drawn; it is pending with no attempt yet (design notes, "Spread of the table prediction").
 
 The blocks and the top, each in its own configuration in the same CI run, with DRC clean, LVS matched and capacitance extracted in every one:
 
 | Configuration | Area | Its row | Limit | Figures (tt, and the extremes) | Source |
 |---|---|---|---|---|---|
-| ota_core | 13355 um2 (161.1 by 82.9 um) | open-loop unity-gain frequency into 2 pF alone | 80 MHz min | 147.4 MHz at tt, 188.7 MHz at ss_cold, 111.2 MHz at ff_hot (open-loop gain 55.2, 55.8 and 54.1 dB) | extracted core, schematic bias |
-| bias | 1014.5 um2 (42.3 by 24.0 um), budget 2000 um2 | bias_tail_current: stage-1 tail replica (45 PMOS units) on vbp | 162 to 198 uA | 180.8 uA at tt, 168.2 uA at ss_cold, 192.2 uA at ff_hot | extracted bias |
-| gain_network | 800.4 um2 (60.4 by 13.3 um), budget 1500 um2 | network_ratio_mismatch: sigma of the two sides' Rf/Rin difference, 30 samples at tt | 0.8 % max | 0.715 % | extracted network |
-| adc_driver_top | 18288 um2 (161.3 by 113.4 um), budget 20000 um2; LEF judged (3 of 3) | top_thd: THD at 100 kHz and 1 Vppd on the whole extracted top | -66 dBc max | -80.6 dBc at tt, -73.3 dBc at ss_hot, -80.2 dBc at ff_hot | extracted top |
+| ota_core | 13355 um2 (161.1 by 82.9 um) | open-loop unity-gain frequency into 2 pF alone | 80 MHz min | @CORE@ | extracted core, schematic bias |
+| bias | 1181.5 um2 (49.2 by 24.0 um), budget 2000 um2 | bias_tail_current: stage-1 tail replica (45 PMOS units) on vbp | 162 to 198 uA | @BIAS@ | extracted bias |
+| gain_network | 800.4 um2 (60.4 by 13.3 um), budget 1500 um2 | network_ratio_mismatch: sigma of the two sides' Rf/Rin difference, 30 samples at tt | 0.8 % max | @NET@ | extracted network |
+| adc_driver_top | 19077 um2 (168.2 by 113.4 um), budget 20000 um2; LEF judged (3 of 3) | top_thd: THD at 100 kHz and 1 Vppd on the whole extracted top | -66 dBc max | @TOP@ | extracted top |
 
 top_thd reads the same as the driver's THD row to the printed digit, while HD2, far below it, differs (-150.2 against -157.7 dBc at tt), so the wires between the blocks were simulated and cost nothing at 100 kHz.
 
-Planted faults, each a patch applied to a copy: F1 (CMFB inputs exchanged) failed output_cm with the output CM at a rail at every corner (-637 mV to +636 mV from half the supply); F2 (Miller capacitors at half area) failed pm_dm (51.8 deg at ff_cold); F3 (in the core's configuration) failed LVS; F4 (one side's feedback from the wrong output, in `layout/adc_driver.py`) failed the top's LVS, which reported that port outp has one rppd end too many and outn one too few.
+Planted faults, each a patch applied to a copy: F1 (CMFB inputs exchanged) failed output_cm with the output CM at a rail at every corner (-637 mV to +636 mV from half the supply); F2 (Miller capacitors at half area) failed pm_dm (51.8 deg at ff_cold); F3 (in the core's configuration) failed LVS; F4 (one side's feedback from the wrong output, in `layout/adc_driver.py`) failed the top's LVS, which reported that port outp has one rppd end too many and outn one too few; F5 (the vocm pin wired straight to vref, in the CMFB's schematic and the drawn core) failed vocm_track@F5@.
 
 The stochastic tables predict a first-stage gain of 27.46 dB at tt (sizing report, "Gain of stage1"), and ngspice reads 27.17 dB on average over 30 mismatch samples inside the whole amplifier. `make lut` built all 14 tables (sg13_lv NMOS and PMOS at seven process and temperature conditions, 100 mismatch samples a point) in 3 min 4 s of wall time on 8 cores, using 1274 s of CPU (user plus system), while other simulations shared the machine.
 
@@ -83,7 +89,7 @@ make typical    # builds the tables and the layout, runs every bench at tt on th
 make test       # builds the tables and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/` (the driver over every corner with its faults F1 and F2; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took 1434 s in all (23.9 min, while other simulations shared the machine), of which the driver's spec check was 961 s and the top's 188 s, and every configuration ended SIGNOFF PASS.
+`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the driver over every corner with its faults F1, F2 and F5; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took 1434 s in all (23.9 min, while other simulations shared the machine), of which the driver's spec check was 961 s and the top's 188 s, and every configuration ended SIGNOFF PASS.
 
 ## Layout of the project
 
@@ -113,5 +119,5 @@ The design has no synthesised logic. Its one digital input, pd, drives one trans
 | `python -m tiledlut intrinsic` | gds/ID and gm/gds against length from the tables |
 | `make lut-spread-check` | the tables' predicted spread against direct mismatch runs at widths the tables do not hold |
 | `make sizing` | regenerates `doc/sizing.md` from `tiledlut/design.toml` |
-| `make plots` | runs the ac, loop, tran and offset benches on the extracted core at the corners the datasheet shows, and draws its curves |
+| `make plots` | runs the ac, loop, tran, offset, wake and settle benches on the three extracted blocks at the corners the datasheet shows, and draws its curves |
 | `make dynamic-range` | fits the model at tt and ss_hot, sweeps it from 10 mVppd to 2.5 Vppd with transistor points at 0.1, 1 and 2 Vppd, and draws `doc/dynamic_range.png` |

@@ -4,19 +4,21 @@ The driver is a fully differential inverting amplifier with a gain of 4 from a s
 
 ## Pins
 
-The pins lie on metal in the top cell `adc_driver` (`layout/adc_driver.py`, with its LEF abstract `build/lef/adc_driver.lef`). Places are in um from the cell's lower-left corner; the cell is 161.27 um by 113.40 um.
+The pins lie on metal in the top cell `adc_driver` (`layout/adc_driver.py`, with its LEF abstract `build/lef/adc_driver.lef`). Places are in um from the cell's lower-left corner; the cell is 168.23 um by 113.40 um.
 
 | Pin | Direction | Description | Metal | Place (x1, y1 to x2, y2) |
 |---|---|---|---|---|
 | inp | input | differential input, through the source's 1 kohm per side, at a 0.25 V common mode | Metal3 | bottom edge, 57.33, 0 to 57.77, 11.74 |
 | inn | input | the other side of the input | Metal3 | bottom edge, 59.95, 0 to 60.95, 11.74 |
-| outp | output | differential output into 2 pF, common mode at VDD/2 | Metal4 | top edge, 2.10, 90.20 to 2.90, 113.40 |
+| outp | output | differential output into 2 pF, common mode at vocm | Metal4 | top edge, 2.10, 90.20 to 2.90, 113.40 |
 | outn | output | the other side of the output | Metal4 | top edge, 115.10, 90.20 to 115.90, 113.40 |
+| vocm | analog input | output common mode, 0.54 V to VDD - 0.54 V; left open it rests at VDD/2 | Metal3 | right edge, 167.23, 65.47 to 168.23, 65.97 |
+| pd | CMOS input | high powers the driver down, low runs it | Metal3 | bottom edge, 162.90, 0 to 163.50, 1.00 |
 | iref | input | 10 uA reference current, sunk by the driver | Metal3 | bottom edge, 122.70, 0 to 123.50, 1.00 |
-| vdd | supply | 1.08 to 1.32 V | Metal5 | strap across the cell, 0, 71.70 to 161.27, 73.70 |
-| vss | supply | ground | Metal5 | strap across the cell, 0, 0 to 161.27, 3.00 |
+| vdd | supply | 1.08 to 1.32 V | Metal5 | strap across the cell, 0, 71.70 to 168.23, 73.70 |
+| vss | supply | ground | Metal5 | strap across the cell, 0, 0 to 168.23, 3.00 |
 
-The LEF puts every other piece of metal under an obstruction, Metal1 to TopMetal1. The xschem symbol `cells/adc_driver.sym` has the subcircuit's pins in the order `inp inn outp outn iref vdd vss`.
+The LEF puts every other piece of metal under an obstruction, Metal1 to TopMetal1. The xschem symbol `cells/adc_driver.sym` has the subcircuit's pins in the order `inp inn outp outn vocm pd iref vdd vss`.
 
 ## Conditions
 
@@ -42,28 +44,53 @@ Every row below comes from the run of `bash .ci/run` on a clean clone named in t
 | THD at 100 kHz, 1 Vppd out | -66 dBc max | -84.3 dBc | -80.6 dBc | -73.3 dBc | ss_hot | extracted |
 | THD at 100 kHz, 1 Vppd out, whole extracted top | -66 dBc max | -80.6 dBc | -80.6 dBc | -73.3 dBc | ss_hot, of tt, ss_hot and ff_hot | extracted top |
 | Output noise, 1 kHz to 10 MHz | 250 uVrms max | 143 uVrms | 176 uVrms | 212 uVrms | ss_hot | extracted |
-| Input offset sigma, 30 samples | 3 mV max | 0.99 mV | 1.06 mV | 1.11 mV | ss_cold | extracted |
-| CMRR at 10 kHz, referred to the gain of 4, 30 samples | 50 dB min | 56.6 dB | | 92.3 dB | tt only, worst sample | extracted |
-| PSRR at 100 kHz, referred to the gain of 4, 30 samples | 50 dB min | 61.5 dB | | 97.6 dB | tt only, worst sample | extracted |
+| Input offset sigma, 30 samples | 3 mV max | 1.02 mV | 1.09 mV | 1.14 mV | ss_cold | extracted |
+| CMRR at 10 kHz, referred to the gain of 4, 30 samples | 50 dB min | 54.8 dB | | 89.9 dB | tt only, worst sample | extracted |
+| PSRR at 100 kHz, referred to the gain of 4, 30 samples | 50 dB min | 61.0 dB | | 95.9 dB | tt only, worst sample | extracted |
 | Phase margin, differential loop | 55 deg min | 75.6 deg | 81.6 deg | 87.2 deg | ff_hot | extracted |
-| Phase margin, common-mode loop | 45 deg min | 66.3 deg | 69.4 deg | 72.9 deg | ff_hot | extracted |
-| Output CM minus VDD/2 | within 25 mV | 1.2 mV | 2.9 mV | 5.6 mV | ss_hot | extracted |
-| Start-up settling after a 5 us supply ramp | 10 us max | 0.17 us | 0.17 us | 0.18 us | ff_hot | extracted |
+| Phase margin, common-mode loop | 45 deg min | 66.3 deg | 69.5 deg | 73.1 deg | ff_hot | extracted |
+| Output CM minus VDD/2, vocm open | within 25 mV | 0.8 mV | 2.5 mV | 5.0 mV | ss_hot | extracted |
+| Start-up settling after a 5 us supply ramp | 10 us max | 0.17 us | 0.17 us | 0.18 us | ff_cold | extracted |
 | Supply current | 1.8 mA max | | 1.007 mA | | tt only | extracted |
 | Model HD3 minus transistor HD3 | within 3 dB | | +1.07 dB | | tt only | model and extracted |
 | Open-loop DC gain (stretch, unmet) | 66 dB min | 48.4 dB | 50.4 dB | 51.8 dB | ff_hot | extracted |
 | First-stage gain, ngspice minus table mean (stretch) | within 3 dB | | -0.29 dB | | tt only, 30 samples | tables and extracted |
 
-The top's THD row is judged at tt, ss_hot and ff_hot, in the top's own configuration.
+The top's THD row is judged at tt, ss_hot and ff_hot, in the top's own configuration. Every row above runs with vocm open and pd low; the modes' rows follow in their own section.
+
+## Modes
+
+The driver has two mode pins. vocm sets the output common mode: it is the tap between the upper ten and the lower ten rhigh units of the CMFB's reference divider, so the error amplifier compares half the output common mode with half of vocm. Left open, the pin rests at VDD/2 behind about 105 kohm at tt (five units in parallel, 66 to 152 kohm over the corners, schematic figures from the kit's rhigh model). pd powers the driver down when high: one transistor-level inverter in the bias drives a transmission gate that opens the iref pin, and switches that pull vbp to vdd, the bias's mirror gate and the first stage's outputs to vss, and open the top of the reference divider. In power-down the outputs are undriven and sit near the source's common mode through the network, and an open vocm falls towards vss.
+
+| Pin | Level | Range |
+|---|---|---|
+| vocm | analog, driven or open | 0.54 V to VDD - 0.54 V (VDD/2 alone at 1.08 V); open: VDD/2 |
+| pd | CMOS, rail to rail | high (VDD) powers down, low (vss) runs; one minimum inverter, so its threshold lies near VDD/2; the threshold is not characterised |
+
+Every row below comes from the same CI run as the performance table, on the three drawn blocks. The power-down rows feed iref from a PMOS mirror on vdd and count its output current with the driver's supply current; the mirror's own diode branch is not counted.
+
+| Row | Limit | Min | Typ | Max | Worst corner | Source |
+|---|---|---|---|---|---|---|
+| Output CM minus vocm, vocm at 0.54 V and VDD - 0.54 V | within 25 mV | -0.6 mV | 4.0 mV (0.54 V), 1.8 mV (0.66 V) | 5.6 mV | ss_hot | extracted |
+| THD at 100 kHz and 1 Vppd, vocm at both ends | -66 dBc max | -84.1 dBc | -80.7 dBc (0.54 V), -79.1 dBc (0.66 V) | -73.3 dBc | ss_hot | extracted |
+| Supply current in power-down | 1 uA max at tt, 20 uA max | 0.00007 uA | 0.0047 uA | 0.64 uA | ff_hot | extracted |
+| Wake, the later of two wakes, to within 122 uV of the final output | 5 us max | 0.18 us | 0.21 us | 0.25 us | ss_hot | extracted |
+| Settling of a -0.4 V to +0.4 V output step, to within 122 uV | 100 ns max | 36.0 ns | 52.8 ns | 74.0 ns | ss_hot | extracted |
+
+The wake bench feeds a DC input of 0.1 V between the sources, which gives 0.4 V out at the nominal gain of 4 (0.375 to 0.411 V over the resistor corners); the figure is the time from pd falling until the differential output stays within 122 uV of its final value. The first wake of the same run settles to the same value. With pd low the transmission gate adds up to 9 mV to the iref pin's voltage (ss_cold at 1.08 V, a DC run of the bias schematic), which the chip's reference mirror must allow for: it keeps 0.399 V across it there.
+
+![Wake from power-down at tt and ss_hot](wake.png)
+
+![Settling error after a full-scale step at tt and ss_hot](settling.png)
 
 ## Blocks and areas
 
 | Block | Size | Area | Budget | Its own row, as drawn and extracted |
 |---|---|---|---|---|
-| ota_core | 161.1 um by 82.9 um | 13355 um2 | | open-loop unity-gain frequency into 2 pF alone: 147.4 MHz at tt, 111.2 MHz at ff_hot (80 MHz min) |
-| bias | 42.3 um by 24.0 um | 1014.5 um2 | 2000 um2 | stage-1 tail replica current: 180.8 uA at tt, 168.2 uA at ss_cold, 192.2 uA at ff_hot (162 to 198 uA) |
+| ota_core | 161.1 um by 82.9 um | 13355 um2 | | open-loop unity-gain frequency into 2 pF alone: @COREDS@ (80 MHz min) |
+| bias | 49.2 um by 24.0 um | 1181.5 um2 | 2000 um2 | stage-1 tail replica current: @BIASDS@ (162 to 198 uA) |
 | gain_network | 60.4 um by 13.3 um | 800.4 um2 | 1500 um2 | sigma of the two sides' Rf/Rin difference over 30 samples: 0.715 % (0.8 % max) |
-| adc_driver (top) | 161.3 um by 113.4 um | 18288 um2 | 20000 um2 | THD as above |
+| adc_driver (top) | 168.2 um by 113.4 um | 19077 um2 | 20000 um2 | THD as above |
 
 Each block and the top pass DRC and LVS in their own configurations.
 
@@ -71,7 +98,7 @@ Each block and the top pass DRC and LVS in their own configurations.
 
 ## Curves
 
-All curves are from the three extracted blocks unless the legend says model, drawn by `make plots` (closed loop, loop gain, spectrum, offset), `make dynamic-range` and `doc/plot_lutgain.py`.
+All curves are from the three extracted blocks unless the legend says model, drawn by `make plots` (closed loop, loop gain, spectrum, offset, wake and settling), `make dynamic-range` and `doc/plot_lutgain.py`.
 
 ![Closed-loop response at tt and ss_hot](closed_loop.png)
 

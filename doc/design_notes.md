@@ -107,7 +107,7 @@ The first-stage gain's spread comes mostly from its current. Probed over the sam
 
 The mean holds within 1 dB at every corner, at ff_hot by 4 mdB. The sigma holds within 20 % only at ss_cold and ff_cold. Two causes are known. The pair's |Vds| intent is 0.4 V, while the circuit rests at 0.375 V at tt, and with the resting value the tool reads 0.0212 dB there; the intent is kept, because it sets the pair's width in the sizing report. The pair's gate common mode follows the output common mode through the network, so CMFB and resistor mismatch, which the tables do not hold, move its |Vds| and add 0.011 to 0.016 dB at every corner, which is why the hot corners fall far short.
 
-With the bias and the gain network drawn and extracted as well (the driver's run in the README), the prediction is unchanged and ngspice reads 27.171, 27.650, 26.721, 27.357 and 26.509 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, so the mean's error at ff_hot grows to -1.019 dB, 19 mdB outside the stretch row, which is pending. The drawn bias sets the stage-1 tail at 192.2 uA at ff_hot against the 180 uA at which the tables size and predict the stage (bias_tail_current, the bias's own configuration); that it causes the miss is likely but not tested. The sigma ratios read 1.57, 1.41, 7.36, 1.12 and 2.66.
+With the bias and the gain network drawn and extracted as well, and the power-down switches in place (the driver's run in the README), the prediction is unchanged and ngspice reads 27.170, 27.652, 26.718, 27.359 and 26.506 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, so the mean's error at ff_hot grows to -1.022 dB, 22 mdB outside the stretch row, which is pending. The drawn bias sets the stage-1 tail at 192.2 uA at ff_hot against the 180 uA at which the tables size and predict the stage (bias_tail_current, the bias's own configuration); that it causes the miss is likely but not tested. The sigma ratios read 1.55, 1.48, 6.95, 1.18 and 2.47.
 
 ## Layout of the core
 
