@@ -25,7 +25,7 @@ vs- --1k-- inn o--Rin 1k---+-- gn --+                   +-- outn -----o outn --+
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, @CITIME@), which ran `signoff run` on all five configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its @NSIM@ simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The mismatch rows (offset, cmrr, psrr) moved by up to 1.8 dB or 0.03 mV from the run before the power-down switches were added, because the new devices change which fixed-seed draw each device receives.
+Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, 1336 s on 8 cores), which ran `signoff run` on all five configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its 426 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The mismatch rows (offset, cmrr, psrr) moved by up to 1.8 dB or 0.03 mV from the run before the power-down switches were added, because the new devices change which fixed-seed draw each device receives.
 
 | Row | Limit | At tt | Worst | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-1
 | Supply current in power-down, reference mirror included, typical | 1 uA max | 0.0047 uA | | tt only | pd_current | three extractions |
 | Supply current in power-down, reference mirror included | 20 uA max | 0.0047 uA | 0.64 uA | ff_hot | pd_current | three extractions |
 | Wake, the later of two, to within 122 uV of 0.4 V out | 5 us max | 0.21 us | 0.25 us | ss_hot | wake | three extractions |
-| Settling of a -0.4 V to +0.4 V step to within 122 uV | 100 ns max | 52.8 ns | 74.0 ns | ss_hot | settle | three extractions |
+| Settling of a -0.4 V to +0.4 V step to within 122 uV | 100 ns max | 52.7 ns | 74.0 ns | ss_hot | settle | three extractions |
 | Open-loop DC gain (stretch) | 66 dB min | 50.4 dB | 48.4 dB | ff_hot | loop | three extractions |
 | First-stage gain, ngspice minus table (stretch) | within 3 dB | -0.29 dB | | tt only, mean of 30 samples | lutgain | three extractions and tables |
 | First-stage gain, ngspice minus table, every corner (stretch) | within 1 dB | -0.29 dB | -1.02 dB, missed | ff_hot, mean of 30 samples | lutgain | three extractions and tables |
@@ -59,14 +59,14 @@ The blocks and the top, each in its own configuration in the same CI run, with D
 
 | Configuration | Area | Its row | Limit | Figures (tt, and the extremes) | Source |
 |---|---|---|---|---|---|
-| ota_core | 13355 um2 (161.1 by 82.9 um) | open-loop unity-gain frequency into 2 pF alone | 80 MHz min | @CORE@ | extracted core, schematic bias |
-| bias | 1181.5 um2 (49.2 by 24.0 um), budget 2000 um2 | bias_tail_current: stage-1 tail replica (45 PMOS units) on vbp | 162 to 198 uA | @BIAS@ | extracted bias |
-| gain_network | 800.4 um2 (60.4 by 13.3 um), budget 1500 um2 | network_ratio_mismatch: sigma of the two sides' Rf/Rin difference, 30 samples at tt | 0.8 % max | @NET@ | extracted network |
-| adc_driver_top | 19077 um2 (168.2 by 113.4 um), budget 20000 um2; LEF judged (3 of 3) | top_thd: THD at 100 kHz and 1 Vppd on the whole extracted top | -66 dBc max | @TOP@ | extracted top |
+| ota_core | 13355 um2 (161.1 by 82.9 um) | open-loop unity-gain frequency into 2 pF alone | 80 MHz min | 147.3 MHz at tt, 188.6 MHz at ss_cold, 111.1 MHz at ff_hot (open-loop gain 55.2, 55.8 and 54.1 dB) | extracted core, schematic bias |
+| bias | 1181.5 um2 (49.2 by 24.0 um), budget 2000 um2 | bias_tail_current: stage-1 tail replica (45 PMOS units) on vbp | 162 to 198 uA | 180.8 uA at tt, 168.2 uA at ss_cold, 192.2 uA at ff_hot | extracted bias |
+| gain_network | 800.4 um2 (60.4 by 13.3 um), budget 1500 um2 | network_ratio_mismatch: sigma of the two sides' Rf/Rin difference, 30 samples at tt | 0.8 % max | 0.715 % | extracted network |
+| adc_driver_top | 19077 um2 (168.2 by 113.4 um), budget 20000 um2; LEF judged (3 of 3) | top_thd: THD at 100 kHz and 1 Vppd on the whole extracted top | -66 dBc max | -80.6 dBc at tt, -73.3 dBc at ss_hot, -80.2 dBc at ff_hot | extracted top |
 
 top_thd reads the same as the driver's THD row to the printed digit, while HD2, far below it, differs (-150.2 against -157.7 dBc at tt), so the wires between the blocks were simulated and cost nothing at 100 kHz.
 
-Planted faults, each a patch applied to a copy: F1 (CMFB inputs exchanged) failed output_cm with the output CM at a rail at every corner (-637 mV to +636 mV from half the supply); F2 (Miller capacitors at half area) failed pm_dm (51.8 deg at ff_cold); F3 (in the core's configuration) failed LVS; F4 (one side's feedback from the wrong output, in `layout/adc_driver.py`) failed the top's LVS, which reported that port outp has one rppd end too many and outn one too few; F5 (the vocm pin wired straight to vref, in the CMFB's schematic and the drawn core) failed vocm_track@F5@.
+Planted faults, each a patch applied to a copy: F1 (CMFB inputs exchanged) failed output_cm at every corner, with the output CM 521 to 636 mV above half the supply; F2 (Miller capacitors at half area) failed pm_dm (51.8 deg at ff_cold); F3 (in the core's configuration) failed LVS; F4 (one side's feedback from the wrong output, in `layout/adc_driver.py`) failed the top's LVS, which reported that port outp has one rppd end too many and outn one too few; F5 (the vocm pin wired straight to vref, in the CMFB's schematic and the drawn core) failed vocm_track at every corner and both ends (452 to 534 mV above the pin).
 
 The stochastic tables predict a first-stage gain of 27.46 dB at tt (sizing report, "Gain of stage1"), and ngspice reads 27.17 dB on average over 30 mismatch samples inside the whole amplifier. `make lut` built all 14 tables (sg13_lv NMOS and PMOS at seven process and temperature conditions, 100 mismatch samples a point) in 3 min 4 s of wall time on 8 cores, using 1274 s of CPU (user plus system), while other simulations shared the machine.
 
@@ -89,7 +89,7 @@ make typical    # builds the tables and the layout, runs every bench at tt on th
 make test       # builds the tables and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the driver over every corner with its faults F1, F2 and F5; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took 1434 s in all (23.9 min, while other simulations shared the machine), of which the driver's spec check was 961 s and the top's 188 s, and every configuration ended SIGNOFF PASS.
+`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the driver over every corner with its faults F1, F2 and F5; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took 1336 s in all (22.3 min, the machine otherwise idle), of which the driver's spec check was 1080 s with the other four configurations running beside it, and every configuration ended SIGNOFF PASS.
 
 ## Layout of the project
 

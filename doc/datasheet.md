@@ -75,7 +75,7 @@ Every row below comes from the same CI run as the performance table, on the thre
 | THD at 100 kHz and 1 Vppd, vocm at both ends | -66 dBc max | -84.1 dBc | -80.7 dBc (0.54 V), -79.1 dBc (0.66 V) | -73.3 dBc | ss_hot | extracted |
 | Supply current in power-down | 1 uA max at tt, 20 uA max | 0.00007 uA | 0.0047 uA | 0.64 uA | ff_hot | extracted |
 | Wake, the later of two wakes, to within 122 uV of the final output | 5 us max | 0.18 us | 0.21 us | 0.25 us | ss_hot | extracted |
-| Settling of a -0.4 V to +0.4 V output step, to within 122 uV | 100 ns max | 36.0 ns | 52.8 ns | 74.0 ns | ss_hot | extracted |
+| Settling of a -0.4 V to +0.4 V output step, to within 122 uV | 100 ns max | 35.8 ns | 52.7 ns | 74.0 ns | ss_hot | extracted |
 
 The wake bench feeds a DC input of 0.1 V between the sources, which gives 0.4 V out at the nominal gain of 4 (0.375 to 0.411 V over the resistor corners); the figure is the time from pd falling until the differential output stays within 122 uV of its final value. The first wake of the same run settles to the same value. With pd low the transmission gate adds up to 9 mV to the iref pin's voltage (ss_cold at 1.08 V, a DC run of the bias schematic), which the chip's reference mirror must allow for: it keeps 0.399 V across it there.
 
@@ -87,8 +87,8 @@ The wake bench feeds a DC input of 0.1 V between the sources, which gives 0.4 V 
 
 | Block | Size | Area | Budget | Its own row, as drawn and extracted |
 |---|---|---|---|---|
-| ota_core | 161.1 um by 82.9 um | 13355 um2 | | open-loop unity-gain frequency into 2 pF alone: @COREDS@ (80 MHz min) |
-| bias | 49.2 um by 24.0 um | 1181.5 um2 | 2000 um2 | stage-1 tail replica current: @BIASDS@ (162 to 198 uA) |
+| ota_core | 161.1 um by 82.9 um | 13355 um2 | | open-loop unity-gain frequency into 2 pF alone: 147.3 MHz at tt, 111.1 MHz at ff_hot (80 MHz min) |
+| bias | 49.2 um by 24.0 um | 1181.5 um2 | 2000 um2 | stage-1 tail replica current: 180.8 uA at tt, 168.2 uA at ss_cold, 192.2 uA at ff_hot (162 to 198 uA) |
 | gain_network | 60.4 um by 13.3 um | 800.4 um2 | 1500 um2 | sigma of the two sides' Rf/Rin difference over 30 samples: 0.715 % (0.8 % max) |
 | adc_driver (top) | 168.2 um by 113.4 um | 19077 um2 | 20000 um2 | THD as above |
 
