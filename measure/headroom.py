@@ -173,14 +173,24 @@ def mos_devices(folder=CELLS, top=TOP):
     return {path: kind for path, _, _, kind in _walk(folder, top)}
 
 
+def split_devices(folder=CELLS, top=TOP):
+    """From one walk of the cells: the devices the bench must print (path -> type), and the switches."""
+    expected, left_out = {}, set()
+    for path, cell, name, kind in _walk(folder, top):
+        if name in SWITCHES.get(cell, ()):
+            left_out.add(path)
+        else:
+            expected[path] = kind
+    return expected, left_out
+
+
 def switches(folder=CELLS, top=TOP):
-    return {path for path, cell, name, _ in _walk(folder, top) if name in SWITCHES.get(cell, ())}
+    return split_devices(folder, top)[1]
 
 
 def expected_devices(folder=CELLS, top=TOP):
     """The kit MOS instances that the bench must print, which are all but the switches."""
-    return {path: kind for path, cell, name, kind in _walk(folder, top)
-            if name not in SWITCHES.get(cell, ())}
+    return split_devices(folder, top)[0]
 
 
 def check(devices, rest, expected, left_out=frozenset()):
@@ -321,8 +331,8 @@ def main(arguments):
         folder = post.run_dir(arguments)
         devices = read_devices(folder / "devices.txt")
         rest = read_rest(folder / "rest.txt")
-        expected = expected_devices()
-        check(devices, rest, expected, switches())
+        expected, left_out = split_devices()
+        check(devices, rest, expected, left_out)
     except MeasureError as error:
         print(f"measure.headroom: error: {error}", file=sys.stderr)
         return 1
