@@ -91,3 +91,7 @@ The narrower diode raised its Vsg by about 5 mV, and `make headroom` then put th
 ## Power-down current bench that never ended
 
 The first power-down bench took its currents from a 20 us transient, as the rest benches do. With pd high most internal nodes (the stage-1 tail, vcmfb, the iref pin behind its open transmission gate) are held only by leakage, and the transient at tt had not finished after 8.5 min of CPU, so it was stopped. In power-down there is no loop and no state to settle, so the bench now reads the currents from the operating point, which at tt takes seconds on the three extractions (4.7 nA in all, `signoff sim signoff/adc_driver.toml pd_current --corner tt`).
+
+## Wake bench stalled at the cold corners
+
+The first driver run with the wake bench lost it at ss_cold and ff_cold: on the three extractions the transient stopped on "timestep too small" about 0.1 us into the first power-down, while the schematic ran the same deck in 3 s. In power-down at -40 C several extracted nodes are held only by leakage and parasitic capacitance. The wake deck now sets `.option rshunt=1e12`, a 1 Tohm shunt on every node, which draws 1 pA a volt and left the figures unchanged: 0.226 us at ss_cold on the extractions against 0.227 us on the schematic. The power-down current bench does not use it, because there the shunt would add to the leakage that it measures.
