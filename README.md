@@ -25,7 +25,7 @@ vs- --1k-- inn o--Rin 1k---+-- gn --+                   +-- outn -----o outn --+
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, 1336 s on 8 cores), which ran `signoff run` on all five configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its 426 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The mismatch rows (offset, cmrr, psrr) moved by up to 1.8 dB or 0.03 mV from the run before the power-down switches were added, because the new devices change which fixed-seed draw each device receives.
+Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, 1406 s on 8 cores), which ran `signoff run` on all five configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its 426 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The mismatch rows (offset, cmrr, psrr) moved by up to 1.8 dB or 0.03 mV from the run before the power-down switches were added, because the new devices change which fixed-seed draw each device receives.
 
 | Row | Limit | At tt | Worst | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ make typical    # builds the tables and the layout, runs every bench at tt on th
 make test       # builds the tables and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the driver over every corner with its faults F1, F2 and F5; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took 1336 s in all (22.3 min, the machine otherwise idle), of which the driver's spec check was 1080 s with the other four configurations running beside it, and every configuration ended SIGNOFF PASS.
+`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the driver over every corner with its faults F1, F2 and F5; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took 1406 s in all (23.4 min, the machine otherwise idle), of which the driver's spec check was 1123 s with the other four configurations running beside it, and every configuration ended SIGNOFF PASS.
 
 ## Layout of the project
 
