@@ -230,14 +230,17 @@ class Table:
                                  f"table at {where} ({np.exp(rising[0]):.3g} to {curve_density[-1]:.3g})")
             return start + float(np.interp(target, rising, np.arange(len(rising))))
 
-        # gm/ID falls with Vgs above its weak-inversion peak
-        start = int(np.argmax(curve_gm_id))
+        # gm/ID falls with Vgs above its weak-inversion peak. At femtoampere currents the
+        # model's leakage terms can put a higher bump below that peak (hv, and lv NMOS at
+        # ss_m40, L = 0.13 um, Vds = 0.25 V), so the falling branch starts at the last rise.
+        rises = np.flatnonzero(np.diff(curve_gm_id) >= 0)
+        start = int(rises[-1]) + 1 if rises.size else 0
         falling = curve_gm_id[start:]
+        if len(falling) < len(curve_gm_id) // 2:
+            raise TableError(f"{self.path}: mean gm/ID not falling with Vgs at {where}")
         if gm_id > falling[0] or gm_id < falling[-1]:
             raise TableError(f"{self.path}: gm/ID {gm_id:g} is outside the table at {where} "
                              f"({falling[-1]:.3g} to {falling[0]:.3g})")
-        if np.any(np.diff(falling) >= 0):
-            raise TableError(f"{self.path}: mean gm/ID not falling with Vgs at {where}")
         return start + float(np.interp(-gm_id, -falling, np.arange(len(falling))))
 
     def _at_density(self, curves, correlation, li, vi, density, gm_id, dominant):
