@@ -57,7 +57,8 @@ def kit_root():
 
 
 def default_jobs():
-    return max(1, min(os.cpu_count() or 1, 8))
+    # the cores this process may use (taskset, a CI container), at most 8
+    return max(1, min(len(os.sched_getaffinity(0)), 8))
 
 
 @dataclass(frozen=True)
