@@ -12,24 +12,35 @@ from .table import TableError
 
 def selection(args):
     return sweep.plan(devices=tuple(args.device), conditions=tuple(args.condition),
-                      lengths=tuple(args.length))
+                      lengths=tuple(args.length) if args.length else None, family=args.family)
+
+
+def add_family(parser):
+    parser.add_argument("--family", choices=list(sweep.FAMILIES), default=sweep.DEFAULT_FAMILY,
+                        help="device family (default %(default)s)")
+    parser.add_argument("--lut-dir", type=Path, default=None,
+                        help="table folder (default the family's: build/lut for lv, build/lut/hv for hv)")
 
 
 def add_selection(parser):
     parser.add_argument("--device", nargs="+", choices=sweep.DEVICES, default=list(sweep.DEVICES))
     parser.add_argument("--condition", nargs="+", choices=list(sweep.CONDITIONS), default=list(sweep.CONDITIONS))
-    parser.add_argument("--length", nargs="+", type=float, default=list(sweep.LENGTHS), help="um")
-    parser.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+    parser.add_argument("--length", nargs="+", type=float, default=None, help="um (default the family's)")
+    add_family(parser)
+
+
+def lut_dir(args):
+    return args.lut_dir or sweep.family_spec(args.family).lut_dir
 
 
 def intrinsic(args):
     """Mean gds/ID and intrinsic gain gm/gds at each swept length, from the tables."""
-    print(f"gm/ID {args.gm_id:g} /V, Vds {args.vds:g} V, 4 um fingers")
+    print(f"{args.family} tables, gm/ID {args.gm_id:g} /V, Vds {args.vds:g} V, 4 um fingers")
     print(f"{'device':8s} {'condition':10s} {'L um':>6s} {'gds/ID /V':>10s} {'gm/gds':>7s}")
     for device in args.device:
         for condition in args.condition:
-            lut = table.load(device, condition, args.lut_dir)
-            for length in sweep.LENGTHS:
+            lut = table.load(device, condition, args.lut_dir, args.family)
+            for length in lut.lengths:
                 gds_id = lut.point(length, args.vds, gm_id=args.gm_id).mean["gds_id"]
                 print(f"{device:8s} {condition:10s} {length:6.2f} {gds_id:10.3f} {args.gm_id / gds_id:7.1f}")
 
@@ -46,47 +57,54 @@ def main(argv=None):
     add_selection(command)
 
     command = commands.add_parser("size", help="size the devices of the design file and write the report")
-    command.add_argument("--design", type=Path, default=size.DESIGN)
-    command.add_argument("--output", type=Path, default=size.REPORT)
-    command.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+    command.add_argument("--design", type=Path, default=None,
+                         help="default tiledlut/design.toml for lv, tiledlut/design_FAMILY.toml otherwise")
+    command.add_argument("--output", type=Path, default=None,
+                         help="default doc/sizing.md for lv, doc/sizing_FAMILY.md otherwise")
+    add_family(command)
     command.add_argument("--samples", type=int, default=predict.SAMPLES)
     command.add_argument("--seed", type=int, default=predict.SEED)
 
     command = commands.add_parser("predict", help="print the stage gain distributions of the design")
-    command.add_argument("--design", type=Path, default=size.DESIGN)
+    command.add_argument("--design", type=Path, default=None,
+                         help="default tiledlut/design.toml for lv, tiledlut/design_FAMILY.toml otherwise")
     command.add_argument("--condition", nargs="+", choices=list(sweep.CONDITIONS), default=["tt_27"])
     command.add_argument("--stage", nargs="+", default=None)
-    command.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+    add_family(command)
     command.add_argument("--samples", type=int, default=predict.SAMPLES)
     command.add_argument("--seed", type=int, default=predict.SEED)
     command.add_argument("--json", action="store_true", help="one JSON object a line")
 
     command = commands.add_parser("spread-check", help="check the spread model against direct mismatch runs")
-    command.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+    add_family(command)
     command.add_argument("-j", "--jobs", type=int, default=sweep.default_jobs())
 
     command = commands.add_parser("intrinsic", help="print gds/ID and gm/gds against length at one gm/ID and Vds")
     command.add_argument("--device", nargs="+", choices=sweep.DEVICES, default=list(sweep.DEVICES))
     command.add_argument("--condition", nargs="+", choices=list(sweep.CONDITIONS), default=["tt_27"])
     command.add_argument("--gm-id", type=float, default=12.0)
-    command.add_argument("--vds", type=float, default=0.55)
-    command.add_argument("--lut-dir", type=Path, default=sweep.LUT_DIR)
+    command.add_argument("--vds", type=float, default=0.55, help="V, inside the grid of both families")
+    add_family(command)
 
     args = parser.parse_args(argv)
+    if getattr(args, "design", None) is None and args.command in ("size", "predict"):
+        args.design = size.default_paths(args.family)[0]
+    if getattr(args, "output", None) is None and args.command == "size":
+        args.output = size.default_paths(args.family)[1]
     try:
         if args.command == "sweep":
-            sweep.sweep(selection(args), args.lut_dir / "runs", args.jobs)
+            sweep.sweep(selection(args), lut_dir(args) / "runs", args.jobs)
         elif args.command == "fit":
-            fit.fit_all(selection(args), args.lut_dir)
+            fit.fit_all(selection(args), lut_dir(args))
         elif args.command == "size":
-            sized, gains = size.run(args.design, args.output, args.lut_dir, args.samples, args.seed)
+            sized, gains = size.run(args.design, args.output, args.lut_dir, args.samples, args.seed, args.family)
             print(f"size: {len(sized)} devices, report {args.output}")
             for stage, by_condition in gains.items():
                 for condition, (gain, fixed) in by_condition.items():
                     print(predict.describe(stage, condition, gain, fixed, args.samples, args.seed))
         elif args.command == "predict":
             intents, stages, settings = size.load_design(args.design)
-            tables = size.Tables(args.lut_dir)
+            tables = size.Tables(args.lut_dir, args.family)
             sized = size.size_devices(intents, settings, tables)
             chosen = [stage for stage in stages if args.stage is None or stage.name in args.stage]
             for stage in chosen:
@@ -104,7 +122,7 @@ def main(argv=None):
         elif args.command == "intrinsic":
             intrinsic(args)
         elif args.command == "spread-check":
-            failures = check.spread_check_all(args.lut_dir, args.jobs)
+            failures = check.spread_check_all(args.lut_dir, args.jobs, family=args.family)
             if failures:
                 return 1
     except (SweepError, FitError, TableError, DesignError) as error:

@@ -10,8 +10,6 @@ from .table import load
 SAMPLES = 300
 SEED = 77  # independent of the table's draw
 CASES = ((6.0, 2), (2.0, 1), (16.0, 4))  # total width and instances, none in the table
-LENGTHS = (0.13, 0.52)
-VGS_RANGE = (0.3, 0.7)
 LIMITS = (0.75, 1.33)  # predicted over measured sigma, median over Vgs
 
 
@@ -31,10 +29,13 @@ class SpreadResult:
         return LIMITS[0] <= self.ratio <= LIMITS[1]
 
 
-def direct_run(table, length, width, instances, vgs_range=VGS_RANGE, samples=SAMPLES, seed=SEED):
+def direct_run(table, length, width, instances, vgs_range=None, samples=SAMPLES, seed=SEED):
+    """A run of the table's own family and Vds points, by default over the family's check window."""
+    vgs_range = vgs_range or sweep.family_spec(table.family).check_vgs
     step = float(table.vgs[1] - table.vgs[0])
     return sweep.Run(table.device_type, table.condition, length, width, instances, tuple(table.vds),
-                     samples=samples, seed=seed, vgs_start=vgs_range[0], vgs_stop=vgs_range[1], vgs_step=step)
+                     samples=samples, seed=seed, vgs_start=vgs_range[0], vgs_stop=vgs_range[1], vgs_step=step,
+                     family=table.family)
 
 
 def compare(table, run, runs_root):
@@ -59,11 +60,12 @@ def compare(table, run, runs_root):
     return results
 
 
-def spread_check_all(lut_dir=sweep.LUT_DIR, jobs=None, condition="tt_27", report=print):
-    runs_root = Path(lut_dir) / "check"
-    tables = {device: load(device, condition, lut_dir) for device in sweep.DEVICES}
+def spread_check_all(lut_dir=None, jobs=None, condition="tt_27", report=print, family=sweep.DEFAULT_FAMILY):
+    spec = sweep.family_spec(family)
+    runs_root = Path(lut_dir or spec.lut_dir) / "check"
+    tables = {device: load(device, condition, lut_dir, family) for device in sweep.DEVICES}
     runs = [direct_run(tables[device], length, width, instances)
-            for device in sweep.DEVICES for length in LENGTHS for width, instances in CASES]
+            for device in sweep.DEVICES for length in spec.check_lengths[device] for width, instances in CASES]
     sweep.sweep(runs, runs_root, jobs, report)
 
     results = [result for run in runs for result in compare(tables[run.device], run, runs_root)]

@@ -119,8 +119,8 @@ def _group(runs):
     first = runs[0]
     grid = {}
     for run in runs:
-        if (run.vds, tuple(run.vgs()), run.samples, run.seed, run.vds_step) != \
-                (first.vds, tuple(first.vgs()), first.samples, first.seed, first.vds_step):
+        if (run.family, run.vds, tuple(run.vgs()), run.samples, run.seed, run.vds_step) != \
+                (first.family, first.vds, tuple(first.vgs()), first.samples, first.seed, first.vds_step):
             raise FitError(f"{run.table} {run.name}: sweep grid differs from {first.name}")
         grid[(run.length, run.width, run.instances)] = run
     missing = [(length, width, k) for length in lengths for width, k in configs
@@ -130,8 +130,9 @@ def _group(runs):
     return first, lengths, configs, grid
 
 
-def fit_table(runs, runs_root=sweep.LUT_DIR / "runs"):
+def fit_table(runs, runs_root=None):
     first, lengths, configs, grid = _group(runs)
+    runs_root = runs_root or first.spec.lut_dir / "runs"
     vgs = first.vgs()
     shape = (len(lengths), len(first.vds), len(vgs), len(configs))
 
@@ -164,6 +165,7 @@ def fit_table(runs, runs_root=sweep.LUT_DIR / "runs"):
     corner, temperature = sweep.CONDITIONS[first.condition]
     return {
         "format": FORMAT,
+        "device_family": first.family,
         "device": first.device,
         "condition": first.condition,
         "corner": corner,
@@ -208,12 +210,17 @@ def write_table(table, path):
     temporary.replace(path)
 
 
-def table_path(device, condition, lut_dir=sweep.LUT_DIR):
-    return Path(lut_dir) / f"{device}_{condition}.json"
+def table_path(device, condition, lut_dir=None, family=sweep.DEFAULT_FAMILY):
+    """A table's file, in the family's folder unless lut_dir is given."""
+    return Path(lut_dir or sweep.family_spec(family).lut_dir) / f"{device}_{condition}.json"
 
 
-def fit_all(runs, lut_dir=sweep.LUT_DIR, runs_root=None, report=print):
-    runs_root = runs_root or Path(lut_dir) / "runs"
+def fit_all(runs, lut_dir=None, runs_root=None, report=print):
+    families = {run.family for run in runs}
+    if len(families) != 1:
+        raise FitError(f"one family at a time, got {sorted(families)}")
+    lut_dir = Path(lut_dir or sweep.family_spec(families.pop()).lut_dir)
+    runs_root = runs_root or lut_dir / "runs"
     written = []
     for table in sorted({run.table for run in runs}):
         members = [run for run in runs if run.table == table]

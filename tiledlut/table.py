@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from .fit import FAMILIES, FORMAT, QUANTITIES, spread_variance
-from .sweep import LUT_DIR
+from .sweep import DEFAULT_FAMILY, FAMILIES as DEVICE_FAMILIES, SweepError, family_spec
 
 
 # The kit's model is valid from 0.15 to 10 um per finger. Past that the PMOS current
@@ -131,6 +131,10 @@ class Table:
         if list(data["quantities"]) != list(QUANTITIES):
             raise TableError(f"{path}: quantities {data['quantities']}, expected {list(QUANTITIES)}")
 
+        # Tables written before the hv family hold no device_family, and they are lv.
+        self.family = data.get("device_family", DEFAULT_FAMILY)
+        if self.family not in DEVICE_FAMILIES:
+            raise TableError(f"{path}: unknown device family '{self.family}'")
         self.device_type = data["device"]
         self.condition = data["condition"]
         self.lengths = _increasing(data["length"], "length", path)
@@ -363,5 +367,15 @@ class Table:
         return finger * count, count
 
 
-def load(device, condition, lut_dir=LUT_DIR):
-    return Table.load(Path(lut_dir) / f"{device}_{condition}.json")
+def load(device, condition, lut_dir=None, family=DEFAULT_FAMILY):
+    """The table of one device type and condition, from the family's folder unless lut_dir is given."""
+    try:
+        spec = family_spec(family)
+    except SweepError as error:
+        raise TableError(str(error)) from None
+    path = Path(lut_dir or spec.lut_dir) / f"{device}_{condition}.json"
+    table = Table.load(path)
+    if (table.family, table.device_type, table.condition) != (family, device, condition):
+        raise TableError(f"{path}: holds the {table.family} {table.device_type} {table.condition} table, "
+                         f"expected {family} {device} {condition}")
+    return table
