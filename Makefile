@@ -16,7 +16,7 @@ build/venv/.stamp: requirements.txt
 # STOCHASTIC TABLES AND SIZING
 include tiledlut/lut.mk
 
-$(LUT_DIR)/sweep.stamp: build/venv/.stamp
+$(LUT_DIR)/sweep.stamp $(LUT_HV_DIR)/sweep.stamp: build/venv/.stamp
 
 sizing: lut
 	$(PYTHON) -m tiledlut size
