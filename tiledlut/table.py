@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from .fit import FAMILIES, FORMAT, QUANTITIES, spread_variance
-from .sweep import LUT_DIR
+from .sweep import DEFAULT_FAMILY, FAMILIES as DEVICE_FAMILIES, SweepError, family_spec
 
 
 # The kit's model is valid from 0.15 to 10 um per finger. Past that the PMOS current
@@ -131,6 +131,10 @@ class Table:
         if list(data["quantities"]) != list(QUANTITIES):
             raise TableError(f"{path}: quantities {data['quantities']}, expected {list(QUANTITIES)}")
 
+        # Tables written before the hv family hold no device_family, and they are lv.
+        self.family = data.get("device_family", DEFAULT_FAMILY)
+        if self.family not in DEVICE_FAMILIES:
+            raise TableError(f"{path}: unknown device family '{self.family}'")
         self.device_type = data["device"]
         self.condition = data["condition"]
         self.lengths = _increasing(data["length"], "length", path)
@@ -230,14 +234,17 @@ class Table:
                                  f"table at {where} ({np.exp(rising[0]):.3g} to {curve_density[-1]:.3g})")
             return start + float(np.interp(target, rising, np.arange(len(rising))))
 
-        # gm/ID falls with Vgs above its weak-inversion peak
-        start = int(np.argmax(curve_gm_id))
+        # gm/ID falls with Vgs above its weak-inversion peak. At femtoampere currents the
+        # model's leakage terms can put a higher bump below that peak (hv, and lv NMOS at
+        # ss_m40, L = 0.13 um, Vds = 0.25 V), so the falling branch starts at the last rise.
+        rises = np.flatnonzero(np.diff(curve_gm_id) >= 0)
+        start = int(rises[-1]) + 1 if rises.size else 0
         falling = curve_gm_id[start:]
+        if len(falling) < len(curve_gm_id) // 2:
+            raise TableError(f"{self.path}: mean gm/ID not falling with Vgs at {where}")
         if gm_id > falling[0] or gm_id < falling[-1]:
             raise TableError(f"{self.path}: gm/ID {gm_id:g} is outside the table at {where} "
                              f"({falling[-1]:.3g} to {falling[0]:.3g})")
-        if np.any(np.diff(falling) >= 0):
-            raise TableError(f"{self.path}: mean gm/ID not falling with Vgs at {where}")
         return start + float(np.interp(-gm_id, -falling, np.arange(len(falling))))
 
     def _at_density(self, curves, correlation, li, vi, density, gm_id, dominant):
@@ -360,5 +367,15 @@ class Table:
         return finger * count, count
 
 
-def load(device, condition, lut_dir=LUT_DIR):
-    return Table.load(Path(lut_dir) / f"{device}_{condition}.json")
+def load(device, condition, lut_dir=None, family=DEFAULT_FAMILY):
+    """The table of one device type and condition, from the family's folder unless lut_dir is given."""
+    try:
+        spec = family_spec(family)
+    except SweepError as error:
+        raise TableError(str(error)) from None
+    path = Path(lut_dir or spec.lut_dir) / f"{device}_{condition}.json"
+    table = Table.load(path)
+    if (table.family, table.device_type, table.condition) != (family, device, condition):
+        raise TableError(f"{path}: holds the {table.family} {table.device_type} {table.condition} table, "
+                         f"expected {family} {device} {condition}")
+    return table
