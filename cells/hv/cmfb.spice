@@ -4,9 +4,8 @@
 
 * SENSE, vcs = 0.5 x output CM
 * Six rhigh units from each sense port to vcs and three from vcs to vss, all
-* the same unit so that only the ratio matters. The ratio of 0.5 keeps the
-* error amplifier's sources low enough for its tail to stay 100 mV above
-* Vdsat at ss_cold.
+* the same unit so that only the ratio matters. Over the vocm range vcs sits
+* between 0.5 and 1.3 V, so the error amplifier's tail keeps more than 1 V.
 xsp1 sensep sp1 vss rhigh w=1u l=14u
 xsp2 sp1 sp2 vss rhigh w=1u l=14u
 xsp3 sp2 sp3 vss rhigh w=1u l=14u
@@ -29,15 +28,11 @@ xsg3 sg2 vss vss rhigh w=1u l=14u
 * 0.5 ratio at high frequency, counting the gate of xsense in the lower arm.
 xcsp sensep vcs cap_cmim w=11.5u l=11.5u   ; 200 fF
 xcsn sensen vcs cap_cmim w=11.5u l=11.5u
-xcsg vcs vss cap_cmim w=14.4u l=14.4u     ; 310 fF, plus ~90 fF of gate
+xcsg vcs vss cap_cmim w=14.4u l=14.4u     ; 310 fF, plus the gate of xsense
 
 * REFERENCE, vocm = 0.5 x VDD when open, vref = 0.5 x vocm
 * The switch's on-resistance lowers the open vocm level by its share of the
-* 20 units. A unit is 20.9 kohm at tt (1360 ohm/sq over 14 um by 0.92 um, and
-* two 80 ohm heads), 13.1 kohm at ff_hot and 30.3 kohm at ss_cold. The share
-* peaks at ss_hot, slow PMOS against low resistors: 480 ohm in 434 kohm, or
-* 0.11 %, which moves vocm by 0.6 mV. A matching switch in the lower leg
-* would be an NMOS, whose resistance does not track this one over corners.
+* 20 units, which is below 0.1 % with the hv PMOS fully on at 2.97 V.
 xsw rtop pd vdd vdd sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.28p ps=26.72u pd=13.52u   ; about 0.1 % of the divider
 xrt1 rtop rt1 vss rhigh w=1u l=14u
 xrt2 rt1 rt2 vss rhigh w=1u l=14u
@@ -62,8 +57,8 @@ xrb5 rb4 vss vss rhigh w=1u l=14u
 
 * ERROR AMPLIFIER
 xtail tail vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=15 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 15 PMOS units, 60 uA, replica of the stage-1 tail
-xsense vcmfb vcs tail tail sg13_hv_pmos w=96u l=0.5u ng=8 as=16.3p ad=16.3p ps=104.7u pd=104.7u   ; gm/ID 14 at 30 uA
-xref dref vref tail tail sg13_hv_pmos w=96u l=0.5u ng=8 as=16.3p ad=16.3p ps=104.7u pd=104.7u
+xsense vcmfb vcs tail tail sg13_hv_pmos w=96u l=0.5u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u   ; gm/ID 14 at 30 uA, its source near 1.6 V leaves the tail 1.3 V at 2.97 V
+xref dref vref tail tail sg13_hv_pmos w=96u l=0.5u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u
 * Three units a diode, so that vcmfb, which carries the gates of 18 load
 * units, keeps its pole well above the common-mode crossover.
 xdcm1 vcmfb vcmfb vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; NMOS unit, three a diode for 30 uA, 1:3 to each stage-1 load

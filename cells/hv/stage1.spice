@@ -3,19 +3,21 @@
 .subckt stage1 gp gn o1p o1n vbp vcmfb vdd vss
 
 * TAIL
-xtail tail vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=45 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 45 PMOS units, 180 uA, the vbp diode's density
+* At 3.3 V the tail keeps more than 1.5 V across it, so L of 1 um gives it
+* ample output resistance.
+xtail tail vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=45 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 45 PMOS units, 180 uA, gm/ID 8 like every device on vbp
 
 * INPUT PAIR
 * Four instances a side for common-centroid layout and for offset, each
 * drawing its own mismatch. Bulk on the common source.
-xinp1 o1p gp tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=13.6p ad=13.6p ps=87.2u pd=87.2u   ; gm/ID 15 at 22.5 uA, three times the lv area for the hv Vth mismatch
-xinp2 o1p gp tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=13.6p ad=13.6p ps=87.2u pd=87.2u
-xinp3 o1p gp tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=13.6p ad=13.6p ps=87.2u pd=87.2u
-xinp4 o1p gp tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=13.6p ad=13.6p ps=87.2u pd=87.2u
-xinn1 o1n gn tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=13.6p ad=13.6p ps=87.2u pd=87.2u
-xinn2 o1n gn tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=13.6p ad=13.6p ps=87.2u pd=87.2u
-xinn3 o1n gn tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=13.6p ad=13.6p ps=87.2u pd=87.2u
-xinn4 o1n gn tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=13.6p ad=13.6p ps=87.2u pd=87.2u
+xinp1 o1p gp tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u   ; gm/ID 14 at 22.5 uA, 4.2 times the lv area against the hv Vth mismatch
+xinp2 o1p gp tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u
+xinp3 o1p gp tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u
+xinp4 o1p gp tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u
+xinn1 o1n gn tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u
+xinn2 o1n gn tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u
+xinn3 o1n gn tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u
+xinn4 o1n gn tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u
 
 * LOADS
 * One NMOS unit with the error amplifier diodes, so the load current is a
