@@ -95,3 +95,11 @@ The first power-down bench took its currents from a 20 us transient, as the rest
 ## Wake bench stalled at the cold corners
 
 The first driver run with the wake bench lost it at ss_cold and ff_cold: on the three extractions the transient stopped on "timestep too small" about 0.1 us into the first power-down, while the schematic ran the same deck in 3 s. In power-down at -40 C several extracted nodes are held only by leakage and parasitic capacitance. The wake deck now sets `.option rshunt=1e12`, a 1 Tohm shunt on every node, which draws 1 pA a volt and left the figures unchanged: 0.226 us at ss_cold on the extractions against 0.227 us on the schematic. The power-down current bench does not use it, because there the shunt would add to the leakage that it measures.
+
+## 3.3 V driver, loop gain at 300 kHz short at ss_hot
+
+The first cut of the hv core had Cc of 1.5 pF and Rz of 1.6 kohm, as the 1.2 V driver. Every locked row held on the schematic at the five hv corners, but the loop bench gave 35.2 dB of loop gain at 300 kHz at ss_hot against the 36 dB that the 4 Vppd THD budget needs. Cc is now 1.3 pF, which lifts it to 36.3 dB. That alone took pm_dm at ff_cold from 71.5 to 61.3 degrees and pm_cm to 53.4 degrees, so Rz went to 2.4 kohm, which puts the zero near 60 MHz and gives back 66.2 and 59.4 degrees (`signoff sim signoff/adc_driver_hv.toml loop`, schematic, all five corners).
+
+## 3.3 V driver, offset over its budget
+
+With the input pair at four instances of 80 um by 0.5 um a side, the offset row read 1.56 mV at tt and 1.63 mV at ff_hot, inside the 3 mV limit but over the plan's 1.5 mV budget, of which the network's ratio mismatch takes 0.81 mV at tt. The instances are now 96 um by 0.6 um (1.44 times the area), and the row reads 1.33 to 1.45 mV over the five corners (30 samples each, schematic). The larger gate costs 4 degrees of pm_dm at ff_cold.
