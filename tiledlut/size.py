@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +8,7 @@ import numpy as np
 
 from . import predict
 from .sweep import CONDITIONS, DEFAULT_FAMILY, ROOT
-from .table import load
+from .table import MAX_FINGER, load
 
 DESIGN = ROOT / "tiledlut" / "design.toml"
 REPORT = ROOT / "doc" / "sizing.md"
@@ -135,6 +136,97 @@ def load_design(path=DESIGN):
     return intents, stages, (grid, max_finger)
 
 
+# DRAWN NETLIST
+
+@dataclass
+class Drawn:
+    length: float  # um
+    width: float  # one instance with all its fingers, um
+    fingers: int
+    instances: int
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if match is None:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def design_cells(path=DESIGN):
+    """The folder of drawn cells that the design file names in [sizing], or None."""
+    path = Path(path)
+    try:
+        folder = tomllib.loads(path.read_text()).get("sizing", {}).get("cells")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(f"{path}: {error}") from None
+    if folder is None:
+        return None
+    if not isinstance(folder, str) or not (ROOT / folder).is_dir():
+        raise DesignError(f"{path}: cells {folder!r} is not a folder of the project")
+    return ROOT / folder
+
+
+def drawn_device(folder, name):
+    """A device of the design file as drawn: its own instance, or its numbered repeated instances."""
+    block, _, instance = name.partition(".")
+    netlist = Path(folder) / f"{block}.spice"
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise DesignError(f"{netlist}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";", 1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    found = [line.split() for line in lines if line.split()[0].lower() == instance.lower()]
+    if not found:
+        numbered = re.compile(re.escape(instance) + r"\d+", re.IGNORECASE)
+        found = [line.split() for line in lines if numbered.fullmatch(line.split()[0])]
+    if not found:
+        raise DesignError(f"{netlist}: no instance {instance} for device {name}")
+
+    shapes = set()
+    instances = 0
+    for fields in found:
+        values = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+        try:
+            shapes.add((spice_number(values["l"]) * 1e6, spice_number(values["w"]) * 1e6,
+                        int(spice_number(values.get("ng", "1")))))
+            instances += int(spice_number(values.get("m", "1")))
+        except (KeyError, ValueError):
+            raise DesignError(f"{netlist}: {fields[0]} has no readable w, l, ng and m") from None
+    if len(shapes) != 1:
+        raise DesignError(f"{netlist}: the instances of {name} are not alike")
+    length, width, fingers = shapes.pop()
+    return Drawn(length, width, fingers, instances)
+
+
+def drawn_differences(sized, folder, grid):
+    """Each quantity in which a sized device differs from the drawn one, as (device, quantity, sized, drawn)."""
+    rows = []
+    for item in sized:
+        intent = item.intent
+        drawn = drawn_device(folder, intent.name)
+        if abs(drawn.length - intent.length) > 1e-6:
+            rows.append((intent.name, "L (um)", f"{intent.length:g}", f"{drawn.length:g}"))
+        if abs(drawn.width - item.width) > grid / 2:
+            rows.append((intent.name, "W (um)", f"{item.width:.2f}", f"{drawn.width:.2f}"))
+        if drawn.fingers != item.fingers:
+            rows.append((intent.name, "fingers", f"{item.fingers} of {item.width / item.fingers:.2f} um",
+                         f"{drawn.fingers} of {drawn.width / drawn.fingers:.2f} um"))
+        if drawn.instances != intent.instances:
+            rows.append((intent.name, "instances", f"{intent.instances}", f"{drawn.instances}"))
+    return rows
+
+
 class Tables:
     """The tables of one family, loaded once each; lut_dir defaults to the family's folder."""
 
@@ -217,7 +309,8 @@ def stage_gain(stage, sized, condition, tables, count=predict.SAMPLES, seed=pred
     return predict.stage_gain(parts[0], parts[1:], stage.conductance, bias_sigma, count, seed)
 
 
-def report(sized, stages, gains, design_path, count, seed, max_finger, family=DEFAULT_FAMILY):
+def report(sized, stages, gains, design_path, count, seed, max_finger, family=DEFAULT_FAMILY, cells=None,
+           differences=()):
     design = Path(design_path)
     try:
         design = design.resolve().relative_to(ROOT)
@@ -251,6 +344,9 @@ def report(sized, stages, gains, design_path, count, seed, max_finger, family=DE
             f"| {intent.name} | {intent.role} | {intent.device} | {intent.length:g} | {intent.gm_id:g} | "
             f"{intent.current * 1e6:g} | {intent.vds:g} | {item.vgs:.3f} | {item.width:.2f} | {item.fingers} | "
             f"{intent.instances} | {item.total_width:.2f} |")
+
+    if cells is not None:
+        lines += drawn_section(sized, cells, differences)
 
     for stage in stages:
         load = f", plus {stage.conductance * 1e3:g} mS of resistive load" if stage.conductance else ""
@@ -296,6 +392,37 @@ def report(sized, stages, gains, design_path, count, seed, max_finger, family=DE
     return "\n".join(lines) + "\n"
 
 
+def drawn_section(sized, cells, differences):
+    try:
+        folder = Path(cells).resolve().relative_to(ROOT)
+    except ValueError:
+        folder = Path(cells)
+    lines = [
+        "",
+        "## Drawn netlist",
+        "",
+        f"Every device is compared with its instances in `{folder}/`, where a device written as several numbered "
+        "instances counts each of them and a kit device counts its `m=`.",
+        "",
+    ]
+    if not differences:
+        lines.append("L, W, fingers and instances agree with the drawn netlist for every device.")
+    else:
+        named = sorted({name for name, *_ in differences}, key=[item.intent.name for item in sized].index)
+        lines += [f"L, W, fingers and instances agree with the drawn netlist for every device but "
+                  f"{', '.join(named)}, which {'differs' if len(named) == 1 else 'differ'} as follows.",
+                  "",
+                  "| device | quantity | this report | drawn |",
+                  "|---|---|---|---|"]
+        lines += [f"| {name} | {quantity} | {value} | {drawn} |" for name, quantity, value, drawn in differences]
+    wide = [item.intent.name for item in sized
+            if (drawn := drawn_device(cells, item.intent.name)).width / drawn.fingers > MAX_FINGER + 1e-9]
+    if wide:
+        lines += ["", f"The drawn fingers of {', '.join(wide)} are wider than the model's {MAX_FINGER:g} um limit, "
+                  "past which the PMOS current density falls steeply."]
+    return lines
+
+
 def run(design_path=DESIGN, output=REPORT, lut_dir=None, count=predict.SAMPLES, seed=predict.SEED,
         family=DEFAULT_FAMILY):
     intents, stages, settings = load_design(design_path)
@@ -305,7 +432,9 @@ def run(design_path=DESIGN, output=REPORT, lut_dir=None, count=predict.SAMPLES, 
                                       stage_gain(stage, sized, condition, tables, count, seed, fixed_current=True))
                           for condition in CONDITIONS}
              for stage in stages}
-    text = report(sized, stages, gains, design_path, count, seed, settings[1], family)
+    cells = design_cells(design_path)
+    differences = drawn_differences(sized, cells, settings[0]) if cells is not None else ()
+    text = report(sized, stages, gains, design_path, count, seed, settings[1], family, cells, differences)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
     return sized, gains

@@ -70,6 +70,10 @@ The current also moves the stage's |Vds|. With `rest` the output node rests at t
 
 Each device's gm/ID and gds/ID are drawn from their families with the tabulated correlation, conditioned on the ID it carries, because a current-biased device moves its Vgs and keeps its ID. The mean and sigma are printed in V/V and dB, beside the sigma with every current held at its bias. Drawing gm/ID and gds/ID at fixed Vgs while the current stays at its bias is not offered, because no device of the stages sees that.
 
+## Drawn netlist
+
+A design file may name the folder of its drawn cells (`cells` in `[sizing]`, `cells/hv` in the hv design). The report then compares each device with its instances in `BLOCK.spice` there. A device written as numbered repeated instances (`xldp1` to `xldp9`) counts each of them, and a kit device counts its `m=`. Every L, W, finger count or instance count that differs is listed, and so is a drawn finger wider than the model's 10 um limit. The lv design names no folder.
+
 ## Commands
 
 | command | action |
