@@ -20,6 +20,7 @@ $(LUT_DIR)/sweep.stamp $(LUT_HV_DIR)/sweep.stamp: build/venv/.stamp
 
 sizing: lut
 	$(PYTHON) -m tiledlut size
+	$(PYTHON) -m tiledlut size --family hv
 
 # LAYOUT
 # Always redrawn, because a planted fault patches a script in a copy whose
