@@ -1,5 +1,6 @@
 """First-stage gain in ngspice beside the table-predicted mean and sigma, in dB."""
 
+import argparse
 import math
 import os
 import re
@@ -10,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from simulate import bench, runner  # noqa: E402
-from tiledlut import size  # noqa: E402
+from tiledlut import size, sweep  # noqa: E402
 
 DECK = """* First-stage gain inside the amplifier
 .include {header}
@@ -44,6 +45,16 @@ def condition(process, temperature):
     return f"{process}_{'m' if temperature < 0 else ''}{abs(temperature)}"
 
 
+def check_family(netlist, family):
+    """Refuse a netlist that holds another family's devices, so that no run reads the wrong tables."""
+    text = Path(netlist).read_text().lower()
+    foreign = sorted(model for name, spec in sweep.FAMILIES.items() if name != family
+                     for model in spec.models.values() if re.search(rf"\b{model}\b", text))
+    if foreign:
+        raise RuntimeError(f"the netlist holds {', '.join(foreign)}, not the {family} family's devices "
+                           "(give the bench --family to match its configuration)")
+
+
 def simulated_gain_db(folder):
     deck = folder / "lutgain.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
@@ -58,21 +69,26 @@ def simulated_gain_db(folder):
     return float(found[0])
 
 
-def predicted_gain_db(name):
-    intents, stages, settings = size.load_design()
-    tables = size.Tables()
+def predicted_gain_db(name, family):
+    intents, stages, settings = size.load_design(size.default_paths(family)[0])
+    tables = size.Tables(family=family)
     sized = size.size_devices(intents, settings, tables)
     stage = next(stage for stage in stages if stage.name == "stage1")
     gain = size.stage_gain(stage, sized, name, tables)
     return gain.mean_db, gain.sigma_db
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lutgain.py")
+    parser.add_argument("--family", choices=list(sweep.FAMILIES), default=sweep.DEFAULT_FAMILY,
+                        help="device family of the driver, its design file and tables (default %(default)s)")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         name = condition(os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_TEMP"])
+        check_family(os.environ["SIGNOFF_NETLIST"], args.family)
         simulated = simulated_gain_db(folder)
-        predicted, sigma = predicted_gain_db(name)
+        predicted, sigma = predicted_gain_db(name, args.family)
         if not all(map(math.isfinite, (simulated, predicted, sigma))) or sigma <= 0:
             raise RuntimeError(f"no finite gain and positive sigma: {simulated}, {predicted}, {sigma}")
     except KeyError as error:
