@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from simulate import bench, corners
+from tiledlut import size
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "lutgain.py"
@@ -16,13 +17,39 @@ FIGURES = ("a1_sim_db", "a1_table_db", "a1_table_sigma_db", "a1_err_db", "a1_z")
 
 # BENCH
 
-def run_bench(folder, netlist):
+def run_bench(folder, netlist, options=(), header_lines=None):
     header = folder / "header.spice"
-    header.write_text("\n".join(bench.header(corners.corner("tt"), bench.kit_root(), "reltol=1e-4")) + "\n")
+    if header_lines is None:
+        header_lines = bench.header(corners.corner("tt"), bench.kit_root(), "reltol=1e-4")
+    header.write_text("\n".join(header_lines) + "\n")
     environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
                    "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(BENCH), *options], cwd=ROOT, env=environment,
                           capture_output=True, text=True, check=False)
+
+
+def hv_header():
+    models = bench.kit_root() / "models"
+    return [f".lib {models / 'cornerMOShv.lib'} mos_tt", f".lib {models / 'cornerRES.lib'} res_typ",
+            f".lib {models / 'cornerCAP.lib'} cap_typ", ".option reltol=1e-4 method=gear", ".temp 27",
+            ".param vdd=3.3", ".param vocm_end=0", f".include {ROOT / 'benches' / 'fixture_hv.spice'}"]
+
+
+def hv_netlist(folder):
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / "hv" / f"{name}.spice").read_text()
+                               for name in ("bias", "stage1", "stage2", "cmfb"))
+                       + (ROOT / "cells" / "hv" / "ota_core.spice").read_text().replace(".include", "* .include")
+                       + (ROOT / "cells" / "gain_network.spice").read_text())
+    return netlist
+
+
+def predicted(family):
+    intents, stages, settings = size.load_design(size.default_paths(family)[0])
+    tables = size.Tables(family=family)
+    stage = next(stage for stage in stages if stage.name == "stage1")
+    gain = size.stage_gain(stage, size.size_devices(intents, settings, tables), "tt_27", tables)
+    return gain.mean_db, gain.sigma_db
 
 
 @pytest.mark.usefixtures("kit")
@@ -49,6 +76,45 @@ def test_bench_with_garbled_netlist_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "ngspice failed" in result.stderr
+
+
+@pytest.mark.usefixtures("kit")
+def test_hv_bench_reads_the_hv_design_and_tables(tmp_path):
+    result = run_bench(tmp_path, hv_netlist(tmp_path), ["--family", "hv"], hv_header())
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines())}
+    assert set(figures) == set(FIGURES)
+    mean, sigma = predicted("hv")
+    assert figures["a1_table_db"] == pytest.approx(mean, abs=1e-5)
+    assert figures["a1_table_sigma_db"] == pytest.approx(sigma, abs=1e-5)
+    assert abs(mean - predicted("lv")[0]) > 3
+    assert 30 < figures["a1_sim_db"] < 45
+    assert "sg13_lv" not in (tmp_path / "cells.spice").read_text()
+
+
+def test_bench_with_an_unknown_family_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    result = run_bench(tmp_path, netlist, ["--family", "nokit"], header_lines=["* no kit"])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "invalid choice: 'nokit'" in result.stderr
+    assert not (tmp_path / "lutgain.sp").exists()
+
+
+@pytest.mark.parametrize("options, cells, foreign", [
+    (["--family", "hv"], ROOT / "cells" / "stage1.spice", "sg13_lv_nmos, sg13_lv_pmos"),
+    ([], ROOT / "cells" / "hv" / "stage1.spice", "sg13_hv_nmos, sg13_hv_pmos"),
+])
+def test_bench_on_a_netlist_of_the_other_family_fails(tmp_path, options, cells, foreign):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells.read_text())
+    result = run_bench(tmp_path, netlist, options, header_lines=["* no kit"])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"the netlist holds {foreign}, not the" in result.stderr
+    assert not (tmp_path / "lutgain.sp").exists()
 
 
 def test_bench_outside_signoff_fails():
