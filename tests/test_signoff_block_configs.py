@@ -39,4 +39,5 @@ def test_block_has_typical_and_two_extremes(block):
 
 def test_every_configuration_is_tested():
     configurations = {path.stem for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml")}
-    assert configurations - {"adc_driver"} == set(BLOCKS)
+    # the two drivers include their limits files, and with them the locked corners
+    assert configurations - {"adc_driver", "adc_driver_hv"} == set(BLOCKS)
