@@ -101,3 +101,17 @@ The Makefile fragment is `tiledlut/lut.mk`; each family has its own sweep stamp 
 | first-stage gain at tt, table against a direct nominal ngspice sweep of the sized devices | 27.75 dB against 27.70 dB |
 | gm/ID and gds/ID slopes against ln ID of the stage-1 pair and load at tt, table against a direct ngspice sweep | within 0.01 |
 | first-stage gain sigma, table against 30 ngspice mismatch samples inside the amplifier (`lutgain` bench) | 0.0178 against 0.0230 dB at tt, within 20 % at ss_cold and ff_cold only |
+
+### First-stage gain of the 3.3 V driver
+
+The hv `lutgain` bench (`benches/lutgain.py --family hv`) was run on the schematic driver at every corner, 30 fixed-seed mismatch samples each, against `tiledlut/design_hv.toml`.
+
+| corner | table mean (dB) | ngspice mean (dB) | difference (dB) | table sigma (dB) | ngspice sigma (dB) | sigma ratio |
+|---|---|---|---|---|---|---|
+| tt | 38.98 | 38.76 | -0.21 | 0.0275 | 0.0371 | 1.35 |
+| ss_cold | 39.39 | 39.48 | 0.08 | 0.0251 | 0.0320 | 1.28 |
+| ss_hot | 38.29 | 36.23 | -2.06 | 0.0323 | 0.114 | 3.53 |
+| ff_cold | 39.48 | 39.54 | 0.07 | 0.0247 | 0.0170 | 0.69 |
+| ff_hot | 38.41 | 37.69 | -0.73 | 0.0310 | 0.0465 | 1.50 |
+
+The design file reads the pair at |Vds| = 0.46 V at every corner, because the hv PMOS points start at 0.45 V. In the driver the pair rests at 0.41 V at tt, ss_cold and ff_hot, 0.50 V at ff_cold and 0.32 V at ss_hot (transient rest levels of the nominal corner). The table reads high at both hot corners, and most at ss_hot, where the pair rests lowest. The tool does not yet solve the rest point at each corner (ADC driver architecture, section "Prediction of the finished circuit").
