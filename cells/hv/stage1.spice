@@ -10,7 +10,7 @@ xtail tail vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=45 as=1.7p ad=1.7p ps=10.68
 * INPUT PAIR
 * Four instances a side for common-centroid layout and for offset, each
 * drawing its own mismatch. Bulk on the common source.
-xinp1 o1p gp tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u   ; gm/ID 14 at 22.5 uA, 4.2 times the lv area against the hv Vth mismatch
+xinp1 o1p gp tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u   ; gm/ID 15 at 22.5 uA, 4.2 times the lv area against the hv Vth mismatch
 xinp2 o1p gp tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u
 xinp3 o1p gp tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u
 xinp4 o1p gp tail tail sg13_hv_pmos w=96u l=0.6u ng=12 as=16.3p ad=16.3p ps=104.7u pd=104.7u

@@ -8,7 +8,7 @@
 * driver never falls below about a quarter of its rest current.
 
 * POSITIVE SIDE
-xdrvp outp o1p vss vss sg13_hv_nmos w=8u l=1u ng=1 m=26 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 26 NMOS units, about 410 uA at tt, denser than the stage-1 loads so o1 rests above vcmfb
+xdrvp outp o1p vss vss sg13_hv_nmos w=8u l=1u ng=1 m=26 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 26 NMOS units, about 390 uA at tt, denser than the stage-1 loads so o1 rests above vcmfb
 xldp outp vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=140 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; 140 PMOS units, 560 uA
 xccp outp zp cap_cmim w=29.4u l=29.4u                                                        ; 1.3 pF, 36 dB of loop gain at 300 kHz at ss_hot
 xrzp zp o1p vss rppd w=2u l=18.3u                                                            ; 2.4 kohm, LHP zero near 60 MHz for phase margin at ff_cold
