@@ -122,3 +122,40 @@ vocm is the tap between the upper ten and the lower ten units of the CMFB's refe
 In power-down the bias opens a transmission gate between the iref pin and the node of rcas and mb1c's gate, pulls vbp to vdd and ngate to vss, and the core pulls o1p and o1n to vss. The gate's PMOS is five 4 um fingers, so its drop at 10 uA stays under 9 mV at ss_cold and 1.08 V. The chip's reference mirror then keeps 0.399 V across it. The o1 pull-downs are 0.5 um by 0.5 um, so they add about 0.5 fF to the drivers' gates.
 
 Planted fault F5 wires the vocm pin straight to vref. Run by hand in a copy of the project (`signoff sim signoff/adc_driver.toml vocm --corner tt`, the three extractions with the patch applied and the layout redrawn), it set the output common mode at 1.069 V with vocm driven at 0.54 V and at 1.179 V with vocm at 0.66 V, 529 mV and 519 mV above the pin. Left open, the output common mode stays at VDD/2, so only the vocm rows can catch it.
+
+## The 3.3 V variant
+
+The hv driver is the same circuit on sg13_hv devices, in `cells/hv/` with the subcircuit names and ports of the lv blocks, under the shared level above (`cells/adc_driver.spice`) and the shared gain network. Its configuration is `signoff/adc_driver_hv.toml`, which includes the locked hv limits and the hv bench fixture. Every figure below is from the schematic, because no hv block is drawn yet.
+
+### Device units
+
+| Unit | Type | W (um) | L (um) | Current | gm/ID | Used in |
+|---|---|---|---|---|---|---|
+| NMOS unit | sg13_hv_nmos | 8 | 1 | 10 uA | 10.5 | bias reference (1), mirror (2) and cascode (4), stage-1 loads (9 a side), error-amplifier diodes (3 each); about 15 uA in the stage-2 drivers (26 a side) |
+| PMOS unit | sg13_hv_pmos | 5 | 1 | 4 uA | 8 | vbp diode (5), stage-1 tail (45), error-amplifier tail (15), stage-2 loads (140 a side) |
+| Input device | sg13_hv_pmos | 96, 12 fingers | 0.6 | 22.5 uA | 15 | four a side in stage 1 |
+| Error-amplifier input | sg13_hv_pmos | 96, 12 fingers | 0.5 | 30 uA | 14.5 | one a side in the CMFB |
+
+The gm/ID figures are the hv tables' (`doc/sizing_hv.md`, generated from `tiledlut/design_hv.toml`, whose widths agree with the cells). The PMOS unit runs at a lower gm/ID than in lv: at 3.3 V there is room for its 0.26 V of Vdsat, and a smaller unit keeps the 140 load units of each stage-2 side to 700 um of gate.
+
+### Changes from the lv circuit
+
+- **Stage 2 at 560 uA a side.** Each output sends 140 uA at tt into the network against the 0.25 V source (276 uA at ff_hot with vocm at VDD - 1.0 V) and swings 137 uA more at 4 Vppd, so the load carries 560 uA and the driver rests near 390 uA at tt. The supply current is 1.34 mA at tt.
+- **Cc 1.3 pF and Rz 2.4 kohm.** The lv values left 35.2 dB of loop gain at 300 kHz at ss_hot. 1.3 pF gives 36.3 dB, and the larger Rz gives back the phase margin that the smaller Cc took (design failures, "3.3 V driver, loop gain at 300 kHz short at ss_hot").
+- **Input pair of 230 um2 a side.** Four instances of 96 um by 0.6 um, 4.2 times the lv area, against the hv devices' larger Vth mismatch (design failures, "3.3 V driver, offset over its budget").
+- **Bias resistor in rhigh.** The cascode gate sits 0.42 V above the reference diode through two rhigh units (41.8 kohm at tt). At 3.3 V the mirror and its cascode have no window to share, so the lv resistor's trim is not needed.
+- **The CMFB unchanged in ratio.** The sense divider keeps 0.5, the reference divider keeps its 20 rhigh units, and vcs sits between 0.5 and 1.3 V over the vocm range.
+
+### Budgets
+
+| Quantity | Target | Schematic, worst corner | Run |
+|---|---|---|---|
+| Supply current at tt | 1.5 mA or less | 1.341 mA | hv driver run |
+| Loop gain at 300 kHz | 36 dB or more at every corner | 36.3 dB at ss_hot | loop bench, five corners |
+| Phase margin with vocm at VDD - 1.0 V | pm_dm 55 deg or more at ff_hot | 65.9 deg at ff_hot (61.9 deg at ff_cold) | loop bench with vocm driven, five corners |
+| THD at 4 Vppd | -66 dBc or better | -84.0 dBc at ss_hot | thd_4vppd row |
+| Offset sigma | 1.5 mV or less | 1.45 mV at ff_hot | offset row, 30 samples at each corner |
+
+The offset budget carries the network's ratio mismatch, which the plan puts at 0.81 mV at tt and 0.91 mV at 3.63 V, because 1.12 to 1.25 V stands across each Rf. With 1.40 mV in all at tt, the transistors' share is about 1.14 mV in quadrature.
+
+The "hv driver run" is `signoff run signoff/adc_driver_hv.toml` on the schematic (2026-12-26); the loop bench with vocm driven ran as a scratch deck with `vvocm vocm 0 {vdd-1.0}` beside the core, through `signoff sim` at the five corners.
