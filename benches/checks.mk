@@ -1,13 +1,18 @@
 PYTHON ?= build/venv/bin/python
-CHECKS_DIR := build/checks
+CONFIG ?= signoff/adc_driver.toml
 CHECK_JOBS ?= 4
-RUN_CORNER := $(PYTHON) benches/run_corner.py
+RUN_CORNER := $(PYTHON) benches/run_corner.py --config $(CONFIG)
+
+# The 1.2 V driver's results stay in build/checks, and another configuration's
+# go in a folder of its name (make headroom CONFIG=signoff/adc_driver_hv.toml).
+VARIANT := $(basename $(notdir $(CONFIG)))
+CHECKS_DIR := build/checks$(if $(filter adc_driver,$(VARIANT)),,/$(VARIANT))
 
 .PHONY: stage2-hd3 headroom crossings
 
 # DESIGN CHECKS WITHOUT ROWS
 # The corners and crossings come from simulate/corners.py, which reads the
-# locked ones from the limits file. Runs go up to CHECK_JOBS at a time, one
+# locked ones from the limits file that CONFIG includes. Runs go up to CHECK_JOBS at a time, one
 # ngspice thread each, and print in a fixed order. Every run is tried, and a
 # target fails at its end if any run failed. Results collect in a partial
 # file that is renamed only once every run has passed, so that a failed
@@ -41,4 +46,5 @@ headroom:
 # Outside CI. A missed limit is printed for the designer, and only a run
 # that failed fails the target.
 crossings:
-	@$(PYTHON) -m simulate.crossings --out $(CHECKS_DIR)/crossings.txt --jobs $(CHECK_JOBS)
+	@$(PYTHON) -m simulate.crossings --config $(CONFIG) --out $(CHECKS_DIR)/crossings.txt \
+	  --jobs $(CHECK_JOBS)

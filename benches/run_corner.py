@@ -38,12 +38,13 @@ def folder_name(name, parameters):
     return "_".join([name, *(f"{key}={value}" for key, value in parameters)])
 
 
-def one(deck, name, post, post_options, parameters=()):
+def one(deck, name, post, post_options, parameters=(), config=corners.CONFIG):
     """What the run printed, or the reason it failed."""
     try:
-        corner = corners.corner(name)
-        result = bench.run(deck, corner, CHECKS / deck.stem / folder_name(name, parameters),
-                           post, post_options, parameters=parameters)
+        corner = corners.corner(name, config)
+        folder = corners.folder_of(CHECKS, config) / deck.stem / folder_name(name, parameters)
+        result = bench.run(deck, corner, folder, post, post_options, parameters=parameters,
+                           path=config)
     except (RunError, CornerError, OSError) as error:
         return None, f"run_corner: {deck.name} at {run_name(name, parameters)}: {error}"
     return result.post, None
@@ -52,6 +53,8 @@ def one(deck, name, post, post_options, parameters=()):
 def main():
     command = argparse.ArgumentParser(description=__doc__)
     command.add_argument("deck", type=Path)
+    command.add_argument("--config", type=Path, default=corners.CONFIG,
+                         help="sign-off configuration whose corners, fixture and cells are run")
     command.add_argument("--corner", action="append", default=[],
                          help="locked corner or crossing, repeatable")
     command.add_argument("--locked", action="store_true", help="every locked corner")
@@ -67,13 +70,14 @@ def main():
     arguments = command.parse_args()
 
     try:
+        config = arguments.config
         names = list(arguments.corner)
         if arguments.locked:
-            names += [corner.name for corner in corners.locked()]
+            names += [corner.name for corner in corners.locked(config)]
         if arguments.crossings:
-            names += [corner.name for corner in corners.crossings()]
+            names += [corner.name for corner in corners.crossings(config)]
         for name in names:
-            corners.corner(name)
+            corners.corner(name, config)
     except CornerError as error:
         print(f"run_corner: {error}", file=sys.stderr)
         return 1
@@ -93,7 +97,8 @@ def main():
     names = list(dict.fromkeys(names))
     status = 0
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        runs = [pool.submit(one, deck, name, arguments.post, arguments.post_option, arguments.param)
+        runs = [pool.submit(one, deck, name, arguments.post, arguments.post_option, arguments.param,
+                            arguments.config)
                 for name in names]
         for name, run in zip(names, runs):
             printed, failed = run.result()

@@ -56,23 +56,48 @@ def config(path=CONFIG):
         raise RunError(f"{path}: {error}") from None
 
 
-def library_cells(path=CONFIG):
-    """The cell files of the [library] section, which sign-off also reads."""
-    try:
-        library = config(path)["library"]
-        cells = [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
-    except (KeyError, TypeError) as error:
-        raise RunError(f"{path}: [library] needs cells and schematic ({error})") from None
-    missing = [str(cell) for cell in cells if not cell.is_file()]
+def _files(path, names, what):
+    files = [ROOT / name for name in names]
+    missing = [str(file) for file in files if not file.is_file()]
     if missing:
-        raise RunError(f"{path}: no cell file {', '.join(missing)}")
-    return cells
+        raise RunError(f"{path}: no {what} {', '.join(missing)}")
+    return files
 
 
-def header(corner, kit, options, parameters=()):
+def library_cells(path=CONFIG):
+    """The cell files that sign-off also reads: [library] cells, each by its [[cell]] schematic if it has one."""
+    settings = config(path)
+    try:
+        library = settings["library"]
+        own = {entry["name"]: entry["schematic"] for entry in settings.get("cell", [])
+               if "schematic" in entry}
+        unlisted = sorted(set(own) - set(library["cells"]))
+        if unlisted:
+            raise RunError(f"{path}: [[cell]] {', '.join(unlisted)} is not in [library] cells")
+        names = [own.get(cell, library["schematic"]).format(cell=cell) for cell in library["cells"]]
+    except (KeyError, TypeError, AttributeError) as error:
+        raise RunError(f"{path}: [library] needs cells and schematic ({error})") from None
+    return _files(path, names, "cell file")
+
+
+def spice_includes(path=CONFIG):
+    """The [spice] include files, the variant's bench fixture among them."""
+    spice = config(path).get("spice", {})
+    unread = sorted(set(spice) - {"options", "include"})
+    if unread:
+        raise RunError(f"{path}: [spice] {', '.join(unread)} is not written by this runner")
+    names = spice.get("include", [])
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise RunError(f"{path}: [spice] include must be a list of files")
+    return _files(path, names, "include file")
+
+
+def header(corner, kit, options, parameters=(), includes=()):
+    """The lines that sign-off's header also holds: both MOS libraries, as the variants share decks."""
     models = kit / "models"
     lines = [
         f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
         f".lib {models / 'cornerRES.lib'} res_{corner.res}",
         f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
     ]
@@ -81,7 +106,8 @@ def header(corner, kit, options, parameters=()):
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     given = {name.lower() for name, _ in parameters}
     defaults = [(name, value) for name, value in DEFAULT_PARAMETERS.items() if name not in given]
-    return lines + [f".param {name}={value}" for name, value in [*defaults, *parameters]]
+    lines += [f".param {name}={value}" for name, value in [*defaults, *parameters]]
+    return lines + [f".include {include}" for include in includes]
 
 
 def deck_body(deck):
@@ -102,7 +128,7 @@ def write_deck(deck, corner, folder, kit, path=CONFIG, parameters=()):
     title, body = deck_body(deck)
     options = config(path).get("spice", {}).get("options", "")
     text = [f"{title}, {corner.name} ({corner})"]
-    text += header(corner, kit, options, parameters)
+    text += header(corner, kit, options, parameters, spice_includes(path))
     text += [f".include {cell}" for cell in library_cells(path)]
     text += body
     (folder / "run.sp").write_text("\n".join(text) + "\n")
@@ -119,8 +145,9 @@ def post(module, folder, options=()):
     return done.stdout
 
 
-def run(deck, corner, folder, post_module=None, post_options=(), outputs=(), parameters=()):
-    """Run a bench deck at a corner in a fresh folder, then its post if it has one.
+def run(deck, corner, folder, post_module=None, post_options=(), outputs=(), parameters=(),
+        path=CONFIG):
+    """Run a bench deck at a corner of a configuration in a fresh folder, then its post if it has one.
 
     parameters are (name, value) pairs, each added to the header as a .param line.
     """
@@ -128,7 +155,7 @@ def run(deck, corner, folder, post_module=None, post_options=(), outputs=(), par
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    write_deck(Path(deck), corner, folder, kit, parameters=parameters)
+    write_deck(Path(deck), corner, folder, kit, path=path, parameters=parameters)
     log = runner.run(folder, "run.sp", init=kit_init(kit), outputs=outputs, log="run.log")
     printed = post(post_module, folder, post_options) if post_module else ""
     return Result(folder, log, printed)

@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "adc_driver.toml"
 LIMITS = ROOT / "signoff" / "adc_driver.limits.toml"
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -11,10 +12,11 @@ PASSIVES = ("typ", "bcs", "wcs")
 
 # CROSSINGS
 # Each one is a locked corner with a few settings moved, so that it follows
-# the limits file whenever a locked corner changes there.
+# the limits file whenever a locked corner changes there. A supply is taken
+# from the variant's own range, the lowest or the highest of its corners.
 CROSSINGS = {
-    "ff_hot_lowvdd": ("ff_hot", {"vdd": 1.08}),
-    "ss_cold_highvdd": ("ss_cold", {"vdd": 1.32}),
+    "ff_hot_lowvdd": ("ff_hot", {"vdd": min}),
+    "ss_cold_highvdd": ("ss_cold", {"vdd": max}),
     "ss_bcs": ("ss_cold", {"res": "bcs", "cap": "bcs"}),
     "ff_wcs": ("ff_hot", {"res": "wcs", "cap": "wcs"}),
 }
@@ -62,8 +64,16 @@ class Spec:
                 and (self.max is None or value <= self.max))
 
 
-def load(path=LIMITS):
+def folder_of(base, path=CONFIG):
+    """Where a configuration's check results go: base for the default one, else a folder of its name.
+
+    The default configuration's results stay where they always were.
+    """
     path = Path(path)
+    return base if path.resolve() == CONFIG.resolve() else base / path.stem
+
+
+def _read(path):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
@@ -71,6 +81,39 @@ def load(path=LIMITS):
         raise CornerError(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: not valid TOML ({error})") from None
+
+
+def _included(path, text):
+    included = text.get("include")
+    if included is None:
+        return None
+    if not isinstance(included, str) or not included:
+        raise CornerError(f"{path}: include must name one limits file, not {included!r}")
+    return ROOT / included
+
+
+def limits_file(path=CONFIG):
+    """The limits file that a configuration includes, or the file itself when it includes none."""
+    path = Path(path)
+    return _included(path, _read(path)) or path
+
+
+def load(path=CONFIG):
+    """The limits file of a configuration, with the configuration's own [[corner]] entries added.
+
+    The rows are the limits file's alone, because they are the locked ones. A
+    limits file given in place of a configuration is read as it is.
+    """
+    path = Path(path)
+    text = _read(path)
+    limits = _included(path, text)
+    if limits is None:
+        return text
+    merged = _read(limits)
+    if "include" in merged:
+        raise CornerError(f"{limits}: includes {merged['include']!r}, but a limits file is read alone")
+    merged["corner"] = merged.get("corner", []) + text.get("corner", [])
+    return merged
 
 
 def _number(entry, key, where):
@@ -86,8 +129,8 @@ def _passive(value, key, where):
     return value
 
 
-def locked(path=LIMITS):
-    """The [[corner]] entries of the limits file, in file order."""
+def locked(path=CONFIG):
+    """The [[corner]] entries of a configuration's limits file, in file order."""
     entries = load(path).get("corner")
     if not isinstance(entries, list) or not entries:
         raise CornerError(f"{path}: no [[corner]] entries")
@@ -109,28 +152,30 @@ def locked(path=LIMITS):
     return list(found.values())
 
 
-def crossings(path=LIMITS):
+def crossings(path=CONFIG):
     bases = {corner.name: corner for corner in locked(path)}
+    supplies = [corner.vdd for corner in bases.values()]
     found = []
     for name, (base, moved) in CROSSINGS.items():
         if base not in bases:
             raise CornerError(f"{path}: crossing {name} moves corner {base}, which is not there")
-        found.append(dataclasses.replace(bases[base], name=name, base=base, **moved))
+        settings = {key: value(supplies) if callable(value) else value for key, value in moved.items()}
+        found.append(dataclasses.replace(bases[base], name=name, base=base, **settings))
     return found
 
 
-def every(path=LIMITS):
+def every(path=CONFIG):
     return locked(path) + crossings(path)
 
 
-def corner(name, path=LIMITS):
+def corner(name, path=CONFIG):
     known = {entry.name: entry for entry in every(path)}
     if name not in known:
         raise CornerError(f"unknown corner {name!r}, expected one of {', '.join(known)}")
     return known[name]
 
 
-def specs(path=LIMITS):
+def specs(path=CONFIG):
     rows = []
     for number, entry in enumerate(load(path).get("spec", []), 1):
         where = f"{path}: spec {entry.get('name', number)}"
@@ -147,7 +192,7 @@ def specs(path=LIMITS):
     return rows
 
 
-def rows_for(figure, where, path=LIMITS):
+def rows_for(figure, where, path=CONFIG):
     """Rows that judge a figure at a corner, by its locked base for a crossing.
 
     Where no row holds at that corner, the rows of the figure at other corners

@@ -36,10 +36,11 @@ HEADROOM = corners.Spec("headroom check", "headroom.worst_margin_mv", LOW_MARGIN
                         "mV", None, False)
 
 
-def measure(where, item, folder):
+def measure(where, item, folder, config=corners.CONFIG):
     """{figure: value} of one bench at one crossing, or the reason it failed."""
     try:
-        result = bench.run(ROOT / item.deck, where, folder / where.name / item.name, item.post)
+        result = bench.run(ROOT / item.deck, where, folder / where.name / item.name, item.post,
+                           path=config)
         return result.figures(item.figures), None
     except (RunError, CornerError, OSError) as error:
         return None, str(error)
@@ -47,11 +48,11 @@ def measure(where, item, folder):
         return None, f"{type(error).__name__}: {error}"
 
 
-def judge(figure, value, where):
+def judge(figure, value, where, config=corners.CONFIG):
     if figure == HEADROOM.figure:
         rows = [HEADROOM]
     else:
-        rows = corners.rows_for(figure, where)
+        rows = corners.rows_for(figure, where, config)
     if not rows:
         return [("-", "no row", "-")]
     judged = []
@@ -63,7 +64,7 @@ def judge(figure, value, where):
     return judged
 
 
-def table(crossings, results):
+def table(crossings, results, config=corners.CONFIG):
     heading = f"{'figure':<26} {'value':>10}  {'limit':<14} {'row':<34} mark"
     lines = []
     for where in crossings:
@@ -75,7 +76,7 @@ def table(crossings, results):
                 continue
             for short, value in found.items():
                 figure = f"{item.name}.{short}"
-                for number, (limit, row, mark) in enumerate(judge(figure, value, where)):
+                for number, (limit, row, mark) in enumerate(judge(figure, value, where, config)):
                     shown = f"{figure:<26} {value:10.4g}" if number == 0 else " " * 37
                     lines.append(f"{shown}  {limit:<14} {row:<34} {mark}")
         lines.append("")
@@ -83,24 +84,26 @@ def table(crossings, results):
 
 
 def main(arguments):
+    config = arguments.config
+    out = arguments.out or corners.folder_of(CHECKS, config) / "crossings.txt"
     try:
-        crossings = corners.crossings()
-        corners.specs()
+        crossings = corners.crossings(config)
+        corners.specs(config)
     except CornerError as error:
         print(f"simulate.crossings: {error}", file=sys.stderr)
         return 1
 
-    folder = arguments.out.parent / "crossings"
+    folder = out.parent / "crossings"
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        runs = {(where.name, item.name): pool.submit(measure, where, item, folder)
+        runs = {(where.name, item.name): pool.submit(measure, where, item, folder, config)
                 for where in crossings for item in BENCHES}
         results = {key: run.result() for key, run in runs.items()}
 
     failed = [key for key, (_, reason) in results.items() if reason]
-    lines = table(crossings, results)
+    lines = table(crossings, results, config)
     lines.append(f"runs = {len(results)}, failed = {len(failed)}")
-    arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    arguments.out.write_text("\n".join(lines) + "\n")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 1 if failed else 0
 
@@ -109,7 +112,10 @@ if __name__ == "__main__":
     command = argparse.ArgumentParser(
         prog="simulate.crossings",
         description="Shortest bench of each block at every crossing, against the locked rows.")
-    command.add_argument("--out", type=Path, default=CHECKS / "crossings.txt")
+    command.add_argument("--config", type=Path, default=corners.CONFIG,
+                         help="sign-off configuration whose crossings, rows, fixture and cells are run")
+    command.add_argument("--out", type=Path,
+                         help="table file (default: crossings.txt in the configuration's check folder)")
     command.add_argument("--jobs", type=int, choices=range(1, MOST_JOBS + 1), default=MOST_JOBS,
                          metavar=f"1..{MOST_JOBS}")
     sys.exit(main(command.parse_args()))

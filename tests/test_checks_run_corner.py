@@ -27,9 +27,13 @@ def test_relative_includes_become_absolute(tmp_path):
     assert body[1:] == [".include /abs/x.spice", "r1 a 0 1k"]
 
 
+HV = ROOT / "signoff" / "adc_driver_hv.toml"
+
+
 def test_header_for_corner(tmp_path):
     lines = bench.header(corners.corner("ss_hot"), tmp_path, "reltol=1e-4")
     assert f".lib {tmp_path / 'models' / 'cornerMOSlv.lib'} mos_ss" in lines
+    assert f".lib {tmp_path / 'models' / 'cornerMOShv.lib'} mos_ss" in lines
     assert f".lib {tmp_path / 'models' / 'cornerRES.lib'} res_wcs" in lines
     assert ".option reltol=1e-4" in lines
     assert ".temp 105" in lines
@@ -56,6 +60,55 @@ def test_cells_come_from_the_library_list():
     cells = bench.library_cells()
     assert [cell.stem for cell in cells] == library["cells"]
     assert all(cell.is_file() for cell in cells)
+
+
+def test_hv_cells_and_the_shared_network():
+    cells = bench.library_cells(HV)
+    assert cells == [ROOT / "cells" / "hv" / "bias.spice", ROOT / "cells" / "hv" / "ota_core.spice",
+                     ROOT / "cells" / "gain_network.spice"]
+
+
+def test_cell_of_its_own_must_be_listed(tmp_path):
+    config = tmp_path / "adc_driver.toml"
+    config.write_text('[library]\ncells = ["bias"]\nschematic = "cells/{cell}.spice"\n'
+                      '[[cell]]\nname = "nocell"\nschematic = "cells/bias.spice"\n')
+    with pytest.raises(RunError, match="nocell is not in"):
+        bench.library_cells(config)
+
+
+def test_fixture_of_each_variant_is_included():
+    assert bench.spice_includes() == [ROOT / "benches" / "fixture_lv.spice"]
+    assert bench.spice_includes(HV) == [ROOT / "benches" / "fixture_hv.spice"]
+
+
+def test_missing_include_fails(tmp_path):
+    config = tmp_path / "adc_driver.toml"
+    config.write_text('[spice]\ninclude = ["benches/fixture_nokit.spice"]\n')
+    with pytest.raises(RunError, match="no include file"):
+        bench.spice_includes(config)
+
+
+def test_spice_key_the_runner_cannot_write_fails(tmp_path):
+    config = tmp_path / "adc_driver.toml"
+    config.write_text('[spice]\nosdi = ["build/model/adc_driver.osdi"]\n')
+    with pytest.raises(RunError, match="osdi is not written"):
+        bench.spice_includes(config)
+
+
+def test_garbled_configuration_fails(cases):
+    with pytest.raises(RunError, match="simulate_config_garbled.toml"):
+        bench.library_cells(cases / "simulate_config_garbled.toml")
+
+
+def test_hv_deck_holds_the_hv_corner_fixture_and_cells(tmp_path):
+    bench.write_deck(ROOT / "benches" / "op.sp", corners.corner("ss_cold_highvdd", HV), tmp_path,
+                     tmp_path, path=HV)
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    assert ".param vdd=3.63" in lines and ".temp -40" in lines
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes[:4] == [str(ROOT / "benches" / "fixture_hv.spice"),
+                            *(str(cell) for cell in bench.library_cells(HV))]
+    assert lines.index(f".include {includes[0]}") > lines.index(".param vocm_end=0")
 
 
 def test_missing_cell_fails(tmp_path):
@@ -114,6 +167,26 @@ def test_param_reaches_the_header_and_names_the_run(monkeypatch, capsys, tmp_pat
     deck = (tmp_path / "op" / "ss_hot_vocm_end=-1" / "run.sp").read_text().splitlines()
     header = deck[:deck.index(next(line for line in deck if line.startswith(".include")))]
     assert ".param vocm_end=-1" in header and ".param vocm_end=0" not in deck
+
+
+def test_config_picks_the_corners_and_the_folder(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(run_corner, "CHECKS", tmp_path)
+    monkeypatch.setattr(bench.runner, "run", lambda folder, deck, **options: "")
+    monkeypatch.setattr(sys, "argv", ["run_corner", str(ROOT / "benches" / "op.sp"), "--config", str(HV),
+                                      "--corner", "ff_hot_lowvdd"])
+    assert run_corner.main() == 0
+    deck = (tmp_path / "adc_driver_hv" / "op" / "ff_hot_lowvdd" / "run.sp").read_text()
+    assert ".param vdd=2.97" in deck and "mos_ff" in deck and "fixture_hv.spice" in deck
+    assert not (tmp_path / "op").exists()
+
+
+def test_unreadable_config_fails(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(run_corner, "CHECKS", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["run_corner", "benches/op.sp", "--config",
+                                      str(tmp_path / "adc_driver_nokit.toml"), "--locked"])
+    assert run_corner.main() == 1
+    assert "adc_driver_nokit.toml: cannot read" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
 
 
 @pytest.mark.parametrize("given", [["vdd=1.3"], ["vocm_end"], ["vocm_end=0", "vocm_end=1"],

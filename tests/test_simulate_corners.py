@@ -83,3 +83,79 @@ def test_row_of_another_corner_is_still_given():
     assert [row.name for row in rows] == ["supply_current"]
     assert not rows[0].holds_at("ss_cold")
     assert rows[0].met(rows[0].max) and not rows[0].met(rows[0].max + 0.01)
+
+
+# CONFIGURATIONS
+
+HV = corners.ROOT / "signoff" / "adc_driver_hv.toml"
+
+
+def test_default_configuration_reads_the_lv_limits():
+    assert corners.limits_file() == corners.LIMITS
+    assert corners.every() == corners.every(corners.LIMITS)
+    assert corners.specs() == corners.specs(corners.LIMITS)
+
+
+def test_hv_configuration_reads_its_own_limits():
+    assert corners.limits_file(HV).name == "adc_driver_hv.limits.toml"
+    supplies = {corner.name: corner.vdd for corner in corners.locked(HV)}
+    assert supplies == {"tt": 3.3, "ss_cold": 2.97, "ss_hot": 2.97, "ff_cold": 3.63, "ff_hot": 3.63}
+
+
+@pytest.mark.parametrize("name, base, moved", [
+    ("ff_hot_lowvdd", "ff_hot", {"vdd": 2.97}),
+    ("ss_cold_highvdd", "ss_cold", {"vdd": 3.63}),
+    ("ss_bcs", "ss_cold", {"res": "bcs", "cap": "bcs"}),
+    ("ff_wcs", "ff_hot", {"res": "wcs", "cap": "wcs"}),
+])
+def test_hv_crossings_take_the_hv_supply_range(name, base, moved):
+    crossing = corners.corner(name, HV)
+    assert crossing == dataclasses.replace(corners.corner(base, HV), name=name, base=base, **moved)
+
+
+def test_crossing_supplies_follow_the_corners(tmp_path):
+    limits = tmp_path / "nokit.limits.toml"
+    text = corners.LIMITS.read_text()
+    for old, new in (("vdd = 1.2\n", "vdd = 1.8\n"), ("vdd = 1.08\n", "vdd = 1.62\n"),
+                     ("vdd = 1.32\n", "vdd = 1.98\n")):
+        assert old in text
+        text = text.replace(old, new)
+    limits.write_text(text)
+    assert corners.corner("ff_hot_lowvdd", limits).vdd == 1.62
+    assert corners.corner("ss_cold_highvdd", limits).vdd == 1.98
+
+
+def test_own_corners_of_a_configuration_are_read():
+    bias = corners.ROOT / "signoff" / "bias.toml"
+    assert corners.limits_file(bias) == bias
+    assert [corner.name for corner in corners.locked(bias)] == ["tt", "ss_cold", "ff_hot"]
+    assert corners.corner("ss_cold_highvdd", bias).vdd == 1.32
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(CornerError, match="cannot read"):
+        corners.locked(tmp_path / "adc_driver_nokit.toml")
+
+
+def test_garbled_configuration_fails(cases):
+    with pytest.raises(CornerError, match="not valid TOML"):
+        corners.crossings(cases / "simulate_config_garbled.toml")
+
+
+def test_configuration_of_a_missing_limits_file_fails(tmp_path):
+    config = tmp_path / "adc_driver.toml"
+    config.write_text(f'include = "{tmp_path / "nokit.limits.toml"}"\n')
+    with pytest.raises(CornerError, match="nokit.limits.toml: cannot read"):
+        corners.every(config)
+
+
+def test_configuration_with_a_list_of_includes_fails(tmp_path):
+    config = tmp_path / "adc_driver.toml"
+    config.write_text(f'include = ["{corners.LIMITS}"]\n')
+    with pytest.raises(CornerError, match="include must name one limits file"):
+        corners.locked(config)
+
+
+def test_results_of_another_configuration_go_apart(tmp_path):
+    assert corners.folder_of(tmp_path) == tmp_path
+    assert corners.folder_of(tmp_path, HV) == tmp_path / "adc_driver_hv"

@@ -12,17 +12,17 @@ GOOD = {
 
 
 def fake(failing=None):
-    def measure(where, item, folder):
+    def measure(where, item, folder, config):
         if (where.name, item.name) == failing:
             return None, "ngspice reported 'run simulation(s) aborted', see run.log"
         return dict(GOOD[item.name]), None
     return measure
 
 
-def run(monkeypatch, tmp_path, failing=None):
+def run(monkeypatch, tmp_path, failing=None, config=corners.CONFIG):
     monkeypatch.setattr(crossings, "measure", fake(failing))
     out = tmp_path / "crossings.txt"
-    status = crossings.main(argparse.Namespace(out=out, jobs=4))
+    status = crossings.main(argparse.Namespace(config=config, out=out, jobs=4))
     return status, out.read_text().splitlines()
 
 
@@ -58,3 +58,20 @@ def test_headroom_is_judged_by_the_flag_threshold():
     where = corners.corner("ff_wcs")
     assert crossings.judge("headroom.worst_margin_mv", 99.0, where) == [("min 100", "headroom check", "missed")]
     assert crossings.judge("loop.a0_db", 70.0, where) == [("min 66", "dc_gain (stretch)", "met")]
+
+
+def test_hv_crossings_are_judged_by_the_hv_rows(monkeypatch, tmp_path):
+    config = corners.ROOT / "signoff" / "adc_driver_hv.toml"
+    status, lines = run(monkeypatch, tmp_path, config=config)
+    assert status == 0
+    assert "ff_hot_lowvdd: ff, 2.97 V, 105 C, res bcs, cap bcs, from ff_hot" in lines
+    assert "ss_cold_highvdd: ss, 3.63 V, -40 C, res wcs, cap wcs, from ss_cold" in lines
+    assert lines[-1] == "runs = 20, failed = 0"
+
+
+def test_unreadable_configuration_fails(monkeypatch, tmp_path, capsys):
+    status = crossings.main(argparse.Namespace(config=tmp_path / "adc_driver_nokit.toml",
+                                               out=tmp_path / "crossings.txt", jobs=1))
+    assert status == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "crossings.txt").exists()
