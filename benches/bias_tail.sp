@@ -1,7 +1,5 @@
 * Stage-1 tail current set by the bias block
 
-.include ../cells/bias.spice
-
 * SUPPLY AND BIAS
 * pd is tied low, so the block runs as in the driver's default mode.
 vsup vdd 0 {vdd}
@@ -9,9 +7,10 @@ iref vdd iref 10u
 xbias iref vbp 0 vdd 0 bias
 
 * TAIL REPLICA
-* The drain is held at the tail node's rest level in the driver at tt.
-xtail tail vbp vdd vdd sg13_lv_pmos w=4.8u l=1.04u ng=1 m=45 as=1.63p ad=1.63p ps=10.28u pd=10.28u
-vtail tail 0 0.77
+* The variant's own tail device, from its fixture, with the drain held at
+* the tail node's rest level in the driver at tt.
+xtail tail vbp vdd tail_replica
+vtail tail 0 {tail_level}
 
 .control
 op

@@ -2,3 +2,28 @@
 
 * LEVELS
 .param vocm_margin=1.0  ; vocm range ends, from each rail
+.param tail_level=1.2  ; stage-1 tail node at rest in the driver at tt (1.196 V)
+.param o1_servo_centre=0.8 o1_servo_half_range=0.4  ; o1 within 0.4 to 1.2 V, about the 0.79 V of tt
+.param stage2_peak=1.0  ; stage-2 bench output, V peak a side, for the 4 Vppd row
+.param static_sweep=1.5  ; model bench DC sweep, +- V between the sources (flat beyond 1.0 V at tt)
+
+* KIT ELEMENT NAMES
+* ngspice hands a .option value to the control language as a variable. The
+* headroom bench probes each device through the element that the kit places
+* inside it, and that element's name differs between the variants.
+.option nmos_element=nsg13_hv_nmos pmos_element=nsg13_hv_pmos
+
+* REFERENCE
+* The chip's 10 uA reference, a PMOS mirror with the diode and the output on
+* supplies of their own so that a bench can count either current. The hv
+* units at 5 uA give a |Vgs| of 0.77 to 0.99 V over the corners (0.89 V at tt).
+.subckt reference_mirror out diode_supply out_supply vss
+xmdio gate gate diode_supply diode_supply sg13_hv_pmos w=5u l=1u ng=1 m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; two hv PMOS units at 5 uA
+iset gate vss 10u
+xmout out gate out_supply out_supply sg13_hv_pmos w=5u l=1u ng=1 m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+.ends reference_mirror
+
+* STAGE-1 TAIL REPLICA
+.subckt tail_replica tail vbp vdd
+xtail tail vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=45 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; the tail of cells/hv/stage1.spice
+.ends tail_replica

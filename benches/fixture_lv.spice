@@ -2,3 +2,27 @@
 
 * LEVELS
 .param vocm_margin=0.54  ; vocm range ends, from each rail
+.param tail_level=0.77  ; stage-1 tail node at rest in the driver at tt
+.param o1_servo_centre=0.5 o1_servo_half_range=0.3  ; stage-2 bench holds o1 within 0.2 to 0.8 V
+.param stage2_peak=0.25  ; stage-2 bench output, V peak a side
+.param static_sweep=0.6  ; model bench DC sweep, +- V between the sources
+
+* KIT ELEMENT NAMES
+* ngspice hands a .option value to the control language as a variable. The
+* headroom bench probes each device through the element that the kit places
+* inside it, and that element's name differs between the variants.
+.option nmos_element=nsg13_lv_nmos pmos_element=nsg13_lv_pmos
+
+* REFERENCE
+* The chip's 10 uA reference, a PMOS mirror with the diode and the output on
+* supplies of their own so that a bench can count either current.
+.subckt reference_mirror out diode_supply out_supply vss
+xmdio gate gate diode_supply diode_supply sg13_lv_pmos w=4.8u l=1.04u ng=1 m=2 as=1.63p ad=1.63p ps=10.28u pd=10.28u   ; two PMOS units at 5 uA
+iset gate vss 10u
+xmout out gate out_supply out_supply sg13_lv_pmos w=4.8u l=1.04u ng=1 m=2 as=1.63p ad=1.63p ps=10.28u pd=10.28u
+.ends reference_mirror
+
+* STAGE-1 TAIL REPLICA
+.subckt tail_replica tail vbp vdd
+xtail tail vbp vdd vdd sg13_lv_pmos w=4.8u l=1.04u ng=1 m=45 as=1.63p ad=1.63p ps=10.28u pd=10.28u   ; the tail of cells/stage1.spice
+.ends tail_replica

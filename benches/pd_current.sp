@@ -3,15 +3,14 @@
 .include ../cells/adc_driver.spice
 
 * REFERENCE
-* The chip's reference is a PMOS mirror on vdd. Its diode runs from its own
-* supply and is not counted; the mirror's output device is, because in
-* power-down the transmission gate in the bias must stop its current.
+* The chip's reference is a PMOS mirror on vdd, from the variant's fixture.
+* Its diode runs from its own supply and is not counted; the mirror's output
+* device is, because in power-down the transmission gate in the bias must
+* stop its current.
 vsup vdd 0 {vdd}
 vdio dio 0 {vdd}
 vmir mir 0 {vdd}
-xmdio mgate mgate dio dio sg13_lv_pmos w=4.8u l=1.04u ng=1 m=2 as=1.63p ad=1.63p ps=10.28u pd=10.28u
-iset mgate 0 10u
-xmout iref mgate mir mir sg13_lv_pmos w=4.8u l=1.04u ng=1 m=2 as=1.63p ad=1.63p ps=10.28u pd=10.28u
+xreference iref dio mir 0 reference_mirror
 
 * SOURCE
 vcm cm 0 0.25

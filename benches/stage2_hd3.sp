@@ -1,6 +1,7 @@
-* Stage-2 open-loop HD3 at 0.25 V peak per side into the real load
+* Stage-2 open-loop HD3 at the fixture's peak per side into the real load
 
 .param amp=0.02
+.csparam target_peak={stage2_peak}
 
 * A 1 Tohm shunt on every node gives the resistors' thermal nodes and the
 * Miller nodes a DC path. Without it the first transient step failed on
@@ -27,8 +28,8 @@ rsn cm inn 1k
 * A servo from the output CM sets the o1 level. At DC the low-pass is a wire,
 * so the operating point puts the output CM at VDD/2, and its 1000 s time
 * constant holds o1 still during the tone. The tanh keeps Newton's early
-* iterates between 0.2 and 0.8 V.
-bservo target 0 v = 0.5 + 0.3*tanh(1000*((v(outp)+v(outn))/2 - v(vdd)/2))
+* iterates within the fixture's o1 range.
+bservo target 0 v = o1_servo_centre + o1_servo_half_range*tanh(1000*((v(outp)+v(outn))/2 - v(vdd)/2))
 rservo target o1cm 1meg
 cservo o1cm 0 1m
 
@@ -40,11 +41,11 @@ vo1n o1n o1cm dc 0 ac -0.5 sin(0 {-amp} 100k)
 
 .control
 * The tone is first sized from the small-signal gain, then corrected once from
-* the output swing, because the stage compresses at 0.25 V peak. Vectors do
-* not outlive their plot, so the sizes are carried in variables.
+* the output swing, because the stage compresses at its peak. Vectors do not
+* outlive their plot, so the sizes are carried in variables.
 ac lin 1 100k 100k
 let gain_small = mag(v(outp)-v(outn))
-let amp_new = 0.25/gain_small
+let amp_new = target_peak/gain_small
 set amp_ac = $&amp_new
 set gain_ac = $&gain_small
 alterparam amp = $&amp_new
@@ -53,11 +54,12 @@ reset
 tran 2n 30u 10u 2n
 let swing = v(outp)-v(outn)
 meas tran swing_pp pp swing from=10u to=30u
-let amp_new = $amp_ac*1.0/swing_pp
+let amp_new = $amp_ac*4*target_peak/swing_pp
 let gain_small = $gain_ac
 alterparam amp = $&amp_new
 reset
-print gain_small amp_new > drive.txt
+let peak_per_side = target_peak
+print gain_small amp_new peak_per_side > drive.txt
 
 * Five periods after 10 us of settling, on a uniform 2 ns grid.
 tran 2n 60u 10u 2n

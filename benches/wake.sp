@@ -3,11 +3,10 @@
 .include ../cells/adc_driver.spice
 
 * REFERENCE
+* The variant's PMOS mirror from its fixture, with its output on vdd.
 vsup vdd 0 {vdd}
 vdio dio 0 {vdd}
-xmdio mgate mgate dio dio sg13_lv_pmos w=4.8u l=1.04u ng=1 m=2 as=1.63p ad=1.63p ps=10.28u pd=10.28u
-iset mgate 0 10u
-xmout iref mgate vdd vdd sg13_lv_pmos w=4.8u l=1.04u ng=1 m=2 as=1.63p ad=1.63p ps=10.28u pd=10.28u
+xreference iref dio vdd 0 reference_mirror
 
 * SOURCE AND POWER-DOWN
 * A DC input of 0.1 V between the sources gives 0.4 V out. pd starts high,

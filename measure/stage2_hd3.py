@@ -1,5 +1,7 @@
-"""Open-loop distortion of stage 2 at 0.25 V peak per side."""
+"""Open-loop distortion of stage 2 at the peak per side that the bench drove for."""
 
+import math
+import re
 import sys
 
 import numpy as np
@@ -8,21 +10,40 @@ from measure import MeasureError, post
 from measure.spectrum import harmonics, signed_gain
 from measure.spicedata import read_wrdata
 
-PEAK_PER_SIDE = 0.25  # V
 PEAK_TOLERANCE = 0.03  # relative
 CM_TOLERANCE = 5e-3  # V
+TARGET_LINE = re.compile(r"^peak_per_side\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def target_peak(path):
+    """The peak per side that the bench sized its tone for, from the variant's fixture."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    found = TARGET_LINE.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: no single peak_per_side line")
+    try:
+        peak = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: peak_per_side {found[0]!r} is not a number") from None
+    if not math.isfinite(peak) or peak <= 0:
+        raise MeasureError(f"{path}: peak_per_side {found[0]!r} is not a positive number")
+    return peak
 
 
 def measure(arguments):
     folder = post.run_dir(arguments)
+    target = target_peak(folder / "drive.txt")
     table = read_wrdata(folder / "stage2.dat", "time", ["vout", "vsrc", "vocm_err"])
     result = harmonics(table.scale, table["vout"], arguments.f0, arguments.highest)
 
     # The figure only counts at the swing and output CM it is defined for.
     peak = result.amplitude / 2
-    if abs(peak / PEAK_PER_SIDE - 1) > PEAK_TOLERANCE:
+    if abs(peak / target - 1) > PEAK_TOLERANCE:
         raise MeasureError(
-            f"output is {peak:.4f} V peak per side, not {PEAK_PER_SIDE} V within "
+            f"output is {peak:.4f} V peak per side, not {target:g} V within "
             f"{PEAK_TOLERANCE:.0%}"
         )
     cm_error = float(np.mean(table["vocm_err"]))

@@ -70,6 +70,8 @@ wrdata @DATA@ loop
 .end
 """
 
+# The sweep's span is the variant's static_sweep, from the bench fixture that
+# the header carries. fit.swing fails a sweep that stops short of clipping.
 STATIC = """vdm dm 0 0
 bsp sp 0 v = 0.25 + 0.5 * v(dm)
 bsn sn 0 v = 0.25 - 0.5 * v(dm)
@@ -77,8 +79,10 @@ rsp sp inp 1k
 rsn sn inn 1k
 xnetwork inp inn gp gn outp outn 0 gain_network
 .options reltol=1e-6 vntol=1e-10
+.csparam sweep_end={static_sweep}
 .control
-dc vdm -0.6 0.6 0.005
+let sweep_start = -sweep_end
+dc vdm $&sweep_start $&sweep_end 0.005
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -158,8 +158,10 @@ def simulator(tmp_path_factory):
         subprocess.run(["make", "model"], cwd=ROOT, check=True)
     folder = tmp_path_factory.mktemp("model")
     kit = bench.bench.kit_root() / "models"
+    fixture = ROOT / "benches" / "fixture_lv.spice"
     (folder / "header.spice").write_text(
-        f".lib {kit / 'cornerRES.lib'} res_typ\n.lib {kit / 'cornerCAP.lib'} cap_typ\n.temp 27\n.param vdd=1.2\n")
+        f".lib {kit / 'cornerRES.lib'} res_typ\n.lib {kit / 'cornerCAP.lib'} cap_typ\n.temp 27\n.param vdd=1.2\n"
+        f".include {fixture}\n")
     (folder / "cells.spice").write_text((ROOT / "cells" / "gain_network.spice").read_text())
     patch = pytest.MonkeyPatch()
     patch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
