@@ -12,9 +12,9 @@ rsn cm inn 1k
 * VOCM
 * Open unless vocm_end, which the header always sets, picks an end of the range.
 .if (vocm_end == -1)
-vvocm vocm 0 0.54
+vvocm vocm 0 {vocm_margin}
 .elseif (vocm_end == 1)
-vvocm vocm 0 {vdd-0.54}
+vvocm vocm 0 {vdd-vocm_margin}
 .endif
 
 xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
@@ -36,13 +36,16 @@ let rest_o1n = v(xdut.xcore.o1n)[last]
 print rest_vdd rest_vocm rest_outp rest_outn rest_o1p rest_o1n > rest.txt
 
 * NMOS
+* Both variants' cells hold these instances. The kit's element inside each
+* device is named by the fixture, and the post checks the list against the
+* run's own netlist.
 foreach device xbias.xmb0 xbias.xmb1c xbias.xmb1 xcore.xstage1.xldp1 xcore.xstage1.xldp2 xcore.xstage1.xldp3 xcore.xstage1.xldp4 xcore.xstage1.xldp5 xcore.xstage1.xldp6 xcore.xstage1.xldp7 xcore.xstage1.xldp8 xcore.xstage1.xldp9 xcore.xstage1.xldn1 xcore.xstage1.xldn2 xcore.xstage1.xldn3 xcore.xstage1.xldn4 xcore.xstage1.xldn5 xcore.xstage1.xldn6 xcore.xstage1.xldn7 xcore.xstage1.xldn8 xcore.xstage1.xldn9 xcore.xstage2.xdrvp xcore.xstage2.xdrvn xcore.xcmfb.xdcm1 xcore.xcmfb.xdcm2 xcore.xcmfb.xdcm3 xcore.xcmfb.xdref1 xcore.xcmfb.xdref2 xcore.xcmfb.xdref3
-  print @n.xdut.{$device}.nsg13_lv_nmos[vgs] @n.xdut.{$device}.nsg13_lv_nmos[vds] @n.xdut.{$device}.nsg13_lv_nmos[vdss] @n.xdut.{$device}.nsg13_lv_nmos[ids] @n.xdut.{$device}.nsg13_lv_nmos[gm] >> devices.txt
+  print @n.xdut.{$device}.{$nmos_element}[vgs] @n.xdut.{$device}.{$nmos_element}[vds] @n.xdut.{$device}.{$nmos_element}[vdss] @n.xdut.{$device}.{$nmos_element}[ids] @n.xdut.{$device}.{$nmos_element}[gm] >> devices.txt
 end
 
 * PMOS
 foreach device xbias.xmpd xcore.xstage1.xtail xcore.xstage1.xinp1 xcore.xstage1.xinp2 xcore.xstage1.xinp3 xcore.xstage1.xinp4 xcore.xstage1.xinn1 xcore.xstage1.xinn2 xcore.xstage1.xinn3 xcore.xstage1.xinn4 xcore.xstage2.xldp xcore.xstage2.xldn xcore.xcmfb.xtail xcore.xcmfb.xsense xcore.xcmfb.xref
-  print @n.xdut.{$device}.nsg13_lv_pmos[vgs] @n.xdut.{$device}.nsg13_lv_pmos[vds] @n.xdut.{$device}.nsg13_lv_pmos[vdss] @n.xdut.{$device}.nsg13_lv_pmos[ids] @n.xdut.{$device}.nsg13_lv_pmos[gm] >> devices.txt
+  print @n.xdut.{$device}.{$pmos_element}[vgs] @n.xdut.{$device}.{$pmos_element}[vds] @n.xdut.{$device}.{$pmos_element}[vdss] @n.xdut.{$device}.{$pmos_element}[ids] @n.xdut.{$device}.{$pmos_element}[gm] >> devices.txt
 end
 .endc
 .end

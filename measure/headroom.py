@@ -11,7 +11,8 @@ from measure.spicedata import NUMBER
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 TOP = "adc_driver"
-KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos",
+           "sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 PARAMETERS = ("vgs", "vds", "vdss", "ids", "gm")
 REST = ("rest_vdd", "rest_vocm", "rest_outp", "rest_outn", "rest_o1p", "rest_o1n")
 LOW_MARGIN = 0.1  # V
@@ -31,9 +32,10 @@ REST_DM_LIMIT = 50e-3  # V
 AGREEMENT = 1e-3  # V
 
 DEVICE_LINE = re.compile(
-    r"@n\.xdut\.(?P<path>x[\w.]+)\.nsg13_lv_(?P<type>[np]mos)"
+    r"@n\.xdut\.(?P<path>x[\w.]+)\.n(?P<model>sg13_[lh]v_(?P<type>[np]mos))"
     r"\[(?P<parameter>\w+)\] = (?P<value>\S+)"
 )
+INCLUDE_LINE = re.compile(r"\.include\s+(?P<quote>[\"']?)(?P<path>.+?)(?P=quote)\s*$", re.IGNORECASE)
 REST_LINE = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
 RESULT_LINE = re.compile(r"(?P<name>corner|run failed|worst_margin_mv|worst_device|low_count"
                          r"|low_devices)(?: = |: )(?P<value>.+)")
@@ -43,6 +45,7 @@ RESULT_LINE = re.compile(r"(?P<name>corner|run failed|worst_margin_mv|worst_devi
 class Device:
     path: str
     type: str
+    model: str  # the kit device, such as sg13_hv_nmos
     vgs: float
     vds: float
     vdss: float
@@ -83,7 +86,7 @@ def _lines(path):
 def read_devices(path):
     """Devices printed by the headroom bench, keyed by their path below xdut."""
     values = {}
-    types = {}
+    models = {}
     for number, line in _lines(path):
         match = DEVICE_LINE.fullmatch(line)
         if not match:
@@ -91,8 +94,9 @@ def read_devices(path):
         name, parameter = match["path"], match["parameter"]
         if parameter not in PARAMETERS:
             raise MeasureError(f"{path}:{number}: unexpected parameter {parameter!r}")
-        if types.setdefault(name, match["type"]) != match["type"]:
-            raise MeasureError(f"{path}:{number}: {name} printed as both device types")
+        if models.setdefault(name, match["model"]) != match["model"]:
+            raise MeasureError(f"{path}:{number}: {name} printed as both "
+                               f"{models[name]} and {match['model']}")
         entry = values.setdefault(name, {})
         if parameter in entry:
             raise MeasureError(f"{path}:{number}: {name} {parameter} printed twice")
@@ -105,7 +109,7 @@ def read_devices(path):
             raise MeasureError(f"{path}: {name} lacks {', '.join(missing)}")
         if not entry["ids"] != 0:
             raise MeasureError(f"{path}: {name} carries no current")
-        devices[name] = Device(name, types[name], **entry)
+        devices[name] = Device(name, KIT_MOS[models[name]], models[name], **entry)
     return devices
 
 
@@ -122,10 +126,39 @@ def read_rest(path):
     return rest
 
 
-def _subcircuits(folder):
+def _netlist_files(source):
+    """The cell files of a folder, or a netlist file and every file it includes, in order.
+
+    A folder's files are read as they are. A netlist's relative includes are
+    taken from the including file's folder, as ngspice takes them.
+    """
+    source = Path(source)
+    if source.is_dir():
+        return sorted(source.glob("*.spice"))
+    files = []
+
+    def follow(file):
+        file = file.resolve()
+        if file in files:
+            return
+        try:
+            text = file.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise MeasureError(f"{file}: cannot read ({error})") from None
+        files.append(file)
+        for line in text.splitlines():
+            match = INCLUDE_LINE.match(line.strip())
+            if match:
+                follow(file.parent / match["path"])
+
+    follow(source)
+    return files
+
+
+def _subcircuits(source):
     """Instances of every subcircuit in the cell files, as (name, subcircuit) pairs."""
     cells = {}
-    for file in sorted(Path(folder).glob("*.spice")):
+    for file in _netlist_files(source):
         lines = []
         for raw in file.read_text().splitlines():
             line = raw.split(";", 1)[0].strip()
@@ -140,6 +173,8 @@ def _subcircuits(folder):
             words = line.split()
             keyword = words[0].lower()
             if keyword == ".subckt":
+                if words[1].lower() in cells:
+                    raise MeasureError(f"{file}: subcircuit {words[1]} is defined twice")
                 current = cells.setdefault(words[1].lower(), [])
             elif keyword == ".ends":
                 current = None
@@ -149,18 +184,18 @@ def _subcircuits(folder):
     return cells
 
 
-def _walk(folder, top):
-    """(path, cell, instance, type) of each kit MOS instance below the top, in netlist order."""
-    cells = _subcircuits(folder)
+def _walk(source, top):
+    """(path, cell, instance, kit device) of each kit MOS instance below the top, in netlist order."""
+    cells = _subcircuits(source)
     if top not in cells:
-        raise MeasureError(f"{folder}: no subcircuit {top}")
+        raise MeasureError(f"{source}: no subcircuit {top}")
     devices = []
 
     def walk(cell, prefix):
         for name, subcircuit in cells[cell]:
             path = prefix + name
             if subcircuit in KIT_MOS:
-                devices.append((path, cell, name, KIT_MOS[subcircuit]))
+                devices.append((path, cell, name, subcircuit))
             elif subcircuit in cells:
                 walk(subcircuit, path + ".")
 
@@ -168,32 +203,38 @@ def _walk(folder, top):
     return devices
 
 
-def mos_devices(folder=CELLS, top=TOP):
+def mos_devices(source=CELLS, top=TOP):
     """Every kit MOS instance below the top cell, as path -> type, in netlist order."""
-    return {path: kind for path, _, _, kind in _walk(folder, top)}
+    return {path: KIT_MOS[device] for path, _, _, device in _walk(source, top)}
 
 
-def split_devices(folder=CELLS, top=TOP):
+def kit_devices(source=CELLS, top=TOP):
+    """Every kit MOS instance below the top cell, as path -> kit device."""
+    return {path: device for path, _, _, device in _walk(source, top)}
+
+
+def split_devices(source=CELLS, top=TOP):
     """From one walk of the cells: the devices the bench must print (path -> type), and the switches."""
     expected, left_out = {}, set()
-    for path, cell, name, kind in _walk(folder, top):
+    for path, cell, name, device in _walk(source, top):
         if name in SWITCHES.get(cell, ()):
             left_out.add(path)
         else:
-            expected[path] = kind
+            expected[path] = KIT_MOS[device]
     return expected, left_out
 
 
-def switches(folder=CELLS, top=TOP):
-    return split_devices(folder, top)[1]
+def switches(source=CELLS, top=TOP):
+    return split_devices(source, top)[1]
 
 
-def expected_devices(folder=CELLS, top=TOP):
+def expected_devices(source=CELLS, top=TOP):
     """The kit MOS instances that the bench must print, which are all but the switches."""
-    return split_devices(folder, top)[0]
+    return split_devices(source, top)[0]
 
 
-def check(devices, rest, expected, left_out=frozenset()):
+def check(devices, rest, expected, left_out=frozenset(), kit=None):
+    """kit (path -> kit device), where given, is what the netlist holds, and each printed device must be it."""
     printed_switches = sorted(set(devices) & set(left_out))
     if printed_switches:
         raise MeasureError(f"switches printed: {', '.join(printed_switches)}; "
@@ -209,6 +250,11 @@ def check(devices, rest, expected, left_out=frozenset()):
             f"printed devices differ from the cells: missing {missing or 'none'}, "
             f"extra {extra or 'none'}, wrong type {wrong or 'none'}"
         )
+    if kit is not None:
+        other = sorted(f"{name} ({device.model}, the netlist holds {kit.get(name)})"
+                       for name, device in devices.items() if device.model != kit.get(name))
+        if other:
+            raise MeasureError(f"printed as another kit device: {', '.join(other)}")
 
     # The loop sets the output CM to vocm, open or driven.
     common = (rest["rest_outp"] + rest["rest_outn"]) / 2 - rest["rest_vocm"]
@@ -331,8 +377,10 @@ def main(arguments):
         folder = post.run_dir(arguments)
         devices = read_devices(folder / "devices.txt")
         rest = read_rest(folder / "rest.txt")
-        expected, left_out = split_devices()
-        check(devices, rest, expected, left_out)
+        # The run's own netlist, so that the cells are those of the variant that ran.
+        netlist = folder / "run.sp"
+        expected, left_out = split_devices(netlist)
+        check(devices, rest, expected, left_out, kit_devices(netlist))
     except MeasureError as error:
         print(f"measure.headroom: error: {error}", file=sys.stderr)
         return 1

@@ -4,14 +4,24 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError
-from measure.headroom import (SWITCHES, expected_devices, mos_devices, read_devices, read_rest,
-                              switches)
+from measure.headroom import (SWITCHES, expected_devices, kit_devices, mos_devices, read_devices,
+                              read_rest, switches)
+from simulate import bench, corners
 
 ROOT = Path(__file__).resolve().parents[1]
 VDS, VGS, VDSS = 0.6, 0.4, 0.15
+CONFIGS = {"lv": corners.CONFIG, "hv": ROOT / "signoff" / "adc_driver_hv.toml"}
 
 
-def device_lines(devices, skip=None, replace=None):
+def run_netlist(folder, variant="lv"):
+    """The run.sp that the runner writes for the headroom deck, with the variant's fixture and cells."""
+    config = CONFIGS[variant]
+    bench.write_deck(ROOT / "benches" / "headroom.sp", corners.corner("tt", config), folder, folder,
+                     path=config)
+    return folder / "run.sp"
+
+
+def device_lines(devices, skip=None, replace=None, variant="lv"):
     lines = []
     for path, kind in devices.items():
         values = {"vgs": VGS, "vds": VDS, "vdss": VDSS, "ids": 1e-5, "gm": 1.2e-4}
@@ -21,7 +31,7 @@ def device_lines(devices, skip=None, replace=None):
             text = f"{value:e}"
             if replace and (path, parameter) == replace[0]:
                 text = replace[1]
-            lines.append(f"@n.xdut.{path}.nsg13_lv_{kind}[{parameter}] = {text}")
+            lines.append(f"@n.xdut.{path}.nsg13_{variant}_{kind}[{parameter}] = {text}")
     return "\n".join(lines) + "\n"
 
 
@@ -33,8 +43,10 @@ def rest_lines(vdd=1.2, vocm=VDS, outp=VDS, outn=VDS, o1p=VGS, o1n=VGS):
 
 @pytest.fixture
 def run_folder(tmp_path):
-    def write(devices=None, rest=None):
-        (tmp_path / "devices.txt").write_text(devices or device_lines(expected_devices()))
+    def write(devices=None, rest=None, variant="lv"):
+        run_netlist(tmp_path, variant)
+        (tmp_path / "devices.txt").write_text(
+            devices or device_lines(expected_devices(tmp_path / "run.sp"), variant=variant))
         (tmp_path / "rest.txt").write_text(rest or rest_lines())
         return tmp_path
     return write
@@ -66,14 +78,60 @@ def test_walk_without_top_fails(tmp_path):
         expected_devices(tmp_path, "top")
 
 
-def test_deck_probes_every_device():
+def probed_devices():
     deck = (ROOT / "benches" / "headroom.sp").read_text()
     probed = {}
     for kind in ("nmos", "pmos"):
-        pattern = rf"^foreach device (.+)\n\s+print @n\.xdut\.\{{\$device\}}\.nsg13_lv_{kind}\["
+        pattern = rf"^foreach device (.+)\n\s+print @n\.xdut\.\{{\$device\}}\.\{{\${kind}_element\}}\["
         for match in re.finditer(pattern, deck, re.MULTILINE):
             probed.update({path: kind for path in match.group(1).split()})
-    assert probed == expected_devices()
+    return probed
+
+
+@pytest.mark.parametrize("variant", ["lv", "hv"])
+def test_deck_probes_every_device(variant, tmp_path):
+    assert probed_devices() == expected_devices(run_netlist(tmp_path, variant))
+
+
+@pytest.mark.parametrize("variant", ["lv", "hv"])
+def test_fixture_names_the_kit_elements_of_its_variant(variant):
+    fixture = (ROOT / "benches" / f"fixture_{variant}.spice").read_text()
+    assert re.findall(r"^\.option (.+)$", fixture, re.MULTILINE) == [
+        f"nmos_element=nsg13_{variant}_nmos pmos_element=nsg13_{variant}_pmos"]
+
+
+def test_lv_run_netlist_holds_the_lv_cells(tmp_path):
+    assert expected_devices(run_netlist(tmp_path)) == expected_devices()
+    assert set(kit_devices(tmp_path / "run.sp").values()) == {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+def test_hv_run_netlist_holds_the_hv_cells(tmp_path):
+    devices = kit_devices(run_netlist(tmp_path, "hv"))
+    assert set(devices.values()) == {"sg13_hv_nmos", "sg13_hv_pmos"}
+    assert switches(tmp_path / "run.sp") == switches()
+
+
+def test_netlist_includes_are_followed_from_their_own_folder(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "top.spice").write_text(
+        ".include leaf.spice\n.subckt top a b\nxleaf a b leaf\n.ends top\n")
+    (tmp_path / "cells" / "leaf.spice").write_text(
+        ".subckt leaf a b\nxm1 a b 0 0 sg13_hv_nmos w=1u l=1u\n.ends leaf\n")
+    (tmp_path / "run.sp").write_text(f"* run\n.include \"{tmp_path / 'cells' / 'top.spice'}\"\n")
+    assert kit_devices(tmp_path / "run.sp", "top") == {"xleaf.xm1": "sg13_hv_nmos"}
+
+
+def test_subcircuit_defined_twice_fails(tmp_path):
+    (tmp_path / "leaf.spice").write_text(".subckt leaf a\n.ends leaf\n")
+    (tmp_path / "run.sp").write_text("* run\n.include leaf.spice\n.subckt leaf a\n.ends leaf\n")
+    with pytest.raises(MeasureError, match="defined twice"):
+        expected_devices(tmp_path / "run.sp", "leaf")
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("* run\n.include nokit.spice\n")
+    with pytest.raises(MeasureError, match="nokit.spice: cannot read"):
+        expected_devices(tmp_path / "run.sp")
 
 
 def test_switches_alone_are_left_out():
@@ -94,6 +152,26 @@ def test_walk_leaves_out_a_switch_by_its_cell(tmp_path):
 
 
 # PARSING
+
+@pytest.mark.parametrize("variant", ["lv", "hv"])
+def test_good_files_of_each_variant(run_folder, post, variant):
+    result = post("measure.headroom", run_folder(variant=variant), "--label", "tt")
+    assert result.returncode == 0, result.stderr
+    assert f"worst_margin_mv = {(VDS - VDSS) * 1e3:.1f}" in result.stdout
+
+
+def test_lv_elements_in_an_hv_run_fail(run_folder, post, tmp_path):
+    devices = device_lines(expected_devices(run_netlist(tmp_path, "hv")), variant="lv")
+    result = post("measure.headroom", run_folder(devices=devices, variant="hv"))
+    assert_fails(result, "printed as another kit device: xbias.xmb0 (sg13_lv_nmos, "
+                         "the netlist holds sg13_hv_nmos)")
+
+
+def test_run_without_its_netlist_fails(run_folder, post):
+    folder = run_folder()
+    (folder / "run.sp").unlink()
+    assert_fails(post("measure.headroom", folder), "run.sp: cannot read")
+
 
 def test_good_files(run_folder, post):
     result = post("measure.headroom", run_folder(), "--label", "tt")
