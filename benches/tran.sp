@@ -1,13 +1,14 @@
-* THD and gain at 100 kHz, 1 Vppd differential out
+* THD and gain at 100 kHz, vout_pp differential out
 
 .include ../cells/adc_driver.spice
 
 * SOURCE AND SUPPLY
-.param amp=0.0625
+.param vout_pp=1  ; differential output, peak to peak
+.param tone_scale=1
 vsup vdd 0 {vdd}
 iref vdd iref 10u
-vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {amp} 100k)
-vsn sn 0 dc 0.25 ac -0.5 sin(0.25 {-amp} 100k)
+vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {tone_scale*vout_pp/16} 100k)
+vsn sn 0 dc 0.25 ac -0.5 sin(0.25 {-tone_scale*vout_pp/16} 100k)
 rsp sp inp 1k
 rsn sn inn 1k
 
@@ -16,11 +17,11 @@ cload outp outn 2p
 
 .control
 * The tone is sized from the small-signal gain at 100 kHz, so the output is
-* 1 Vppd at every corner and not only where the gain is exactly 4.
+* vout_pp at every corner and not only where the gain is exactly 4.
 ac lin 1 100k 100k
 let gain_small = mag(v(outp)-v(outn))
-let amp_new = 0.25/gain_small
-alterparam amp = $&amp_new
+let scale_new = 4/gain_small
+alterparam tone_scale = $&scale_new
 reset
 
 * Five periods after 10 us of settling, on a uniform 2 ns grid.

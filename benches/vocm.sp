@@ -3,11 +3,12 @@
 .include ../cells/adc_driver.spice
 
 * SOURCE AND SUPPLY
-* vocm_end 0 drives the pin at 0.54 V and 1 at VDD - 0.54 V, the two ends of
-* its range; at 1.08 V both are VDD/2.
+* vocm_end 0 drives the pin at vocm_margin and 1 at VDD - vocm_margin, the
+* two ends of its range. vocm_margin comes from the variant's fixture (0.54 V
+* for the 1.2 V driver, where both ends are VDD/2 at 1.08 V).
 .param vocm_end=0
 .param vocm_fraction={vocm_end}
-.param vocm_level={0.54 + vocm_fraction*(vdd - 1.08)}
+.param vocm_level={vocm_margin + vocm_fraction*(vdd - 2*vocm_margin)}
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 vcm cm 0 0.25

@@ -4,10 +4,11 @@
 
 * SOURCE AND SUPPLY
 .param amp=0.0625
-* vocm_end 0 drives the pin at 0.54 V and 1 at VDD - 0.54 V.
+* vocm_end 0 drives the pin at vocm_margin and 1 at VDD - vocm_margin, from
+* the variant's fixture.
 .param vocm_end=0
 .param vocm_fraction={vocm_end}
-.param vocm_level={0.54 + vocm_fraction*(vdd - 1.08)}
+.param vocm_level={vocm_margin + vocm_fraction*(vdd - 2*vocm_margin)}
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {amp} 100k)
