@@ -22,6 +22,8 @@ cload outp outn 2p
 * the operating point that op finds, so that point is checked against the
 * rest state of a transient (as benches/op.sp takes it) before any figure is
 * printed. op and ac compute the same operating point of the same circuit.
+* From every node at zero the driver comes to rest within 1 us at every
+* corner, so the rest window is 4 to 5 us.
 op
 * Vectors stay in the plot that made them, so the levels are carried to the
 * transient's plot in variables.
@@ -35,12 +37,12 @@ let level = v(xdut.gp)
 set op_gp = $&level
 let level = v(xdut.gn)
 set op_gn = $&level
-tran 10n 20u
-meas tran rest_outp avg v(outp) from=15u to=20u
-meas tran rest_outn avg v(outn) from=15u to=20u
-meas tran rest_vbp avg v(xdut.vbp) from=15u to=20u
-meas tran rest_gp avg v(xdut.gp) from=15u to=20u
-meas tran rest_gn avg v(xdut.gn) from=15u to=20u
+tran 50n 5u
+meas tran rest_outp avg v(outp) from=4u to=5u
+meas tran rest_outn avg v(outn) from=4u to=5u
+meas tran rest_vbp avg v(xdut.vbp) from=4u to=5u
+meas tran rest_gp avg v(xdut.gp) from=4u to=5u
+meas tran rest_gn avg v(xdut.gn) from=4u to=5u
 * Largest level difference, and the difference in the differential output,
 * which carries the offset that a mismatch sample sets.
 let dev = abs($op_outp - rest_outp)
