@@ -29,9 +29,9 @@ let amp_new = 0.25/gain_small
 alterparam amp = $&amp_new
 reset
 
-* One period after a 2 us lead, on a uniform 5 ns grid. From 0.2 us on the
+* One period after a 2 us lead, on a uniform 10 ns grid. From 0.2 us on the
 * output repeats from one period to the next within 1 nV at every corner.
-tran 5n 12u 2u 5n
+tran 10n 12u 2u 10n
 linearize v(outp) v(outn) v(sp) v(sn)
 let vout = v(outp)-v(outn)
 let vsrc = v(sp)-v(sn)
