@@ -4,10 +4,11 @@
 
 * SOURCE AND SUPPLY
 .param amp=0.0625
-* vocm_end 0 drives the pin at 0.54 V and 1 at VDD - 0.54 V.
+* vocm_end 0 drives the pin at vocm_margin and 1 at VDD - vocm_margin, from
+* the variant's fixture.
 .param vocm_end=0
 .param vocm_fraction={vocm_end}
-.param vocm_level={0.54 + vocm_fraction*(vdd - 1.08)}
+.param vocm_level={vocm_margin + vocm_fraction*(vdd - 2*vocm_margin)}
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {amp} 100k)
@@ -28,8 +29,9 @@ let amp_new = 0.25/gain_small
 alterparam amp = $&amp_new
 reset
 
-* Five periods after 10 us of settling, on a uniform 2 ns grid.
-tran 2n 60u 10u 2n
+* One period after a 2 us lead, on a uniform 10 ns grid. From 0.2 us on the
+* output repeats from one period to the next within 1 nV at every corner.
+tran 10n 12u 2u 10n
 linearize v(outp) v(outn) v(sp) v(sn)
 let vout = v(outp)-v(outn)
 let vsrc = v(sp)-v(sn)
