@@ -79,15 +79,21 @@ def ends(x, y):
     return abs(y[np.argmax(x)] - y[np.argmin(x)]) / 2
 
 
-def swing(x, y):
-    """Half the distance between the two ends of a static transfer swept into clipping."""
+def swing(x, y, feedthrough=0.0):
+    """Half the distance between the two ends of a static transfer swept into clipping.
+
+    Clipping leaves a gain of feedthrough at the ends, of the sign opposite to
+    the small-signal gain's: none where the output is held at a level, and the
+    network's path around a stage whose current is limited.
+    """
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     _finite("swing", x, y)
-    gain_at_ends = [abs(np.polyfit(x[part], y[part], 1)[0]) for part in (slice(0, 3), slice(-3, None))]
     centre = np.argsort(np.abs(x))[:5]
-    small = abs(np.polyfit(x[centre], y[centre], 1)[0])
-    if max(gain_at_ends) > 0.1 * small:
+    small = np.polyfit(x[centre], y[centre], 1)[0]
+    clipped = -feedthrough * np.sign(small)
+    gain_at_ends = [np.polyfit(x[part], y[part], 1)[0] for part in (slice(0, 3), slice(-3, None))]
+    if max(abs(gain - clipped) for gain in gain_at_ends) > 0.1 * abs(small):
         raise FitError("swing: the sweep does not reach clipping at both ends")
     return ends(x, y)
 

@@ -92,6 +92,30 @@ def test_swing_without_clipping_fails():
         fit.swing(x, y)
 
 
+def limited(feedthrough):
+    """A transfer whose stage is limited at 1.14 V, past which the network still feeds through."""
+    x, y = transfer(3.93, 0.0, clip=1.14)
+    knee = 1.14 / 3.93
+    return x, y - feedthrough * (x - np.clip(x, -knee, knee))
+
+
+def test_swing_of_a_limited_stage_with_its_feedthrough():
+    x, y = limited(0.746)
+    assert fit.swing(x, y, 0.746) == pytest.approx(1.14 - 0.746 * (0.6 - 1.14 / 3.93), rel=0.01)
+
+
+def test_feedthrough_not_allowed_for_fails():
+    x, y = limited(0.746)
+    with pytest.raises(FitError, match="clipping"):
+        fit.swing(x, y)
+
+
+def test_feedthrough_does_not_pass_a_sweep_short_of_clipping():
+    x, y = transfer(3.93, -0.041)
+    with pytest.raises(FitError, match="clipping"):
+        fit.swing(x, y, 0.746)
+
+
 # OPEN LOOP
 
 def two_pole(a0_db, first, second, sign=1):
