@@ -7,6 +7,13 @@
 .param stage2_peak=0.25  ; stage-2 bench output, V peak a side
 .param static_sweep=0.6  ; model bench DC sweep, +- V between the sources
 
+* BEHAVIOURAL MODEL
+* Stage 2 and the compensation, held while the model bench fits the rest.
+.param model_gm2=3.67m model_g2=166u  ; stage 2 a side at its sizing, 24 drivers at 360 uA, gm/ID 10.2, gds/ID 0.46 /V with the load
+.param model_cc=1.5p model_rz=1.6k  ; Miller capacitor and zero resistor as drawn
+.param model_c2=50f  ; each output, beside the 2 pF load
+.param model_hd3_share=0.35  ; static HD3 fitted at this share of the swing, 0.40 V peak at tt
+
 * KIT ELEMENT NAMES
 * ngspice hands a .option value to the control language as a variable. The
 * headroom bench probes each device through the element that the kit places

@@ -2,7 +2,9 @@
 
 import math
 import os
+import re
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 
@@ -16,16 +18,69 @@ from simulate import bench, runner  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "adc_driver.osdi"
 
-# Compensation as drawn, and stage 2 at its sizing (24 drivers at 360 uA and
-# gm/ID 10.2, gds/ID 0.46 /V with its PMOS load). The fit moves the first
-# stage and c1 around them.
-FIXED = {"cc": 1.5e-12, "rz": 1.6e3, "gm2": 3.67e-3, "g2": 166e-6, "c2": 50e-15}
+# Stage 2 and the compensation come from the variant's bench fixture, and the
+# fit moves the first stage and c1 around them.
+FIXED = ("cc", "rz", "gm2", "g2", "c2")
 
 TONE = 100e3
 OUTPUT_PEAK = 0.5     # V differential, 1 Vppd
 CUBIC_SHARE = 0.7     # of the swing, the output span over which the static cubic is printed
-HD3_SHARE = 0.35      # of the swing, the output peak at which the static HD3 is fitted
 NOISE_GAIN = 5.0      # 1 + Rf / (Rs + Rin)
+NETWORK = 10e3        # Ohm, Rs + Rin + Rf, each side
+
+# VARIANT VALUES
+
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
+SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
+
+
+def spice_number(text):
+    # The scale is applied in decimal, so that 3.67m reads as exactly the float 3.67e-3.
+    found = NUMBER.fullmatch(text)
+    if not found:
+        raise ValueError(text)
+    exponent = SCALE[found.group(2).lower()] if found.group(2) else 0
+    return float(Decimal(found.group(1)).scaleb(exponent))
+
+
+def variant_values(header):
+    """model_NAME of every FIXED name and model_hd3_share, from the header and the files that it includes."""
+    files = [Path(header)]
+    try:
+        files += [Path(name) for name in INCLUDE.findall(files[0].read_text())]
+        texts = {path: path.read_text() for path in files}
+    except OSError as error:
+        raise fit.FitError(f"variant values: cannot read {error.filename}") from None
+
+    given = {}
+    for path, text in texts.items():
+        for line in text.splitlines():
+            line = line.split(";")[0].split(" $")[0].strip()
+            if not line.lower().startswith(".param "):
+                continue
+            for name, value in ASSIGNMENT.findall(line[len(".param"):]):
+                if name.lower().startswith("model_"):
+                    given.setdefault(name.lower()[len("model_"):], []).append((path, value))
+
+    values = {}
+    for name in (*FIXED, "hd3_share"):
+        found = given.get(name, [])
+        if len(found) != 1:
+            where = ", ".join(str(path) for path, _ in found) or "no fixture"
+            raise fit.FitError(f"variant values: model_{name} is given {len(found)} times ({where}), once needed")
+        path, text = found[0]
+        try:
+            value = spice_number(text)
+        except ValueError:
+            raise fit.FitError(f"variant values: model_{name} = {text!r} in {path} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise fit.FitError(f"variant values: model_{name} = {text!r} in {path} is not positive")
+        values[name] = value
+    if values["hd3_share"] >= 1:
+        raise fit.FitError(f"variant values: model_hd3_share of {values['hd3_share']:g} is not a share of the swing")
+    return values
 
 # DECK PARTS
 
@@ -120,6 +175,8 @@ class Simulator:
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.init = bench.kit_init(bench.kit_root()) + [f"osdi {OSDI}"]
+        self.variant = variant_values(self.header)
+        self.fixed = {name: self.variant[name] for name in FIXED}
         self.runs = 0
 
     def run(self, name, body, parameters=None):
@@ -158,13 +215,15 @@ class Simulator:
 # FIT
 
 def fit_linear(simulator, a0_db, unity_hz, margin_deg):
+    fixed = simulator.fixed
+
     def figures(values):
-        a0, unity, margin = simulator.open_loop("model_open_loop", FIXED | values)
+        a0, unity, margin = simulator.open_loop("model_open_loop", fixed | values)
         return [a0, math.log10(unity), margin]
 
-    load = 1 / 10e3
-    gm1 = 2 * math.pi * unity_hz * FIXED["cc"]
-    g1 = gm1 * FIXED["gm2"] / (FIXED["g2"] + load) / 10 ** (a0_db / 20)
+    load = 1 / NETWORK
+    gm1 = 2 * math.pi * unity_hz * fixed["cc"]
+    g1 = gm1 * fixed["gm2"] / (fixed["g2"] + load) / 10 ** (a0_db / 20)
     return fit.match(figures, ["gm1", "g1", "c1"], [gm1, g1, 1e-12],
                      [a0_db, math.log10(unity_hz), margin_deg], [0.1, 0.005, 1.0])
 
@@ -172,13 +231,14 @@ def fit_linear(simulator, a0_db, unity_hz, margin_deg):
 def fit_static(simulator, linear, target_third, target_swing):
     """k3 and vlim that give the model the transistors' static third harmonic and swing.
 
-    The HD3 is the static transfer's, at an output peak of HD3_SHARE of the
-    swing, below the tone's own amplitude at every corner.
+    The HD3 is the static transfer's, at an output peak of the variant's
+    share of the swing, below the tone's own amplitude at every corner.
     """
-    peak = HD3_SHARE * target_swing
+    fixed = simulator.fixed
+    peak = simulator.variant["hd3_share"] * target_swing
 
     def mismatch(point):
-        parameters = FIXED | linear | {"k3": point[1], "vlim": math.exp(point[0])}
+        parameters = fixed | linear | {"k3": point[1], "vlim": math.exp(point[0])}
         x, y = simulator.static("model_static", parameters)
         return [(fit.static_third(x, y, peak) - target_third) / (0.006 * abs(target_third)),
                 (fit.ends(x, y) - target_swing) / (0.0005 * target_swing)]
@@ -194,13 +254,18 @@ def fit_static(simulator, linear, target_third, target_swing):
         found["k3"], found["log_vlim"] = k3, log_vlim
         return mismatch([log_vlim, k3])[1]
 
-    load = FIXED["g2"] + 1 / 10e3
-    log_vlim = math.log(target_swing / 2 * load / FIXED["gm2"])
+    load = fixed["g2"] + 1 / NETWORK
+    log_vlim = math.log(target_swing / 2 * load / fixed["gm2"])
     fit.root(swing_error, log_vlim, log_vlim + 0.1, 1.0)
     k3, vlim = found["k3"], math.exp(found["log_vlim"])
     if k3 <= -1 / (3 * vlim**2):
         raise fit.FitError(f"k3 of {k3:.3g} /V^2 folds the stage-2 curve back below {vlim:.3g} V")
     return {"k3": k3, "vlim": vlim}
+
+
+def feedthrough(fixed):
+    """Gain from the source to the output once stage 2 is limited, through the network into g2."""
+    return (1 / NETWORK) / (fixed["g2"] + 1 / NETWORK)
 
 
 def main():
@@ -214,20 +279,23 @@ def main():
         x, y = simulator.static("transistors_static")
         static_swing = fit.swing(x, y)
         b1, b3 = fit.odd_polynomial(x, y, CUBIC_SHARE * static_swing)
-        static_third = fit.static_third(x, y, HD3_SHARE * static_swing)
+        hd3_peak = simulator.variant["hd3_share"] * static_swing
+        static_third = fit.static_third(x, y, hd3_peak)
         offset = y[abs(x).argmin()] / NOISE_GAIN
         transistor_hd3 = simulator.hd3("transistors_tone")
 
         linear = fit_linear(simulator, a0_db, unity_hz, margin_deg)
         linear["vos"] = offset
         nonlinear = fit_static(simulator, linear, static_third, static_swing)
-        parameters = FIXED | linear | nonlinear
+        parameters = simulator.fixed | linear | nonlinear
 
         model_a0, model_unity, model_margin = simulator.open_loop("model_open_loop", parameters)
         mx, my = simulator.static("model_static", parameters)
         model_b1, model_b3 = fit.odd_polynomial(mx, my, CUBIC_SHARE * static_swing)
-        model_swing = fit.swing(mx, my)
-        model_static_third = fit.static_third(mx, my, HD3_SHARE * static_swing)
+        # The model limits stage 2's current, not its output voltage, so
+        # past its limit the network still feeds the source through into g2.
+        model_swing = fit.swing(mx, my, feedthrough(simulator.fixed))
+        model_static_third = fit.static_third(mx, my, hd3_peak)
         model_hd3 = simulator.hd3("model_tone", parameters)
     except (fit.FitError, runner.RunError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -155,6 +155,84 @@ def test_garbled_response_fails():
         fit.open_loop(frequency, response)
 
 
+# VARIANT VALUES
+
+LV_MODEL = {"cc": 1.5e-12, "rz": 1.6e3, "gm2": 3.67e-3, "g2": 166e-6, "c2": 50e-15, "hd3_share": 0.35}
+
+
+def header_with(folder, fixture_text):
+    fixture = folder / "fixture.spice"
+    fixture.write_text(fixture_text)
+    header = folder / "header.spice"
+    header.write_text(f'.temp 27\n.param vdd=1.2\n.include "{fixture}"\n')
+    return header
+
+
+def lv_fixture_text():
+    return (ROOT / "benches" / "fixture_lv.spice").read_text()
+
+
+@pytest.mark.parametrize("variant", ["lv", "hv"])
+def test_every_variant_gives_every_model_value(tmp_path, variant):
+    values = bench.variant_values(header_with(tmp_path, (ROOT / "benches" / f"fixture_{variant}.spice").read_text()))
+    assert set(values) == set(LV_MODEL)
+    assert 0 < values["hd3_share"] < 1
+
+
+def test_lv_fixture_keeps_the_lv_model_values(tmp_path):
+    assert bench.variant_values(header_with(tmp_path, lv_fixture_text())) == LV_MODEL
+
+
+def test_missing_model_value_fails(tmp_path):
+    text = lv_fixture_text().replace("model_g2=166u", "")
+    with pytest.raises(FitError, match="model_g2 is given 0 times"):
+        bench.variant_values(header_with(tmp_path, text))
+
+
+def test_garbled_model_value_fails(tmp_path):
+    text = lv_fixture_text().replace("model_g2=166u", "model_g2=16x6u")
+    with pytest.raises(FitError, match="model_g2 = '16x6u' .* is not a number"):
+        bench.variant_values(header_with(tmp_path, text))
+
+
+def test_model_value_given_twice_fails(tmp_path):
+    text = lv_fixture_text() + ".param model_cc=1.3p\n"
+    with pytest.raises(FitError, match="model_cc is given 2 times"):
+        bench.variant_values(header_with(tmp_path, text))
+
+
+def test_model_value_in_a_comment_is_not_read(tmp_path):
+    text = lv_fixture_text().replace(".param model_c2=50f", "* .param model_c2=50f")
+    with pytest.raises(FitError, match="model_c2 is given 0 times"):
+        bench.variant_values(header_with(tmp_path, text))
+
+
+def test_fit_share_beyond_the_swing_fails(tmp_path):
+    text = lv_fixture_text().replace("model_hd3_share=0.35", "model_hd3_share=1.2")
+    with pytest.raises(FitError, match="not a share"):
+        bench.variant_values(header_with(tmp_path, text))
+
+
+def test_negative_model_value_fails(tmp_path):
+    text = lv_fixture_text().replace("model_rz=1.6k", "model_rz=-1.6k")
+    with pytest.raises(FitError, match="not positive"):
+        bench.variant_values(header_with(tmp_path, text))
+
+
+def test_missing_fixture_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {tmp_path / 'nofixture.spice'}\n")
+    with pytest.raises(FitError, match="cannot read"):
+        bench.variant_values(header)
+
+
+def test_spice_numbers_read_exactly():
+    assert bench.spice_number("3.67m") == 3.67e-3
+    assert bench.spice_number("1.3pF") == 1.3e-12
+    assert bench.spice_number("2meg") == 2e6
+    assert bench.spice_number("0.125") == 0.125
+
+
 # SEARCHES
 
 def test_secant_finds_a_root():
@@ -200,16 +278,16 @@ LINEAR = {"gm1": 1.32e-3, "g1": 55.6e-6, "c1": 1.13e-12, "vos": 0.0}
 @pytest.mark.usefixtures("kit")
 def test_known_model_cubic_and_limit_come_back(simulator):
     known = {"k3": 150.0, "vlim": 0.04}
-    x, y = simulator.static("known", bench.FIXED | LINEAR | known)
-    swing = fit.swing(x, y)
-    found = bench.fit_static(simulator, LINEAR, fit.static_third(x, y, bench.HD3_SHARE * swing), swing)
+    x, y = simulator.static("known", simulator.fixed | LINEAR | known)
+    swing = fit.swing(x, y, bench.feedthrough(simulator.fixed))
+    found = bench.fit_static(simulator, LINEAR, fit.static_third(x, y, simulator.variant["hd3_share"] * swing), swing)
     assert found["k3"] == pytest.approx(known["k3"], rel=0.01)
     assert found["vlim"] == pytest.approx(known["vlim"], rel=0.01)
 
 
 @pytest.mark.usefixtures("kit")
 def test_known_model_linear_figures_come_back(simulator):
-    a0, unity, margin = simulator.open_loop("known_open_loop", bench.FIXED | LINEAR)
+    a0, unity, margin = simulator.open_loop("known_open_loop", simulator.fixed | LINEAR)
     found = bench.fit_linear(simulator, a0, unity, margin)
     for name in ("gm1", "g1", "c1"):
         assert found[name] == pytest.approx(LINEAR[name], rel=0.05)
@@ -219,10 +297,10 @@ def test_known_model_linear_figures_come_back(simulator):
 def test_missing_simulator_output_fails(simulator):
     broken = bench.STATIC.replace("wrdata @DATA@ vout", "")
     with pytest.raises(RunError, match="wrote no"):
-        simulator.run("no_output", broken, bench.FIXED | LINEAR | {"k3": 0.0, "vlim": 0.04})
+        simulator.run("no_output", broken, simulator.fixed | LINEAR | {"k3": 0.0, "vlim": 0.04})
 
 
 @pytest.mark.usefixtures("kit")
 def test_garbled_model_parameter_fails(simulator):
     with pytest.raises(RunError):
-        simulator.static("garbled", bench.FIXED | LINEAR | {"k3": 0.0, "vlim": -0.04})
+        simulator.static("garbled", simulator.fixed | LINEAR | {"k3": 0.0, "vlim": -0.04})
