@@ -71,7 +71,17 @@ With F1's patch applied in a copy of the project and the layout redrawn (the bia
 
 ## Behavioural model and its fit
 
-The model follows the core's structure, so that its cubic sits inside the Miller loop as the second stage's does. Stage 2 is held at its sizing (gm2 3.67 mS and g2 166 uS a side), and Cc and Rz at their drawn values. The model bench fits gm1, g1 and c1 by least squares to the loaded core's open-loop gain, unity-gain frequency and margin (the feedback is broken at gp and gn through 1 GH, with the network still loading the outputs), then vlim and k3 to the closed loop's slow DC sweep: vlim sets the swing at the ends of a sweep into clipping, and k3 the static third harmonic at an output peak of 0.35 of that swing. For each vlim, k3 is found by a secant search, and vlim is searched around it. The fit never sees the 100 kHz tone.
+The model follows the core's structure, so that its cubic sits inside the Miller loop as the second stage's does. Stage 2, Cc and Rz are held at the values that the variant's bench fixture gives (`model_` parameters, table below). The model bench fits gm1, g1 and c1 by least squares to the loaded core's open-loop gain, unity-gain frequency and margin (the feedback is broken at gp and gn through 1 GH, with the network still loading the outputs), then vlim and k3 to the closed loop's slow DC sweep: vlim sets the swing at the ends of a sweep into clipping, and k3 the static third harmonic at an output peak of the fixture's share of that swing. For each vlim, k3 is found by a secant search, and vlim is searched around it. The fit never sees the 100 kHz tone.
+
+| Held value | 1.2 V driver | 3.3 V driver | Source |
+|---|---|---|---|
+| gm2, each side | 3.67 mS | 3.63 mS | lv sizing, hv operating point at tt |
+| g2, each output | 166 uS | 33.7 uS | lv sizing, hv operating point at tt |
+| Cc, Rz | 1.5 pF, 1.6 kohm | 1.3 pF, 2.4 kohm | as drawn |
+| c2, each output | 50 fF | 50 fF | |
+| HD3 fit point, share of the swing | 0.35 | 0.125 | 0.40 V peak at tt in both |
+
+A missing, repeated or unreadable value stops the bench. The model limits stage 2's current and not its output voltage, so past the limit the network still feeds the source through into g2, at 0.38 of the source in lv and 0.75 in hv. The swing check allows that gain at the ends of the model's sweep.
 
 We first fitted k3 to the cubic of a polynomial over 0.7 of the swing. At tt that agreed within 0.2 dB, but at ss_hot the transistors' curve bends harder than a cubic near its knee, and the polynomial even read an expansive cubic: the model came out 9 dB optimistic there. The static third harmonic at a fixed share of the swing is a figure of the curve's own shape and gave -0.05 dB at ss_hot and +1.1 dB at tt.
 
@@ -84,6 +94,18 @@ We first fitted k3 to the cubic of a polynomial over 0.7 of the swing. At tt tha
 | HD3 at 100 kHz, 1 Vppd (dBc) | -80.64 | -79.57 | -73.38 | -73.60 |
 
 These are from `make dynamic-range` (2026-12-25), which runs the model bench at tt and ss_hot on the three extracted blocks. The fit made on the extracted core alone, with the bias and the network schematic, read 131.6 MHz and 100.9 MHz; the drawn bias runs the stages 4.6 % higher in current (supply current 1.007 mA against 0.963 mA), because its PMOS diode was narrowed (design failures, "Stage-1 tail 11 % short at ss_cold").
+
+At 3.3 V the fit point had to move. Fitted at 0.35 of the hv swing (1.12 V peak), the model's static third grew faster with amplitude than the transistors' and read 4.8 dB low at the tone's 0.5 V peak, so model_hd3 came out at -4.55 dB. Fitted at 0.40 V peak, as in lv, it stays within 0.25 dB of the transistors from 0.3 to 0.5 V peak.
+
+| Figure | Transistors, hv tt | Model, hv tt |
+|---|---|---|
+| Open-loop gain (dB) | 66.94 | 66.94 |
+| Unity-gain frequency (MHz) | 157.7 | 157.7 |
+| Static HD3 at 0.125 of the swing (dBc) | -121.94 | -121.93 |
+| Swing (V) | 3.188 | 3.188 |
+| HD3 at 100 kHz, 1 Vppd (dBc) | -117.64 | -117.44 |
+
+These are from `signoff sim signoff/adc_driver_hv.toml model --corner tt` on the hv schematics. Other hv corners have not been run. Near clipping the hv model does not follow the transistors: its static curve rises to 3.62 V before falling back to 3.19 V at the sweep's ends, and its static third reads 2.2 dB high at 1.1 V peak and 5.0 dB high at 2 V peak. The model therefore does not stand in for the transistors at 4 Vppd.
 
 ## Dynamic range
 

@@ -103,3 +103,14 @@ The first cut of the hv core had Cc of 1.5 pF and Rz of 1.6 kohm, as the 1.2 V d
 ## 3.3 V driver, offset over its budget
 
 With the input pair at four instances of 80 um by 0.5 um a side, the offset row read 1.56 mV at tt and 1.63 mV at ff_hot, inside the 3 mV limit but over the plan's 1.5 mV budget, of which the network's ratio mismatch takes 0.81 mV at tt. The instances are now 96 um by 0.6 um (1.44 times the area), and the row reads 1.33 to 1.45 mV over the five corners (30 samples each, schematic). The larger gate costs 4 degrees of pm_dm at ff_cold.
+
+## 3.3 V driver, model HD3 at tt
+
+The hv driver met every locked row on its schematic but model_hd3, which asks the model's HD3 at 100 kHz and 1 Vppd to lie within 3 dB of the transistors' at tt. Each attempt ran the model bench at tt on the hv schematics (`signoff sim signoff/adc_driver_hv.toml model --corner tt`) and then on the three extracted lv blocks (`signoff sim signoff/adc_driver.toml model --corner tt`).
+
+| Attempt | Change | hv model minus transistors | lv model minus transistors |
+|---|---|---|---|
+| 1 | none: the lv stage 2 (gm2 3.67 mS, g2 166 uS), Cc 1.5 pF, Rz 1.6 kohm and the fit point at 0.35 of the swing (1.12 V peak at hv) | -4.55 dB (-122.19 against -117.64 dBc), static HD3 matched at -103.46 against -103.49 dBc | +1.07 dB |
+| 2 | stage 2, Cc, Rz, c2 and the fit point from each variant's fixture, at hv 3.63 mS, 33.7 uS, 1.3 pF, 2.4 kohm, 50 fF and 0.125 of the swing (0.40 V peak); the model's swing check allows the network's feedthrough into g2 | +0.20 dB (-117.44 against -117.64 dBc), static HD3 matched at -121.93 against -121.94 dBc | +1.07 dB, every printed figure and every fitted parameter as in attempt 1 |
+
+In attempt 1 the model's static third was matched at 1.12 V peak, far above the tone's 0.5 V, and from there it fell faster with amplitude than the transistors'. The hv g2 alone could not be taken over. The model limits stage 2's current, so past its limit the network feeds the source through into g2, at 0.75 of the source with 33.7 uS. The old swing check asked for a gain below 0.40 at the sweep's ends (0.1 of the small-signal 3.99), which no vlim can give with the hv g2. It now takes that feedthrough as the model's clipped gain, and the transistors' sweep is still judged against none. Attempt 2 stands.
