@@ -20,6 +20,12 @@ vvocm vocm 0 {vocm_level}
 xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
 cload outp outn 2p
 
+* WINDOW MARK
+* A corner of this source puts a time point at the window's start, so that
+* linearize reads the first sample there. Without it the first sample is
+* extrapolated and is several uV off at a 10 ns step.
+vmark mark 0 pwl(0 0 2u 0)
+
 .control
 * The tone is sized from the small-signal gain at 100 kHz, so the output is
 * 1 Vppd at every corner and not only where the gain is exactly 4.
@@ -35,8 +41,15 @@ tran 10n 12u 2u 10n
 linearize v(outp) v(outn) v(sp) v(sn)
 let vout = v(outp)-v(outn)
 let vsrc = v(sp)-v(sn)
-set wr_singlescale
-set wr_vecnames
-wrdata tran.dat vout vsrc
+
+* The window must close on itself, or the output has not settled.
+let closure = abs(vout[length(vout)-1] - vout[0])
+if closure < 1e-6
+  set wr_singlescale
+  set wr_vecnames
+  wrdata tran.dat vout vsrc
+else
+  echo "vocm_thd: the output moves by more than 1 uV over the period; no record"
+end
 .endc
 .end
