@@ -122,3 +122,105 @@ vocm is the tap between the upper ten and the lower ten units of the CMFB's refe
 In power-down the bias opens a transmission gate between the iref pin and the node of rcas and mb1c's gate, pulls vbp to vdd and ngate to vss, and the core pulls o1p and o1n to vss. The gate's PMOS is five 4 um fingers, so its drop at 10 uA stays under 9 mV at ss_cold and 1.08 V. The chip's reference mirror then keeps 0.399 V across it. The o1 pull-downs are 0.5 um by 0.5 um, so they add about 0.5 fF to the drivers' gates.
 
 Planted fault F5 wires the vocm pin straight to vref. Run by hand in a copy of the project (`signoff sim signoff/adc_driver.toml vocm --corner tt`, the three extractions with the patch applied and the layout redrawn), it set the output common mode at 1.069 V with vocm driven at 0.54 V and at 1.179 V with vocm at 0.66 V, 529 mV and 519 mV above the pin. Left open, the output common mode stays at VDD/2, so only the vocm rows can catch it.
+
+## Bench run lengths
+
+CI must run both the 1.2 V and the 3.3 V driver within 30 minutes and 200 CPU-minutes, so the long benches were shortened where the figure does not need the length. No row, corner or sample was dropped. Each changed bench was run on the three extracted blocks at the five corners, once with the decks as they stood before the change and once with the new decks, by one `signoff sim signoff/adc_driver.toml BENCH --corner C -j 1` command for each bench and corner (offset, cmrr and psrr with their 30 samples, vocm and vocm_thd at both ends). top_thd runs the same tran deck, so it was run the same way in the top's configuration at its three corners. The times below are the CPU time (user plus system) of each command divided by its runs, and they include about 2 s of extraction and set-up for each command.
+
+- **Rest benches (op, offset, vocm).** A transient of 5 us at a 50 ns step replaces 20 us at 10 ns, and the rest window is 4 to 5 us. The figures are printed only if the rest window agrees with the microsecond before it, within 1 uV in the levels and 0.1 uA in the supply current, so a state that still moves prints no figure and its row fails. We also started the driver with every node at zero (`uic`) at the five corners. The output common mode and the supply current reached their final values to seven digits within 1 us, and so did the differential output of a mismatch sample at tt (0.25 mV). With its windows moved to 0.05 to 0.15 us after such a start, the offset bench printed no figure.
+- **cmrr and psrr.** The transient that the operating point is checked against is 5 us at 50 ns, with the same rest window. The check itself is unchanged.
+- **THD benches (tran and vocm_thd).** One period after a 2 us lead at a 10 ns step replaces five periods after a 10 us lead at 2 ns. From 0.2 us on, the output repeats from one period to the next within 1 nV (tran at the five corners, vocm_thd at both ends at ss_hot, ff_cold and ff_hot), and on every 2 ns record each single period gives the THD of all five within 0.0001 dB. The deck writes no record unless the window closes on itself within 1 uV. It closed within 8.2 nV in every run below.
+- **Window mark.** ngspice puts no time point at a transient's start time, so linearize extrapolated the first sample of the window, by 3 uV on the source at a 10 ns step. That one sample moved THD by up to 0.002 dB and raised HD2 by several dB. A PWL source with a corner at 2 us now puts a time point at the window's start.
+- **startup.** 20 us in place of 50 us, with the rest window from 15 to 20 us. A start-up that meets the 10 us row has settled by 14.75 us, and one that never comes to rest reads the run length of 20 us, which still fails the row.
+
+tran.sp now takes its output amplitude as `vout_pp` (1 V peak to peak by default), and vocm.sp and vocm_thd.sp take the ends of the vocm range from `vocm_margin` in each variant's bench fixture. For the 1.2 V driver the levels are the same as before.
+
+Offset sigma over the 30 samples:
+
+| Corner | Before (mV) | After (mV) | Largest change of a sample (nV) | CPU per run before (s) | After (s) |
+|---|---|---|---|---|---|
+| tt | 1.09070 | 1.09070 | 4 | 12.8 | 1.8 |
+| ss_cold | 1.13776 | 1.13776 | 4 | 12.3 | 1.9 |
+| ss_hot | 1.07240 | 1.07240 | 4 | 12.0 | 1.8 |
+| ff_cold | 1.09588 | 1.09588 | 4 | 13.6 | 1.8 |
+| ff_hot | 1.02347 | 1.02347 | 4 | 13.8 | 2.1 |
+
+CMRR and PSRR, the worst of the 30 samples. Every sample is equal before and after to all ten printed digits. Only tt is a row, and the other corners were run to check that the shorter transient holds there too.
+
+| Corner | CMRR before (dB) | CMRR after (dB) | CPU per run before (s) | After (s) | PSRR before (dB) | PSRR after (dB) | CPU per run before (s) | After (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 54.835 | 54.835 | 14.9 | 2.5 | 61.025 | 61.025 | 14.0 | 2.7 |
+| ss_cold | 54.547 | 54.547 | 14.9 | 2.7 | 60.989 | 60.989 | 13.9 | 2.7 |
+| ss_hot | 54.691 | 54.691 | 14.2 | 3.2 | 60.873 | 60.873 | 13.8 | 2.9 |
+| ff_cold | 55.076 | 55.076 | 14.3 | 2.8 | 61.252 | 61.252 | 13.2 | 2.7 |
+| ff_hot | 55.239 | 55.239 | 15.1 | 3.8 | 61.163 | 61.163 | 14.6 | 3.3 |
+
+THD and gain (tran):
+
+| Corner | THD before (dBc) | THD after (dBc) | Gain before | Gain after | CPU per run before (s) | After (s) |
+|---|---|---|---|---|---|---|
+| tt | -80.6441 | -80.6446 | 3.93405 | 3.93405 | 176.2 | 11.4 |
+| ss_cold | -79.4878 | -79.4881 | 4.10788 | 4.10788 | 190.5 | 13.7 |
+| ss_hot | -73.3352 | -73.3349 | 4.10918 | 4.10918 | 179.1 | 13.2 |
+| ff_cold | -84.2599 | -84.2608 | 3.74508 | 3.74508 | 176.6 | 12.8 |
+| ff_hot | -80.2350 | -80.2352 | 3.74505 | 3.74505 | 176.0 | 14.1 |
+
+THD with vocm driven (vocm_thd). At ss_cold and ss_hot both ends are VDD/2 and read the same.
+
+| Corner | vocm | THD before (dBc) | THD after (dBc) | CPU per run before (s) | After (s) |
+|---|---|---|---|---|---|
+| tt | 0.54 V | -80.7204 | -80.7207 | 170.8 | 10.6 |
+| tt | 0.66 V | -79.1076 | -79.1079 | | |
+| ss_cold | 0.54 V | -79.4794 | -79.4797 | 179.8 | 11.4 |
+| ss_hot | 0.54 V | -73.3390 | -73.3387 | 164.3 | 10.9 |
+| ff_cold | 0.54 V | -84.1121 | -84.1131 | 228.4 | 12.5 |
+| ff_cold | 0.78 V | -81.2820 | -81.2826 | | |
+| ff_hot | 0.54 V | -77.4123 | -77.4122 | 187.9 | 11.2 |
+| ff_hot | 0.78 V | -76.6634 | -76.6634 | | |
+
+THD of the whole extracted top (top_thd):
+
+| Corner | THD before (dBc) | THD after (dBc) | CPU per run before (s) | After (s) |
+|---|---|---|---|---|
+| tt | -80.6441 | -80.6446 | 163.6 | 12.9 |
+| ss_hot | -73.3352 | -73.3349 | 160.7 | 14.8 |
+| ff_hot | -80.2350 | -80.2352 | 167.8 | 15.2 |
+
+Output common mode against a driven vocm (vocm):
+
+| Corner | vocm | Before (mV) | After (mV) | CPU per run before (s) | After (s) |
+|---|---|---|---|---|---|
+| tt | 0.54 V | 3.99455 | 3.99455 | 11.9 | 3.0 |
+| tt | 0.66 V | 1.84035 | 1.84035 | | |
+| ss_cold | 0.54 V | 4.15399 | 4.15399 | 12.8 | 3.2 |
+| ss_hot | 0.54 V | 5.56887 | 5.56887 | 12.8 | 3.5 |
+| ff_cold | 0.54 V | 2.93514 | 2.93514 | 13.7 | 2.7 |
+| ff_cold | 0.78 V | -0.61194 | -0.61194 | | |
+| ff_hot | 0.54 V | 4.54962 | 4.54962 | 12.1 | 2.5 |
+| ff_hot | 0.78 V | 0.317526 | 0.317526 | | |
+
+Rest point (op):
+
+| Corner | Supply before (mA) | Supply after (mA) | Output CM error before (mV) | After (mV) | CPU per run before (s) | After (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.006896 | 1.006896 | 2.47492 | 2.47492 | 14.7 | 3.9 |
+| ss_cold | 0.945770 | 0.945770 | 3.79255 | 3.79255 | 15.6 | 3.9 |
+| ss_hot | 1.012388 | 1.012389 | 4.98932 | 4.98933 | 13.5 | 5.0 |
+| ff_cold | 1.005440 | 1.005440 | 0.825281 | 0.825280 | 13.6 | 4.3 |
+| ff_hot | 1.066454 | 1.066453 | 1.83817 | 1.83817 | 14.9 | 4.4 |
+
+Start-up settling (startup):
+
+| Corner | Before (us) | After (us) | CPU per run before (s) | After (s) |
+|---|---|---|---|---|
+| tt | 0.17481 | 0.17481 | 39.5 | 19.9 |
+| ss_cold | 0.16609 | 0.16609 | 39.9 | 18.6 |
+| ss_hot | 0.16563 | 0.16563 | 39.6 | 19.5 |
+| ff_cold | 0.18119 | 0.18119 | 38.3 | 17.2 |
+| ff_hot | 0.18118 | 0.18118 | 39.5 | 18.0 |
+
+The rest figures agree to the rounding of the old decks' prints. Those printed through `.meas` with six significant digits (3.99455 mV, which signoff rounds to 3.9945), while the new decks keep seven (3.994553, rounded to 3.9946). That is why the vocm error at tt and the output CM error at ss_cold change in their fifth digit, single offset samples by up to 4 nV, and the supply current by 1 nA in its seventh digit. THD moved by up to 0.0010 dB (ff_cold, vocm at 0.54 V), which is one unit of the last digit that the bench prints (-84.112 against -84.113 dBc) and 1/7000 of the narrowest margin (7.3 dB at ss_hot). The 2 ns records give the same THD over any of their single periods, so the lead and the window change nothing, and the move comes from the step. We kept 10 ns. HD2 is no row and lies at -146 to -155 dBc, partly at the 10 ns step's own floor, so it now tells the top from the driver less clearly than at 2 ns (-148.3 against -151.8 dBc at tt, where it was -150.0 against -157.2).
+
+Over one full spec check of the driver (offset 150 runs, cmrr and psrr 30 each at tt, tran, op and startup at the five corners, vocm and vocm_thd at both ends, and the reruns of op for F1 and of vocm for F5), these runs add up to about 6,150 core-seconds before and 810 after, a saving of about 5,350. top_thd saves about 450 more in the top's configuration. A whole `signoff run signoff/adc_driver.toml -j 3` with the new rest, cmrr, psrr and startup decks and the 10 ns THD decks (before the window mark and the closure check were added) ended SIGNOFF PASS with every row at its README figure, and used 1,767 CPU-seconds in 668 s, faults included.
+
+The lead, the rest window and the closure limit were measured on the 1.2 V driver. The 3.3 V rows run the same decks (tran with `vout_pp` of 4), and there a bench that has not settled prints no figure or writes no record, so its row fails rather than passing on an unsettled output.
