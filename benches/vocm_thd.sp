@@ -4,10 +4,11 @@
 
 * SOURCE AND SUPPLY
 .param amp=0.0625
-* vocm_end 0 drives the pin at 0.54 V and 1 at VDD - 0.54 V.
+* vocm_end 0 drives the pin at vocm_margin and 1 at VDD - vocm_margin, from
+* the variant's fixture.
 .param vocm_end=0
 .param vocm_fraction={vocm_end}
-.param vocm_level={0.54 + vocm_fraction*(vdd - 1.08)}
+.param vocm_level={vocm_margin + vocm_fraction*(vdd - 2*vocm_margin)}
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {amp} 100k)
@@ -19,6 +20,12 @@ vvocm vocm 0 {vocm_level}
 xdut inp inn outp outn vocm 0 iref vdd 0 adc_driver
 cload outp outn 2p
 
+* WINDOW MARK
+* A corner of this source puts a time point at the window's start, so that
+* linearize reads the first sample there. Without it the first sample is
+* extrapolated and is several uV off at a 10 ns step.
+vmark mark 0 pwl(0 0 2u 0)
+
 .control
 * The tone is sized from the small-signal gain at 100 kHz, so the output is
 * 1 Vppd at every corner and not only where the gain is exactly 4.
@@ -28,13 +35,21 @@ let amp_new = 0.25/gain_small
 alterparam amp = $&amp_new
 reset
 
-* Five periods after 10 us of settling, on a uniform 2 ns grid.
-tran 2n 60u 10u 2n
+* One period after a 2 us lead, on a uniform 10 ns grid. From 0.2 us on the
+* output repeats from one period to the next within 1 nV at every corner.
+tran 10n 12u 2u 10n
 linearize v(outp) v(outn) v(sp) v(sn)
 let vout = v(outp)-v(outn)
 let vsrc = v(sp)-v(sn)
-set wr_singlescale
-set wr_vecnames
-wrdata tran.dat vout vsrc
+
+* The window must close on itself, or the output has not settled.
+let closure = abs(vout[length(vout)-1] - vout[0])
+if closure < 1e-6
+  set wr_singlescale
+  set wr_vecnames
+  wrdata tran.dat vout vsrc
+else
+  echo "vocm_thd: the output moves by more than 1 uV over the period; no record"
+end
 .endc
 .end
