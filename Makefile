@@ -1,6 +1,5 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/adc_driver.toml
-BENCHES := op tran ac loop noise offset startup lutgain model cmrr psrr vocm vocm_thd pd_current wake settle
 BLOCKS := bias gain_network ota_core
 
 .PHONY: setup sizing layout model dynamic-range typical test signoff clean
@@ -64,13 +63,21 @@ include benches/checks.mk
 include doc/plots.mk
 
 # TYPICAL BENCHES
-# Each bench runs once at tt (the offset bench over its 30 mismatch samples),
-# then the rows are printed as one table.
+# Every bench of the configuration runs once at tt (the offset bench over its
+# 30 mismatch samples), TYPICAL_JOBS at a time on one core each, each into its
+# own log, and the rows are then printed as one table. CONFIG picks the
+# variant: make typical CONFIG=signoff/adc_driver_hv.toml.
+TYPICAL_JOBS ?= $(shell nproc)
+TYPICAL_DIR = build/typical/$(VARIANT)
+CONFIG_BENCHES = $(shell $(PYTHON) -c "import sys, tomllib; print(' '.join(bench['name'] for bench in tomllib.load(open(sys.argv[1], 'rb'))['bench']))" $(CONFIG))
+
 typical: lut layout model
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@rm -rf $(TYPICAL_DIR) && mkdir -p $(TYPICAL_DIR)
+	@echo $(CONFIG_BENCHES) | tr ' ' '\n' | xargs -P $(TYPICAL_JOBS) -I {} sh -c \
+	  'signoff sim $(CONFIG) {} --corner tt -j 1 --out $(TYPICAL_DIR)/{} > $(TYPICAL_DIR)/{}.log 2>&1 || { cat $(TYPICAL_DIR)/{}.log; exit 1; }'
 	@echo
-	@head -n 2 build/signoff/adc_driver.sim.op/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/adc_driver.sim.$$bench/spec/table.md; done
+	@head -n 2 $(TYPICAL_DIR)/op/spec/table.md
+	@for bench in $(CONFIG_BENCHES); do tail -n +3 $(TYPICAL_DIR)/$$bench/spec/table.md; done
 
 # TESTS
 test: lut model

@@ -11,7 +11,7 @@
 * Stage 2 and the compensation, held while the model bench fits the rest.
 * gm2 and g2 are the operating point at tt (390 uA a side, gds of the driver
 * 28.9 uS and of the load 4.8 uS).
-.param model_gm2=3.63m model_g2=33.7u  ; stage 2 a side, 26 drivers at gm/ID 9.3
+.param model_gm2=6.64m model_g2=125u  ; stage 2 a side at tt, 52 drivers at gm/ID 16.4, their gds and the load's
 .param model_cc=1.3p model_rz=2.4k  ; Miller capacitor and zero resistor as drawn
 .param model_c2=50f  ; each output, beside the 2 pF load, as lv
 .param model_hd3_share=0.125  ; static HD3 fitted at this share of the swing, 0.40 V peak at tt as lv

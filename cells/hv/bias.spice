@@ -5,8 +5,9 @@
 * REFERENCE BRANCH
 * The drop across rcas sets the cascode gate one I*R above ngate, so mb1
 * sits near I*R + Vgs(mb0) - Vgs(mb1c).
-xrcas1 cascode rcas1 vss rhigh w=1u l=14u   ; 2 x 20.9 kohm, 0.42 V at 10 uA
-xrcas2 rcas1 ngate vss rhigh w=1u l=14u
+xrcas1 cascode rcas1 vss rhigh w=1u l=14u   ; 3 x 20.9 kohm, 0.63 V at 10 uA: mb1 keeps 100 mV at ff_hot, where rhigh is lowest
+xrcas2 rcas1 rcas2 vss rhigh w=1u l=14u
+xrcas3 rcas2 ngate vss rhigh w=1u l=14u
 xmb0 ngate ngate vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; NMOS unit at 10 uA
 
 * MIRROR TO THE PMOS DIODE

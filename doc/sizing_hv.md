@@ -9,15 +9,15 @@ W is the `w=` of one instance, with all its fingers. Matched devices are repeate
 | device | role | type | L (um) | gm/ID (1/V) | ID (uA) | abs Vds (V) | abs Vgs (V) | W (um) | fingers | instances | total W (um) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | stage1.xtail | tail, on vbp | pmos | 1 | 7.93 | 180 | 2.1 | 0.857 | 5.00 | 1 | 45 | 225.00 |
-| stage1.xinp | input pair, one side | pmos | 0.6 | 14.887 | 90 | 0.46 | 0.679 | 96.00 | 12 | 4 | 384.00 |
-| stage1.xldp | load on vcmfb, one side | nmos | 1 | 10.803 | 90 | 0.79 | 0.762 | 8.00 | 1 | 9 | 72.00 |
-| stage2.xdrvp | common source, one side | nmos | 1 | 9.15 | 410 | 1.65 | 0.801 | 8.00 | 1 | 26 | 208.00 |
+| stage1.xinp | input pair, one side | pmos | 0.6 | 14.898 | 90 | 0.53 | 0.679 | 96.00 | 12 | 4 | 384.00 |
+| stage1.xldp | load on vcmfb, one side | nmos | 1 | 10.781 | 90 | 0.68 | 0.764 | 8.00 | 1 | 9 | 72.00 |
+| stage2.xdrvp | common source, one side | nmos | 0.5 | 16.588 | 404 | 1.65 | 0.670 | 8.00 | 1 | 52 | 416.00 |
 | stage2.xldp | load on vbp, one side | pmos | 1 | 7.92 | 560 | 1.65 | 0.857 | 5.00 | 1 | 140 | 700.00 |
 | cmfb.xtail | error amplifier tail, on vbp | pmos | 1 | 7.923 | 60 | 1.8 | 0.857 | 5.00 | 1 | 15 | 75.00 |
 | cmfb.xsense | error amplifier pair, one side | pmos | 0.5 | 14.506 | 30 | 0.74 | 0.671 | 96.00 | 12 | 1 | 96.00 |
 | cmfb.xdcm | error amplifier diode, vcmfb | nmos | 1 | 10.796 | 30 | 0.76 | 0.763 | 8.00 | 1 | 3 | 24.00 |
 | bias.xmb0 | reference diode | nmos | 1 | 10.796 | 10 | 0.76 | 0.763 | 8.00 | 1 | 1 | 8.00 |
-| bias.xmb1 | mirror to the vbp diode | nmos | 1 | 10.738 | 20 | 0.5 | 0.766 | 8.00 | 1 | 2 | 16.00 |
+| bias.xmb1 | mirror to the vbp diode | nmos | 1 | 10.75 | 20 | 0.55 | 0.765 | 8.00 | 1 | 2 | 16.00 |
 | bias.xmb1c | mirror cascode | nmos | 1 | 13.957 | 20 | 1.85 | 0.697 | 8.00 | 1 | 4 | 32.00 |
 | bias.xmpd | vbp diode | pmos | 1 | 7.9 | 20 | 0.85 | 0.859 | 5.00 | 1 | 5 | 25.00 |
 
@@ -35,13 +35,13 @@ Most of the spread comes from the stage's bias current, set by the mirror chain 
 
 | condition | signoff corner | mean (V/V) | sigma (V/V) | mean (dB) | sigma (dB) | sigma at fixed current (dB) |
 |---|---|---|---|---|---|---|
-| tt_27 | tt | 88.87 | 0.282 | 38.98 | 0.0275 | 0.00918 |
-| ss_m40 | ss_cold | 93.26 | 0.269 | 39.39 | 0.0251 | 0.00864 |
-| ss_105 | ss_hot | 82.08 | 0.305 | 38.29 | 0.0323 | 0.00943 |
-| tt_m40 |  | 93.76 | 0.267 | 39.44 | 0.0247 | 0.00851 |
-| tt_105 |  | 82.72 | 0.301 | 38.35 | 0.0316 | 0.00938 |
-| ff_m40 | ff_cold | 94.17 | 0.268 | 39.48 | 0.0247 | 0.00837 |
-| ff_105 | ff_hot | 83.31 | 0.298 | 38.41 | 0.031 | 0.00931 |
+| tt_27 | tt | 86.07 | 0.25 | 38.70 | 0.0252 | 0.0086 |
+| ss_m40 | ss_cold | 89.89 | 0.248 | 39.07 | 0.024 | 0.00796 |
+| ss_105 | ss_hot | 79.89 | 0.246 | 38.05 | 0.0268 | 0.00921 |
+| tt_m40 |  | 90.39 | 0.246 | 39.12 | 0.0237 | 0.00785 |
+| tt_105 |  | 80.54 | 0.244 | 38.12 | 0.0264 | 0.00916 |
+| ff_m40 | ff_cold | 90.81 | 0.248 | 39.16 | 0.0238 | 0.00771 |
+| ff_105 | ff_hot | 81.15 | 0.243 | 38.19 | 0.026 | 0.00908 |
 
 ## Gain of stage2
 
@@ -51,10 +51,10 @@ Most of the spread comes from the stage's bias current, set by the mirror chain 
 
 | condition | signoff corner | mean (V/V) | sigma (V/V) | mean (dB) | sigma (dB) | sigma at fixed current (dB) |
 |---|---|---|---|---|---|---|
-| tt_27 | tt | 26.32 | 0.409 | 28.40 | 0.135 | 0.000811 |
-| ss_m40 | ss_cold | 28.15 | 0.471 | 28.99 | 0.145 | 0.000792 |
-| ss_105 | ss_hot | 22.92 | 0.308 | 27.20 | 0.117 | 0.000885 |
-| tt_m40 |  | 28.67 | 0.489 | 29.15 | 0.148 | 0.000772 |
-| tt_105 |  | 23.35 | 0.322 | 27.36 | 0.12 | 0.000863 |
-| ff_m40 | ff_cold | 29.23 | 0.512 | 29.32 | 0.152 | 0.000755 |
-| ff_105 | ff_hot | 23.79 | 0.334 | 27.53 | 0.122 | 0.000839 |
+| tt_27 | tt | 28.52 | 0.309 | 29.10 | 0.094 | 0.00247 |
+| ss_m40 | ss_cold | 30.28 | 0.318 | 29.62 | 0.0913 | 0.00261 |
+| ss_105 | ss_hot | 25.86 | 0.264 | 28.25 | 0.0888 | 0.00223 |
+| tt_m40 |  | 30.52 | 0.328 | 29.69 | 0.0934 | 0.00263 |
+| tt_105 |  | 26.04 | 0.272 | 28.31 | 0.0908 | 0.00226 |
+| ff_m40 | ff_cold | 30.79 | 0.339 | 29.77 | 0.0957 | 0.00262 |
+| ff_105 | ff_hot | 26.22 | 0.281 | 28.37 | 0.0931 | 0.00227 |
