@@ -238,3 +238,67 @@ vocm and power-down pins, wake and settle).
      - The output steps from -0.4 V to +0.4 V and must settle within 122 uV
        in 100 ns.
      - ``settle`` at every corner on the three extractions, in CI
+
+The plan's section on the 3.3 V variant was reviewed the same way, against the
+built 1.2 V driver, and added H1 to H5. Every hv figure named below comes from
+the schematic, because no hv block is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The 4 Vppd THD budget had no margin, and at 0.4 mA a side the
+       stage-2 driver swings 5.7:1 at ff_hot, resting at 124 uA with vocm at
+       VDD - 1.0 V.
+     - serious
+     - Stage 2 carries 560 uA a side (550 uA at tt). Cc of 1.3 pF and Rz of
+       2.4 kohm give 36 dB or more of loop gain at 300 kHz at every corner.
+     - ``thd_4vppd`` at every corner in CI; ``make stage2-hd3
+       CONFIG=signoff/adc_driver_hv.toml`` at +-1 V a side; the loop bench
+       with vocm driven at VDD - 1.0 V at the five corners (design notes,
+       "The 3.3 V variant"); F6, the stage-2 loads at the lv count, fails
+       ``thd_4vppd``
+   * - H2
+     - CI could not hold 30 minutes with both variants: hv tables over the
+       whole Vgs range and the long benches.
+     - serious
+     - The hv tables sweep Vgs from 0 to 2.0 V. The rest, THD, cmrr, psrr
+       and start-up benches were shortened with their figures checked at
+       every corner, and CI prints its CPU time.
+     - CI time on a clean clone; the per-stage budget and the benches'
+       figures before and after in the design notes ("Bench run lengths",
+       "CI budget")
+   * - H3
+     - F7 could not be caught if ThickGateOx were merged by a box over a
+       row.
+     - serious
+     - Not yet built: the hv core is not drawn. The layout script will merge
+       each PCell's own ThickGateOx.
+     - Open, in the pending list (``hv_drawn``)
+   * - H4
+     - The hv corners would close without crossings, and the corner reader
+       took only the lv limits and lv supplies.
+     - moderate
+     - The corner reader and runner take the configuration, and the
+       crossings follow its supply range (ff_hot at 2.97 V, ss_cold at
+       3.63 V, ss with bcs and ff with wcs passives). The first hv headroom
+       run found the input pair and mb1 under 100 mV, and both were mended.
+     - ``make headroom``, ``make crossings`` and ``make stage2-hd3`` with
+       ``CONFIG=signoff/adc_driver_hv.toml`` (design notes); the corner
+       reader's tests
+   * - H5
+     - lv devices and levels stayed in shared decks, which signoff does not
+       check.
+     - moderate
+     - Levels are parameters or fixture values of the variant, and the
+       devices that benches build around the driver sit in each variant's
+       fixture. The model's stage-2 values and HD3 fit point are fixture
+       values too.
+     - ``simulate/device_check.py`` on every hv run in CI and its tests;
+       ``model_hd3`` and the mode rows on hv

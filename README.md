@@ -1,6 +1,13 @@
 # Fully differential ADC driver on IHP SG13G2
 
-A fully differential inverting amplifier with a gain of 4 from a 1 kohm-per-side source, driving a 2 pF differential ADC input at half the supply. It runs from 1.08 to 1.32 V over -40 to 105 C on the sg13_lv devices of IHP SG13G2, and its main figure is THD of -66 dBc or better at 1 Vppd out and 100 kHz. The amplifier is a two-stage Miller OTA with continuous-time common-mode feedback. Its devices are sized by gm/ID from stochastic look-up tables, which give each device's spread, and the first stage's gain as a distribution, before the circuit is simulated.
+A fully differential inverting amplifier with a gain of 4 from a 1 kohm-per-side source, driving a 2 pF differential ADC input at half the supply, in two variants on IHP SG13G2 that share their pins, their gain network and their level above. The 1.2 V driver runs from 1.08 to 1.32 V on the sg13_lv devices and is drawn. The 3.3 V driver runs from 2.97 to 3.63 V on the sg13_hv devices, adds a THD row at 4 Vppd, and is so far a schematic. Both hold from -40 to 105 C, and the main figure of both is THD of -66 dBc or better at 1 Vppd out and 100 kHz. The amplifier is a two-stage Miller OTA with continuous-time common-mode feedback. Its devices are sized by gm/ID from stochastic look-up tables, which give each device's spread, and the first stage's gain as a distribution, before the circuit is simulated.
+
+| Variant | Supply | Devices | Blocks | Configuration |
+|---|---|---|---|---|
+| 1.2 V | 1.08 to 1.32 V | sg13_lv | `cells/` (drawn in `layout/`) | `signoff/adc_driver.toml` |
+| 3.3 V | 2.97 to 3.63 V | sg13_hv | `cells/hv/`, with `cells/gain_network.spice` | `signoff/adc_driver_hv.toml` |
+
+The two variants are two libraries with the same cell names (adc_driver, ota_core, bias, gain_network), so a die that carries both must rename one of them on import.
 
 ```
                  adc_driver (top cell)
@@ -55,6 +62,40 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-1
 
 The vocm rows run at both ends of the range at every corner; at 1.08 V (ss_cold and ss_hot) both ends are VDD/2. Loop gain at 300 kHz is printed by the loop bench in the same run. The stretch row for DC gain is out of reach of this topology on sg13_lv, whose NMOS devices give an intrinsic gain of about 31 at L of 1.04 um; the design notes (section "Open-loop DC gain against the stretch row") give the analysis, and the design failures ("Open-loop DC gain, three attempts at the stretch row") the three attempts. The first-stage gain's mean error at ff_hot moved from -0.996 dB to -1.022 dB when the bias and the network were drawn; it is pending with no attempt yet (design notes, "Spread of the table prediction").
 
+### The 3.3 V driver
+
+In the same CI run `signoff run signoff/adc_driver_hv.toml` ended SIGNOFF PASS. Every bench ran at the five hv corners (tt at 3.3 V and 27 C, ss at 2.97 V and ff at 3.63 V, each at -40 and 105 C) on the schematics of `cells/hv/` and the shared gain network, because no hv block is drawn yet, and `simulate/device_check.py` found no sg13_lv device in any of its netlists.
+
+| Row | Limit | At tt | Worst | Worst corner | Bench | Source |
+|---|---|---|---|---|---|---|
+| Phase margin, differential loop | 55 deg min | 87.4 deg | 79.9 deg | ff_cold | loop | schematic |
+| Phase margin, common-mode loop | 45 deg min | 65.3 deg | 61.7 deg | ff_cold | loop | schematic |
+| Closed-loop -3 dB bandwidth | 8 MHz min | 33.2 MHz | 21.4 MHz | ss_hot | ac | schematic |
+| THD at 100 kHz, 1 Vppd out | -66 dBc max | -122.0 dBc | -114.9 dBc | ff_hot | tran | schematic |
+| THD at 100 kHz, 4 Vppd out, vocm open | -66 dBc max | -95.8 dBc | -89.1 dBc | ff_hot | tran_4vppd | schematic |
+| Output noise, 1 kHz to 10 MHz | 250 uVrms max | 153 uVrms | 187 uVrms | ss_hot | noise | schematic |
+| Input offset sigma, 30 samples | 3 mV max | 1.63 mV | 1.67 mV | ff_hot | offset | schematic |
+| Supply current | 1.8 mA max | 1.375 mA | | tt only | op | schematic |
+| Model HD3 minus transistor HD3 | within 3 dB | +0.46 dB | | tt only | model | model and schematic |
+| Gain, typical | 3.9 to 4.1 | 3.992 | | tt only | tran | schematic |
+| Gain, resistor spread | 3.6 to 4.4 | 3.992 | 3.790 | ff_cold | tran | schematic |
+| Output CM minus VDD/2 | within 25 mV | -4.9 mV | -7.1 mV | ff_hot | op | schematic |
+| Start-up settling | 10 us max | 0.23 us | 0.23 us | ff_hot | startup | schematic |
+| CMRR at 10 kHz, referred to the gain of 4, every one of 30 samples | 50 dB min | | 51.9 dB | tt, sample 25 | cmrr | schematic |
+| PSRR at 100 kHz, referred to the gain of 4, every one of 30 samples | 50 dB min | | 57.9 dB | tt, sample 25 | psrr | schematic |
+| Output CM minus a driven vocm, at 1.0 V and VDD - 1.0 V | within 25 mV | -2.2 mV (1.0 V), -4.7 mV (2.3 V) | -6.8 mV | ff_hot, VDD - 1.0 V | vocm | schematic |
+| THD at 100 kHz, 1 Vppd, vocm at 1.0 V and VDD - 1.0 V | -66 dBc max | -116.8 dBc (1.0 V), -115.4 dBc (2.3 V) | -105.5 dBc | ff_hot, VDD - 1.0 V | vocm_thd | schematic |
+| Supply current in power-down, reference mirror included, typical | 1 uA max | 0.00018 uA | | tt only | pd_current | schematic |
+| Supply current in power-down, reference mirror included | 20 uA max | 0.00018 uA | 0.035 uA | ff_hot | pd_current | schematic |
+| Wake, the later of two, to within 122 uV of 0.4 V out | 5 us max | 0.28 us | 0.30 us | ss_hot | wake | schematic |
+| Settling of a -0.4 V to +0.4 V step to within 122 uV | 100 ns max | 57.1 ns | 79.8 ns | ss_hot | settle | schematic |
+| Open-loop DC gain (stretch) | 66 dB min | 68.0 dB | 65.2 dB, missed | ff_hot | loop | schematic |
+| First-stage gain, ngspice minus table (stretch) | within 3 dB | +0.15 dB | | tt only, mean of 30 samples | lutgain | schematic and tables |
+| First-stage gain, ngspice minus table, every corner (stretch) | within 1 dB | +0.15 dB | -0.56 dB | ff_hot, mean of 30 samples | lutgain | schematic and tables |
+| First-stage gain sigma, ngspice over table (stretch) | 0.8 to 1.2 | 0.82 | 1.46, missed | ss_hot, 30 samples | lutgain | schematic and tables |
+
+F6 (the stage-2 loads left at the 1.2 V driver's 90 units) failed thd_4vppd, at -64.1 dBc at ff_hot. The offset sigma lies over the plan's 1.5 mV budget, though well within its row (design notes, "The 3.3 V variant"). Outside CI, on the hv schematic (2026-12-26), `make headroom CONFIG=signoff/adc_driver_hv.toml` keeps every device 169 mV or more above Vdsat over its 27 runs, and `make crossings CONFIG=signoff/adc_driver_hv.toml` met every binding row at the four hv crossings (20 runs).
+
 The blocks and the top, each in its own configuration in the same CI run, with DRC clean, LVS matched and capacitance extracted in every one:
 
 | Configuration | Area | Its row | Limit | Figures (tt, and the extremes) | Source |
@@ -85,9 +126,11 @@ The kit must lie under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), with ngspice 45, Ope
 Two commands do all the set-up on a fresh machine:
 
 ```
-make typical    # builds the tables and the layout, runs every bench at tt on the three extracted blocks and prints the table of rows
+make typical    # builds the tables and the layout, runs every bench of the 1.2 V driver at tt on the three extracted blocks, side by side on the machine's cores, and prints the table of rows
 make test       # builds the tables and runs the tests
 ```
+
+`make typical CONFIG=signoff/adc_driver_hv.toml` runs the 3.3 V driver's benches at tt the same way.
 
 `bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the driver over every corner with its faults F1, F2 and F5; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took 1406 s in all (23.4 min, the machine otherwise idle), of which the driver's spec check was 1123 s with the other four configurations running beside it, and every configuration ended SIGNOFF PASS.
 

@@ -75,13 +75,13 @@ The model follows the core's structure, so that its cubic sits inside the Miller
 
 | Held value | 1.2 V driver | 3.3 V driver | Source |
 |---|---|---|---|
-| gm2, each side | 3.67 mS | 3.63 mS | lv sizing, hv operating point at tt |
-| g2, each output | 166 uS | 33.7 uS | lv sizing, hv operating point at tt |
+| gm2, each side | 3.67 mS | 6.64 mS | lv sizing, hv operating point at tt |
+| g2, each output | 166 uS | 125 uS | lv sizing, hv operating point at tt |
 | Cc, Rz | 1.5 pF, 1.6 kohm | 1.3 pF, 2.4 kohm | as drawn |
 | c2, each output | 50 fF | 50 fF | |
 | HD3 fit point, share of the swing | 0.35 | 0.125 | 0.40 V peak at tt in both |
 
-A missing, repeated or unreadable value stops the bench. The model limits stage 2's current and not its output voltage, so past the limit the network still feeds the source through into g2, at 0.38 of the source in lv and 0.75 in hv. The swing check allows that gain at the ends of the model's sweep.
+A missing, repeated or unreadable value stops the bench. The model limits stage 2's current and not its output voltage, so past the limit the network still feeds the source through into g2, at 0.38 of the source in lv and 0.44 in hv. The swing check allows that gain at the ends of the model's sweep.
 
 We first fitted k3 to the cubic of a polynomial over 0.7 of the swing. At tt that agreed within 0.2 dB, but at ss_hot the transistors' curve bends harder than a cubic near its knee, and the polynomial even read an expansive cubic: the model came out 9 dB optimistic there. The static third harmonic at a fixed share of the swing is a figure of the curve's own shape and gave -0.05 dB at ss_hot and +1.1 dB at tt.
 
@@ -99,13 +99,13 @@ At 3.3 V the fit point had to move. Fitted at 0.35 of the hv swing (1.12 V peak)
 
 | Figure | Transistors, hv tt | Model, hv tt |
 |---|---|---|
-| Open-loop gain (dB) | 66.94 | 66.94 |
-| Unity-gain frequency (MHz) | 157.7 | 157.7 |
-| Static HD3 at 0.125 of the swing (dBc) | -121.94 | -121.93 |
-| Swing (V) | 3.188 | 3.188 |
-| HD3 at 100 kHz, 1 Vppd (dBc) | -117.64 | -117.44 |
+| Open-loop gain (dB) | 67.96 | 67.96 |
+| Unity-gain frequency (MHz) | 226.9 | 226.9 |
+| Static HD3 at 0.125 of the swing (dBc) | -126.02 | -125.99 |
+| Swing (V) | 3.210 | 3.211 |
+| HD3 at 100 kHz, 1 Vppd (dBc) | -121.82 | -121.36 |
 
-These are from `signoff sim signoff/adc_driver_hv.toml model --corner tt` on the hv schematics. Other hv corners have not been run. Near clipping the hv model does not follow the transistors: its static curve rises to 3.62 V before falling back to 3.19 V at the sweep's ends, and its static third reads 2.2 dB high at 1.1 V peak and 5.0 dB high at 2 V peak. The model therefore does not stand in for the transistors at 4 Vppd.
+These are from `signoff sim signoff/adc_driver_hv.toml model --corner tt` on the hv schematics. Other hv corners have not been run. Near clipping the hv model did not follow the transistors in the fit made with the first stage-2 drivers (26 units of 8 um by 1 um): its static curve rose to 3.62 V before falling back to 3.19 V at the sweep's ends, and its static third read 2.2 dB high at 1.1 V peak and 5.0 dB high at 2 V peak. The fit with the present drivers has not been checked near clipping, so the model does not stand in for the transistors at 4 Vppd.
 
 ## Dynamic range
 
@@ -153,7 +153,8 @@ The hv driver is the same circuit on sg13_hv devices, in `cells/hv/` with the su
 
 | Unit | Type | W (um) | L (um) | Current | gm/ID | Used in |
 |---|---|---|---|---|---|---|
-| NMOS unit | sg13_hv_nmos | 8 | 1 | 10 uA | 10.5 | bias reference (1), mirror (2) and cascode (4), stage-1 loads (9 a side), error-amplifier diodes (3 each); about 15 uA in the stage-2 drivers (26 a side) |
+| NMOS unit | sg13_hv_nmos | 8 | 1 | 10 uA | 10.8 | bias reference (1), mirror (2) and cascode (4), stage-1 loads (9 a side), error-amplifier diodes (3 each) |
+| Stage-2 driver | sg13_hv_nmos | 8 | 0.5 | 7.8 uA | 16.6 | 52 a side in stage 2 |
 | PMOS unit | sg13_hv_pmos | 5 | 1 | 4 uA | 8 | vbp diode (5), stage-1 tail (45), error-amplifier tail (15), stage-2 loads (140 a side) |
 | Input device | sg13_hv_pmos | 96, 12 fingers | 0.6 | 22.5 uA | 15 | four a side in stage 1 |
 | Error-amplifier input | sg13_hv_pmos | 96, 12 fingers | 0.5 | 30 uA | 14.5 | one a side in the CMFB |
@@ -162,25 +163,40 @@ The gm/ID figures are the hv tables' (`doc/sizing_hv.md`, generated from `tiledl
 
 ### Changes from the lv circuit
 
-- **Stage 2 at 560 uA a side.** Each output sends 140 uA at tt into the network against the 0.25 V source (276 uA at ff_hot with vocm at VDD - 1.0 V) and swings 137 uA more at 4 Vppd, so the load carries 560 uA and the driver rests near 390 uA at tt. The supply current is 1.34 mA at tt.
+- **Stage 2 at 560 uA a side.** Each output sends 140 uA at tt into the network against the 0.25 V source (276 uA at ff_hot with vocm at VDD - 1.0 V) and swings 137 uA more at 4 Vppd, so the load carries 560 uA (550 uA at tt) and the driver rests near 400 uA at tt.
 - **Cc 1.3 pF and Rz 2.4 kohm.** The lv values left 35.2 dB of loop gain at 300 kHz at ss_hot. 1.3 pF gives 36.3 dB, and the larger Rz gives back the phase margin that the smaller Cc took (design failures, "3.3 V driver, loop gain at 300 kHz short at ss_hot").
 - **Input pair of 230 um2 a side.** Four instances of 96 um by 0.6 um, 4.2 times the lv area, against the hv devices' larger Vth mismatch (design failures, "3.3 V driver, offset over its budget").
-- **Bias resistor in rhigh.** The cascode gate sits 0.42 V above the reference diode through two rhigh units (41.8 kohm at tt). At 3.3 V the mirror and its cascode have no window to share, so the lv resistor's trim is not needed.
+- **Stage-2 drivers wide and short.** o1 is the drivers' Vgs, and the input pair's |Vds| is gp plus its Vsg less o1. With vocm at 1.0 V gp is lowest (0.40 V) and the drivers carry the most, and with 26 units of 8 um by 1 um the pair kept only 41 mV above Vdsat (ff with wcs passives) to 53 mV (ss_hot). 52 units of 8 um by 0.5 um have the same gate area and four times the W/L, so o1 falls from 0.79 to 0.68 V at tt, and the pair keeps 169 mV or more (`make headroom`, failures note "3.3 V driver, input pair near triode at vocm 1.0 V").
+- **Bias resistor in rhigh.** The cascode gate sits 0.63 V above the reference diode through three rhigh units (62.7 kohm at tt). With two units the mirror device mb1 kept 69 mV above Vdsat at ff_hot, where rhigh is lowest (bcs, hot), and with three it keeps 170 mV.
 - **The CMFB unchanged in ratio.** The sense divider keeps 0.5, the reference divider keeps its 20 rhigh units, and vcs sits between 0.5 and 1.3 V over the vocm range.
 
 ### Budgets
 
 | Quantity | Target | Schematic, worst corner | Run |
 |---|---|---|---|
-| Supply current at tt | 1.5 mA or less | 1.341 mA | hv driver run |
-| Loop gain at 300 kHz | 36 dB or more at every corner | 36.3 dB at ss_hot | loop bench, five corners |
-| Phase margin with vocm at VDD - 1.0 V | pm_dm 55 deg or more at ff_hot | 65.9 deg at ff_hot (61.9 deg at ff_cold) | loop bench with vocm driven, five corners |
-| THD at 4 Vppd | -66 dBc or better | -84.0 dBc at ss_hot | thd_4vppd row |
-| Offset sigma | 1.5 mV or less | 1.45 mV at ff_hot | offset row, 30 samples at each corner |
+| Supply current at tt | 1.5 mA or less | 1.375 mA | hv driver run |
+| Loop gain at 300 kHz | 36 dB or more at every corner | 36.4 dB at ss_hot | hv driver run, loop bench |
+| Phase margin with vocm at VDD - 1.0 V | pm_dm 55 deg or more at ff_hot | 77.6 deg at ff_hot (76.5 deg at ff_cold) | loop bench with vocm driven, five corners |
+| Open-loop HD3 of stage 2 at +-1 V a side | -36 dBc or better at every corner | see "Stage-2 open-loop HD3 of the 3.3 V driver" | `make stage2-hd3` |
+| THD at 4 Vppd | -66 dBc or better | -89.1 dBc at ff_hot | hv driver run, thd_4vppd |
+| Offset sigma | 1.5 mV or less | 1.67 mV at ff_hot, over the budget | hv driver run, 30 samples at each corner |
 
-The offset budget carries the network's ratio mismatch, which the plan puts at 0.81 mV at tt and 0.91 mV at 3.63 V, because 1.12 to 1.25 V stands across each Rf. With 1.40 mV in all at tt, the transistors' share is about 1.14 mV in quadrature.
+The offset budget carries the network's ratio mismatch, which the plan puts at 0.81 mV at tt and 0.91 mV at 3.63 V, because 1.12 to 1.25 V stands across each Rf, so the transistors' share at tt is about 1.40 mV in quadrature. With the input pair at 96 um by 0.6 um the offset read 1.33 to 1.45 mV over the five corners. The third rcas unit added later changes which fixed-seed draw each device receives, and the same 30 seeds then read 1.56 to 1.67 mV. A run with the third unit and the earlier long drivers read 1.63 mV at tt, so the move comes from the draw and not from the drivers. The 30-sample sigma has a standard error of about 13 %, so both sets are one estimate near 1.5 mV. The row's 3 mV limit is met with 1.3 mV to spare, and the budget is missed on this draw.
 
-The "hv driver run" is `signoff run signoff/adc_driver_hv.toml` on the schematic (2026-12-26); the loop bench with vocm driven ran as a scratch deck with `vvocm vocm 0 {vdd-1.0}` beside the core, through `signoff sim` at the five corners.
+The "hv driver run" is `signoff run signoff/adc_driver_hv.toml` on the schematic (2026-12-26), which ended SIGNOFF PASS. The loop bench with vocm driven ran as a scratch copy of `benches/loop.sp` with `vvocm vocm 0 {vdd-1.0}` beside the core, through `signoff sim` at the five corners; no row holds it.
+
+### Headroom and crossings
+
+`make headroom CONFIG=signoff/adc_driver_hv.toml` (schematic, 2026-12-26) runs the five hv corners and the four hv crossings, each with vocm open and driven at 1.0 V and at VDD - 1.0 V (27 runs). Every device keeps 169 mV or more above Vdsat. The least is the input pair at ss_hot with vocm at 1.0 V (169.2 mV), then the bias mirror device mb1 at ff_hot with 2.97 V (169.9 mV).
+
+`make crossings CONFIG=signoff/adc_driver_hv.toml` (schematic, 2026-12-26, 20 runs, none failed) met every binding row at the four hv crossings. Only the stretch row dc_gain is missed, at ff_hot with 2.97 V.
+
+| Crossing | From | PM DM (deg) | PM CM (deg) | Gain | THD (dBc) | Output CM (mV) | Start-up (us) | A0 (dB) | Headroom (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, 105 C, 2.97 V | ff_hot | 82.0 | 62.9 | 3.812 | -115.8 | -6.3 | 0.22 | 65.2 | 169.9 |
+| ss, -40 C, 3.63 V | ss_cold | 92.2 | 68.5 | 4.161 | -125.6 | -4.3 | 0.23 | 69.7 | 477.1 |
+| ss, -40 C, bcs passives | ss_cold | 82.1 | 62.3 | 3.790 | -121.9 | -4.5 | 0.22 | 68.7 | 334.8 |
+| ff, 105 C, wcs passives | ff_hot | 90.9 | 67.8 | 4.187 | -119.8 | -6.0 | 0.23 | 66.4 | 362.6 |
 
 ## Bench run lengths
 

@@ -102,7 +102,7 @@ The first cut of the hv core had Cc of 1.5 pF and Rz of 1.6 kohm, as the 1.2 V d
 
 ## 3.3 V driver, offset over its budget
 
-With the input pair at four instances of 80 um by 0.5 um a side, the offset row read 1.56 mV at tt and 1.63 mV at ff_hot, inside the 3 mV limit but over the plan's 1.5 mV budget, of which the network's ratio mismatch takes 0.81 mV at tt. The instances are now 96 um by 0.6 um (1.44 times the area), and the row reads 1.33 to 1.45 mV over the five corners (30 samples each, schematic). The larger gate costs 4 degrees of pm_dm at ff_cold.
+With the input pair at four instances of 80 um by 0.5 um a side, the offset row read 1.56 mV at tt and 1.63 mV at ff_hot, inside the 3 mV limit but over the plan's 1.5 mV budget, of which the network's ratio mismatch takes 0.81 mV at tt. The instances are now 96 um by 0.6 um (1.44 times the area), and the row read 1.33 to 1.45 mV over the five corners (30 samples each, schematic). The larger gate costs 4 degrees of pm_dm at ff_cold. Once a third rcas unit had changed which draw each device receives, the same seeds read 1.56 to 1.67 mV, over the budget again; the design notes give the check that the drivers did not cause it. No further attempt has been made.
 
 ## 3.3 V driver, model HD3 at tt
 
@@ -114,3 +114,7 @@ The hv driver met every locked row on its schematic but model_hd3, which asks th
 | 2 | stage 2, Cc, Rz, c2 and the fit point from each variant's fixture, at hv 3.63 mS, 33.7 uS, 1.3 pF, 2.4 kohm, 50 fF and 0.125 of the swing (0.40 V peak); the model's swing check allows the network's feedthrough into g2 | +0.20 dB (-117.44 against -117.64 dBc), static HD3 matched at -121.93 against -121.94 dBc | +1.07 dB, every printed figure and every fitted parameter as in attempt 1 |
 
 In attempt 1 the model's static third was matched at 1.12 V peak, far above the tone's 0.5 V, and from there it fell faster with amplitude than the transistors'. The hv g2 alone could not be taken over. The model limits stage 2's current, so past its limit the network feeds the source through into g2, at 0.75 of the source with 33.7 uS. The old swing check asked for a gain below 0.40 at the sweep's ends (0.1 of the small-signal 3.99), which no vlim can give with the hv g2. It now takes that feedthrough as the model's clipped gain, and the transistors' sweep is still judged against none. Attempt 2 stands.
+
+## 3.3 V driver, input pair near triode at vocm 1.0 V
+
+The first `make headroom` on the hv schematic (27 runs) flagged two devices. With vocm driven at 1.0 V the input pair kept only 41 mV above Vdsat with ff transistors and wcs passives, 53 mV at ss_hot and 59 mV at ff_hot: gp is lowest there (0.40 V), and the stage-2 drivers, whose Vgs is o1, carry the most, because the outputs send the least into the network. The bias mirror device mb1 kept 69 mV at ff_hot, where the two rhigh units of rcas are lowest. The drivers are now 52 units of 8 um by 0.5 um in place of 26 of 8 um by 1 um, the same gate area at four times the W/L, which takes o1 from 0.79 to 0.68 V at tt, and rcas is three units. The rerun keeps every device 169 mV or more above Vdsat over the 27 runs (the pair at ss_hot with vocm at 1.0 V), and the drivers' lower Vgs also raised pm_dm at ff_cold from 66 to 80 degrees and THD at 4 Vppd at ff_hot from -86.3 to -89.1 dBc (schematic).

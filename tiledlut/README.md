@@ -104,14 +104,14 @@ The Makefile fragment is `tiledlut/lut.mk`; each family has its own sweep stamp 
 
 ### First-stage gain of the 3.3 V driver
 
-The hv `lutgain` bench (`benches/lutgain.py --family hv`) was run on the schematic driver at every corner, 30 fixed-seed mismatch samples each, against `tiledlut/design_hv.toml`.
+The hv `lutgain` bench (`benches/lutgain.py --family hv`) ran on the schematic driver at every corner, 30 fixed-seed mismatch samples each, against `tiledlut/design_hv.toml` (`signoff run signoff/adc_driver_hv.toml`, 2026-12-26, with the stage-2 drivers at 52 units of 8 um by 0.5 um).
 
 | corner | table mean (dB) | ngspice mean (dB) | difference (dB) | table sigma (dB) | ngspice sigma (dB) | sigma ratio |
 |---|---|---|---|---|---|---|
-| tt | 38.98 | 38.76 | -0.21 | 0.0275 | 0.0371 | 1.35 |
-| ss_cold | 39.39 | 39.48 | 0.08 | 0.0251 | 0.0320 | 1.28 |
-| ss_hot | 38.29 | 36.23 | -2.06 | 0.0323 | 0.114 | 3.53 |
-| ff_cold | 39.48 | 39.54 | 0.07 | 0.0247 | 0.0170 | 0.69 |
-| ff_hot | 38.41 | 37.69 | -0.73 | 0.0310 | 0.0465 | 1.50 |
+| tt | 38.70 | 38.85 | 0.15 | 0.0252 | 0.0206 | 0.82 |
+| ss_cold | 39.07 | 39.55 | 0.48 | 0.0240 | 0.0203 | 0.85 |
+| ss_hot | 38.05 | 37.73 | -0.32 | 0.0268 | 0.0390 | 1.46 |
+| ff_cold | 39.16 | 39.23 | 0.07 | 0.0238 | 0.0155 | 0.65 |
+| ff_hot | 38.19 | 37.63 | -0.56 | 0.0260 | 0.0209 | 0.80 |
 
-The design file reads the pair at |Vds| = 0.46 V at every corner, because the hv PMOS points start at 0.45 V. In the driver the pair rests at 0.41 V at tt, ss_cold and ff_hot, 0.50 V at ff_cold and 0.32 V at ss_hot (transient rest levels of the nominal corner). The table reads high at both hot corners, and most at ss_hot, where the pair rests lowest. The tool does not yet solve the rest point at each corner (ADC driver architecture, section "Prediction of the finished circuit").
+The design file reads the pair at |Vds| 0.53 V and the loads at 0.68 V, the rest levels at tt. The tool does not yet solve the rest point at each corner (ADC driver architecture, section "Prediction of the finished circuit"), which is where the hot corners move most.
