@@ -3,9 +3,13 @@
 * LEVELS
 .param vocm_margin=1.0  ; vocm range ends, from each rail
 .param tail_level=1.2  ; stage-1 tail node at rest in the driver at tt (1.196 V)
-.param o1_servo_centre=0.8 o1_servo_half_range=0.4  ; o1 within 0.4 to 1.2 V, about the 0.79 V of tt
 .param stage2_peak=1.0  ; stage-2 bench output, V peak a side, for the 4 Vppd row
 .param static_sweep=1.5  ; model bench DC sweep, +- V between the sources (flat beyond 1.0 V at tt)
+
+* STAGE-2 BENCH O1 SERVO
+* A function with its constants written in: the same servo built from .param
+* values moved the 1.2 V bench's HD2 floor and output CM in their last digits.
+.func o1_servo(error) {0.8 + 0.4*tanh(error)}  ; o1 within 0.4 to 1.2 V, about the 0.79 V of tt
 
 * KIT ELEMENT NAMES
 * ngspice hands a .option value to the control language as a variable. The

@@ -3,9 +3,13 @@
 * LEVELS
 .param vocm_margin=0.54  ; vocm range ends, from each rail
 .param tail_level=0.77  ; stage-1 tail node at rest in the driver at tt
-.param o1_servo_centre=0.5 o1_servo_half_range=0.3  ; stage-2 bench holds o1 within 0.2 to 0.8 V
 .param stage2_peak=0.25  ; stage-2 bench output, V peak a side
 .param static_sweep=0.6  ; model bench DC sweep, +- V between the sources
+
+* STAGE-2 BENCH O1 SERVO
+* A function with its constants written in: the same servo built from .param
+* values moved the 1.2 V bench's HD2 floor and output CM in their last digits.
+.func o1_servo(error) {0.5 + 0.3*tanh(error)}  ; o1 within 0.2 to 0.8 V
 
 * KIT ELEMENT NAMES
 * ngspice hands a .option value to the control language as a variable. The

@@ -27,9 +27,9 @@ rsn cm inn 1k
 * O1 COMMON MODE
 * A servo from the output CM sets the o1 level. At DC the low-pass is a wire,
 * so the operating point puts the output CM at VDD/2, and its 1000 s time
-* constant holds o1 still during the tone. The tanh keeps Newton's early
-* iterates within the fixture's o1 range.
-bservo target 0 v = o1_servo_centre + o1_servo_half_range*tanh(1000*((v(outp)+v(outn))/2 - v(vdd)/2))
+* constant holds o1 still during the tone. The fixture's o1_servo keeps
+* Newton's early iterates within the variant's o1 range.
+bservo target 0 v = o1_servo(1000*((v(outp)+v(outn))/2 - v(vdd)/2))
 rservo target o1cm 1meg
 cservo o1cm 0 1m
 
