@@ -97,8 +97,8 @@ make test       # builds the tables and runs the tests
 |---|---|
 | `cells/` | one hand-written subcircuit a block: bias, stage1, stage2, cmfb, gain_network, and the levels ota_core and adc_driver; `top/adc_driver.spice`, the top's LVS schematic, which includes the blocks; `adc_driver.sym`, the xschem symbol |
 | `layout/` | `bias.py`, `gain_network.py` and `ota_core.py`, which draw the blocks from the kit's PCells, and `adc_driver.py`, which places and wires them and writes the LEF abstract (`make layout`, to `build/gds/` and `build/lef/adc_driver.lef`); `primitives.py`, the drawing primitives that they share; `kit_rules.py`, our own measurement of LU.b and the wide-metal spacing rules; `plot_layout.py`, which draws `doc/layout.png` and `doc/adc_driver_layout.png` |
-| `simulate/` | the one corner table reader (from the limits file, with the four crossings) and the one ngspice runner that our scripts use |
-| `benches/` | plain ngspice decks, one for each row |
+| `simulate/` | the one corner table reader (from the limits file that a configuration includes, with the four crossings of that variant's supply range), the one ngspice runner that our scripts use, and the device check that fails a 3.3 V run holding an sg13_lv device |
+| `benches/` | plain ngspice decks, one for each row, and each variant's bench fixture (`fixture_lv.spice`, `fixture_hv.spice`) with the devices that benches build around the driver and the benches' levels |
 | `tiledlut/` | the stochastic look-up tables: sweep, fit, predict and size |
 | `model/` | the Verilog-A model (`make model` compiles it with OpenVAF), its fit and model bench, and the dynamic-range sweep |
 | `measure/` | FFT, noise integration and loop gain, run as the benches' posts |
@@ -112,12 +112,14 @@ The design has no synthesised logic. Its one digital input, pd, drives one trans
 
 | Command | What it runs |
 |---|---|
-| `make stage2-hd3` | stage 2 open loop into its real load, 0.25 V peak a side at 100 kHz, at the five locked corners |
+| `make stage2-hd3` | stage 2 open loop into its real load at 100 kHz, at the fixture's peak a side (0.25 V; 1 V for the 3.3 V driver), at the five locked corners |
 | `make headroom` | abs(Vds) - Vdsat of every device of the amplifier at rest (the power-down switches aside), at the five locked corners and the four crossings, with vocm open and at both ends of its range; flags any under 100 mV |
-| `make crossings` | the shortest bench of each block at the four crossings (ff hot at 1.08 V, ss cold at 1.32 V, ss with bcs passives, ff with wcs passives), against the rows; outside CI, results in the design notes, section "Crossings" |
+| `make crossings` | the shortest bench of each block at the four crossings (ff hot at the variant's lowest supply, ss cold at its highest, ss with bcs passives, ff with wcs passives), against the rows; outside CI, results in the design notes, section "Crossings" |
 | `make layout` | draws the three blocks and the top to `build/gds/`, and the top's LEF to `build/lef/adc_driver.lef` |
 | `python -m tiledlut intrinsic` | gds/ID and gm/gds against length from the tables |
 | `make lut-spread-check` | the tables' predicted spread against direct mismatch runs at widths the tables do not hold |
 | `make sizing` | regenerates `doc/sizing.md` from `tiledlut/design.toml` |
 | `make plots` | runs the ac, loop, tran, offset, wake and settle benches on the three extracted blocks at the corners the datasheet shows, and draws its curves |
 | `make dynamic-range` | fits the model at tt and ss_hot, sweeps it from 10 mVppd to 2.5 Vppd with transistor points at 0.1, 1 and 2 Vppd, and draws `doc/dynamic_range.png` |
+
+The three design checks take `CONFIG=signoff/adc_driver_hv.toml` to run the 3.3 V driver, which reads its corners, fixture and cells from that configuration and leaves its results in `build/checks/adc_driver_hv/`. Without it they run the 1.2 V driver, whose results stay in `build/checks/`. After `signoff run signoff/adc_driver_hv.toml`, `build/venv/bin/python -m simulate.device_check build/signoff/adc_driver_hv` fails on any sg13_lv device in the run's netlists, and on a folder that holds no run.
