@@ -10,9 +10,11 @@ LUT_HV_DIR ?= $(LUT_DIR)/hv
 LUT_HV_TABLES := $(foreach device,nmos pmos,$(foreach condition,$(LUT_CONDITIONS),$(LUT_HV_DIR)/$(device)_$(condition).json))
 LUT_HV_FLAGS := --family hv --lut-dir $(LUT_HV_DIR)
 
-.PHONY: lut lut-spread-check
+.PHONY: lut lut-lv lut-hv lut-spread-check
 
-lut: $(LUT_TABLES) $(LUT_HV_TABLES)
+lut: lut-lv lut-hv
+lut-lv: $(LUT_TABLES)
+lut-hv: $(LUT_HV_TABLES)
 
 # Each deck also keeps a done marker with its own hash, so a rerun after an edit
 # repeats only the decks whose text changed.
