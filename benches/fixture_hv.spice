@@ -2,7 +2,7 @@
 
 * LEVELS
 .param vocm_margin=1.0  ; vocm range ends, from each rail
-.param tail_level=1.2  ; stage-1 tail node at rest in the driver at tt (1.196 V)
+.param tail_level=1.2  ; stage-1 tail node at rest in the driver at tt (1.207 V)
 .param stage2_peak=1.0  ; stage-2 bench output, V peak a side, for the 4 Vppd row
 .param static_sweep=1.5  ; model bench DC sweep, +- V between the sources (flat beyond 1.0 V at tt)
 
