@@ -32,7 +32,7 @@ vs- --1k-- inn o--Rin 1k---+-- gn --+                   +-- outn -----o outn --+
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-25, 1406 s on 8 cores), which ran `signoff run` on all five configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its 426 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The mismatch rows (offset, cmrr, psrr) moved by up to 1.8 dB or 0.03 mV from the run before the power-down switches were added, because the new devices change which fixed-seed draw each device receives.
+Every figure below comes from one run of `bash .ci/run` on a clean clone (2026-12-26, 685 s and 4049 s of CPU on 8 cores), which ran `signoff run` on all six configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its 426 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The rest, THD, matching and start-up benches were shortened for CI time, and every lv figure below is the one that the longer benches gave, to the printed digit (design notes, "Bench run lengths").
 
 | Row | Limit | At tt | Worst | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The blocks and the top, each in its own configuration in the same CI run, with D
 | gain_network | 800.4 um2 (60.4 by 13.3 um), budget 1500 um2 | network_ratio_mismatch: sigma of the two sides' Rf/Rin difference, 30 samples at tt | 0.8 % max | 0.715 % | extracted network |
 | adc_driver_top | 19077 um2 (168.2 by 113.4 um), budget 20000 um2; LEF judged (3 of 3) | top_thd: THD at 100 kHz and 1 Vppd on the whole extracted top | -66 dBc max | -80.6 dBc at tt, -73.3 dBc at ss_hot, -80.2 dBc at ff_hot | extracted top |
 
-top_thd reads the same as the driver's THD row to the printed digit, while HD2, far below it, differs (-150.2 against -157.7 dBc at tt), so the wires between the blocks were simulated and cost nothing at 100 kHz.
+top_thd reads the same as the driver's THD row to the printed digit, while HD2, far below it, differs (-148.3 against -151.8 dBc at tt), so the wires between the blocks were simulated and cost nothing at 100 kHz.
 
 Planted faults, each a patch applied to a copy: F1 (CMFB inputs exchanged) failed output_cm at every corner, with the output CM 521 to 636 mV above half the supply; F2 (Miller capacitors at half area) failed pm_dm (51.8 deg at ff_cold); F3 (in the core's configuration) failed LVS; F4 (one side's feedback from the wrong output, in `layout/adc_driver.py`) failed the top's LVS, which reported that port outp has one rppd end too many and outn one too few; F5 (the vocm pin wired straight to vref, in the CMFB's schematic and the drawn core) failed vocm_track at every corner and both ends (452 to 534 mV above the pin).
 
@@ -132,7 +132,7 @@ make test       # builds the tables and runs the tests
 
 `make typical CONFIG=signoff/adc_driver_hv.toml` runs the 3.3 V driver's benches at tt the same way.
 
-`bash .ci/run` is what CI runs: the tables, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top), then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the driver over every corner with its faults F1, F2 and F5; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then the pending list. On a clean clone with 8 cores it took 1406 s in all (23.4 min, the machine otherwise idle), of which the driver's spec check was 1123 s with the other four configurations running beside it, and every configuration ended SIGNOFF PASS.
+`bash .ci/run` is what CI runs: the tables of both families, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top of the 1.2 V driver), then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the 1.2 V driver over every corner with its faults F1, F2 and F5; the 3.3 V driver over the hv corners with F6; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then `simulate/device_check.py` over the 3.3 V driver's runs and the pending list. It prints each stage's wall and CPU time and its own in all. On a clean clone with 8 cores it took 685 s and 4049 s of CPU (67 CPU-minutes) in all, while other simulations shared the machine, and every configuration ended SIGNOFF PASS. The design notes ("CI budget") give the stages.
 
 ## Layout of the project
 

@@ -185,6 +185,17 @@ The offset budget carries the network's ratio mismatch, which the plan puts at 0
 
 The "hv driver run" is `signoff run signoff/adc_driver_hv.toml` on the schematic (2026-12-26), which ended SIGNOFF PASS. The loop bench with vocm driven ran as a scratch copy of `benches/loop.sp` with `vvocm vocm 0 {vdd-1.0}` beside the core, through `signoff sim` at the five corners; no row holds it.
 
+### Stage-2 open-loop HD3 of the 3.3 V driver
+
+`make stage2-hd3 CONFIG=signoff/adc_driver_hv.toml` drives stage 2 alone into its real load at 1 V peak a side (the fixture's `stage2_peak`), with o1 held by the fixture's servo (schematic, 2026-12-26). The budget is -36 dBc or better at every corner.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Open-loop HD3 (dBc) | not finished | -44.8 | -43.2 | -47.2 | -47.0 |
+| Output CM during the tone (mV from VDD/2) | | -6.6 | -13.5 | -24.3 | -34.7 |
+
+With o1 held still, the stage's own even-order rectification moves the mean output over a 1 V swing, so the post now bounds the output CM at 2 % of the peak (5 mV at the lv 0.25 V peak, as before). At ss_cold and ss_hot the post prints the figures above. At ff_cold and ff_hot it refuses them, because the drivers run in weak inversion there and the CM moves by 2.4 and 3.5 % of the peak. Their HD3 above was read from the same records with the post's own spectrum code, outside the target. At tt the transient did not finish: ngspice was still in the first of the bench's runs after 8 min of CPU and was stopped, as the lv bench once was at ss_hot before its node shunt. The H1 budget holds at the four corners that ran, and the closed loop's thd_4vppd row holds at all five.
+
 ### Headroom and crossings
 
 `make headroom CONFIG=signoff/adc_driver_hv.toml` (schematic, 2026-12-26) runs the five hv corners and the four hv crossings, each with vocm open and driven at 1.0 V and at VDD - 1.0 V (27 runs). Every device keeps 169 mV or more above Vdsat. The least is the input pair at ss_hot with vocm at 1.0 V (169.2 mV), then the bias mirror device mb1 at ff_hot with 2.97 V (169.9 mV).
@@ -299,3 +310,25 @@ The rest figures agree to the rounding of the old decks' prints. Those printed t
 Over one full spec check of the driver (offset 150 runs, cmrr and psrr 30 each at tt, tran, op and startup at the five corners, vocm and vocm_thd at both ends, and the reruns of op for F1 and of vocm for F5), these runs add up to about 6,150 core-seconds before and 810 after, a saving of about 5,350. top_thd saves about 450 more in the top's configuration. A whole `signoff run signoff/adc_driver.toml -j 3` with the new rest, cmrr, psrr and startup decks and the 10 ns THD decks (before the window mark and the closure check were added) ended SIGNOFF PASS with every row at its README figure, and used 1,767 CPU-seconds in 668 s, faults included.
 
 The lead, the rest window and the closure limit were measured on the 1.2 V driver. The 3.3 V rows run the same decks (tran with `vout_pp` of 4), and there a bench that has not settled prints no figure or writes no record, so its row fails rather than passing on an unsettled output.
+
+## CI budget
+
+CI must finish within 30 minutes on this 8-core machine and stay under 200 CPU-minutes, so that a 2-core machine still ends inside CI's 120 minutes. `.ci/run` prints each stage's wall and CPU time (user plus system). The figures below are from the clean-clone run named in the README (2026-12-26), with helpers' simulations sharing the machine. The six configurations run at once, so their wall times overlap.
+
+| Stage | Wall (s) | CPU (s) |
+|---|---|---|
+| Python environment | 17 | 16 |
+| lv tables (14, sg13_lv) | 106 | 777 |
+| hv tables (14, sg13_hv, Vgs 0 to 2.0 V) | 107 | 780 |
+| Layout of the four lv cells | 2 | 2 |
+| Model | 0 | 0 |
+| Tests (472) | 52 | 125 |
+| `signoff run`, 1.2 V driver with F1, F2 and F5 | 400 | 1739 |
+| `signoff run`, 3.3 V driver with F6 | 139 | 474 |
+| `signoff run`, top with F4 | 61 | 66 |
+| `signoff run`, core with F3 | 42 | 30 |
+| `signoff run`, bias | 24 | 17 |
+| `signoff run`, gain network | 26 | 22 |
+| In all | 685 | 4049 |
+
+The 1.2 V driver's run used about 8,400 CPU-seconds before the benches were shortened (section "Bench run lengths"). On 2 cores the same work comes to about 34 minutes.
