@@ -313,7 +313,7 @@ The lead, the rest window and the closure limit were measured on the 1.2 V drive
 
 ## CI budget
 
-CI must finish within 30 minutes on this 8-core machine and stay under 200 CPU-minutes, so that a 2-core machine still ends inside CI's 120 minutes. `.ci/run` prints each stage's wall and CPU time (user plus system). The figures below are from the clean-clone run named in the README (2026-12-26), with helpers' simulations sharing the machine. The six configurations run at once, so their wall times overlap.
+CI must finish within 30 minutes on this 8-core machine and stay under 200 CPU-minutes, so that a 2-core machine still ends inside CI's 120 minutes. `.ci/run` prints each stage's wall and CPU time (user plus system). The figures below are from the clean-clone run named in the README (2026-12-26), with other simulations sharing the machine. The six configurations run at once, so their wall times overlap.
 
 | Stage | Wall (s) | CPU (s) |
 |---|---|---|
