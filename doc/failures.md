@@ -118,3 +118,7 @@ In attempt 1 the model's static third was matched at 1.12 V peak, far above the 
 ## 3.3 V driver, input pair near triode at vocm 1.0 V
 
 The first `make headroom` on the hv schematic (27 runs) flagged two devices. With vocm driven at 1.0 V the input pair kept only 41 mV above Vdsat with ff transistors and wcs passives, 53 mV at ss_hot and 59 mV at ff_hot: gp is lowest there (0.40 V), and the stage-2 drivers, whose Vgs is o1, carry the most, because the outputs send the least into the network. The bias mirror device mb1 kept 69 mV at ff_hot, where the two rhigh units of rcas are lowest. The drivers are now 52 units of 8 um by 0.5 um in place of 26 of 8 um by 1 um, the same gate area at four times the W/L, which takes o1 from 0.79 to 0.68 V at tt, and rcas is three units. The rerun keeps every device 169 mV or more above Vdsat over the 27 runs (the pair at ss_hot with vocm at 1.0 V), and the drivers' lower Vgs also raised pm_dm at ff_cold from 66 to 80 degrees and THD at 4 Vppd at ff_hot from -86.3 to -89.1 dBc (schematic).
+
+## 3.3 V stage-2 bench stalls at tt
+
+`make stage2-hd3 CONFIG=signoff/adc_driver_hv.toml` ran ss_cold, ss_hot, ff_cold and ff_hot, but at tt the first transient had not ended after 8 min of CPU and was stopped. A cut-down copy of the tt deck, a 1 us transient after its operating point, did not end within 200 s with gear or trapezoidal integration or with reltol relaxed to 1e-3, and the bias's rcas units printed vmax warnings from the r3_cmc model on every step. The closed-loop driver runs the same bias at tt without a warning. The bench also first refused all four corners on its output-CM check of 5 mV, which the stage's own rectification exceeds at 1 V peak; the check now scales with the drive. The tt figure stays open.
