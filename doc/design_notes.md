@@ -191,10 +191,10 @@ The "hv driver run" is `signoff run signoff/adc_driver_hv.toml` on the schematic
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Open-loop HD3 (dBc) | not finished | -44.8 | -43.2 | -47.2 | -47.0 |
-| Output CM during the tone (mV from VDD/2) | | -6.6 | -13.5 | -24.3 | -34.7 |
+| Open-loop HD3 (dBc) | -46.5 (100 Tohm shunt) | -44.8 | -43.2 | -47.2 | -47.0 |
+| Output CM during the tone (mV from VDD/2) | -18.3 | -6.6 | -13.5 | -24.3 | -34.7 |
 
-With o1 held still, the stage's own even-order rectification moves the mean output over a 1 V swing, so the post now bounds the output CM at 2 % of the peak (5 mV at the lv 0.25 V peak, as before). At ss_cold and ss_hot the post prints the figures above. At ff_cold and ff_hot it refuses them, because the drivers run in weak inversion there and the CM moves by 2.4 and 3.5 % of the peak. Their HD3 above was read from the same records with the post's own spectrum code, outside the target. At tt the transient did not finish: ngspice was still in the first of the bench's runs after 8 min of CPU and was stopped. A copy of the tt deck cut to a 1 us transient after its operating point had not ended after 200 s either, with gear or trapezoidal integration and with reltol of 1e-4 or 1e-3, while the bias's rcas units printed vmax warnings from the r3_cmc model throughout. The cause is not found, and the tt figure is open in the pending list. The H1 budget holds at the four corners that ran, and the closed loop's thd_4vppd row holds at all five.
+With o1 held still, the stage's own even-order rectification moves the mean output over a 1 V swing, so the post now bounds the output CM at 2 % of the peak (5 mV at the lv 0.25 V peak, as before). At ss_cold and ss_hot the post prints the figures above. At ff_cold and ff_hot it refuses them, because the drivers run in weak inversion there and the CM moves by 2.4 and 3.5 % of the peak. Their HD3 above was read from the same records with the post's own spectrum code, outside the target. At tt the committed bench does not finish: its transient stalls from the first tone peak, about 2.5 us in, and only with the deck's 1 Tohm node shunt (`.option rshunt=1e12`). With 100 Tohm (1e14) tt ran and gave the figure above, but then ss_cold and ff_cold stalled in their place, and the lv bench's ff_hot stopped on an error. A shunt cannot be set per variant, because `.option` takes no parameter, so the deck keeps 1 Tohm and the tt figure comes from a run with the shunt changed by hand. The H1 budget holds at all five corners, and the closed loop's thd_4vppd row holds at all five too. The lv bench stalls at ss_cold with either shunt, so the lv table above, from an earlier run, is not reproduced there today.
 
 ### Headroom and crossings
 

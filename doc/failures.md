@@ -121,4 +121,4 @@ The first `make headroom` on the hv schematic (27 runs) flagged two devices. Wit
 
 ## 3.3 V stage-2 bench stalls at tt
 
-`make stage2-hd3 CONFIG=signoff/adc_driver_hv.toml` ran ss_cold, ss_hot, ff_cold and ff_hot, but at tt the first transient had not ended after 8 min of CPU and was stopped. A cut-down copy of the tt deck, a 1 us transient after its operating point, did not end within 200 s with gear or trapezoidal integration or with reltol relaxed to 1e-3, and the bias's rcas units printed vmax warnings from the r3_cmc model on every step. The closed-loop driver runs the same bias at tt without a warning. The bench also first refused all four corners on its output-CM check of 5 mV, which the stage's own rectification exceeds at 1 V peak; the check now scales with the drive. The tt figure stays open.
+`make stage2-hd3 CONFIG=signoff/adc_driver_hv.toml` ran ss_cold, ss_hot, ff_cold and ff_hot, but at tt the first transient had not ended after 8 min of CPU and was stopped. A cut-down copy of the tt deck did not end within 200 s with gear or trapezoidal integration or with reltol relaxed to 1e-3. The stall starts just after the first tone peak and goes with the deck's 1 Tohm node shunt: with 1e10, 1e14 or no shunt the tt run ends in seconds. With 1e14 for the whole check, ss_cold and ff_cold stalled instead, and the lv bench's ff_hot stopped on an error, so the deck keeps 1e12 and the hv tt figure (-46.5 dBc) comes from a run with 1e14. The bench also first refused all four corners on its output-CM check of 5 mV, which the stage's own rectification exceeds at 1 V peak; the check now scales with the drive. The lv check stalls at ss_cold with either shunt.
