@@ -313,22 +313,22 @@ The lead, the rest window and the closure limit were measured on the 1.2 V drive
 
 ## CI budget
 
-CI must finish within 30 minutes on this 8-core machine and stay under 200 CPU-minutes, so that a 2-core machine still ends inside CI's 120 minutes. `.ci/run` prints each stage's wall and CPU time (user plus system). The figures below are from the clean-clone run named in the README (2026-12-26), with other simulations sharing the machine. The six configurations run at once, so their wall times overlap.
+CI must finish within 30 minutes on this 8-core machine and stay under 200 CPU-minutes, so that a 2-core machine still ends inside CI's 120 minutes. `.ci/run` prints each stage's wall and CPU time (user plus system). The figures below are from the clean-clone run named in the README (2026-12-26, the machine otherwise idle). The six configurations run at once, so their wall times overlap.
 
 | Stage | Wall (s) | CPU (s) |
 |---|---|---|
-| Python environment | 17 | 16 |
-| lv tables (14, sg13_lv) | 106 | 777 |
-| hv tables (14, sg13_hv, Vgs 0 to 2.0 V) | 107 | 780 |
+| Python environment | 16 | 16 |
+| lv tables (14, sg13_lv) | 108 | 805 |
+| hv tables (14, sg13_hv, Vgs 0 to 2.0 V) | 113 | 826 |
 | Layout of the four lv cells | 2 | 2 |
-| Model | 0 | 0 |
-| Tests (472) | 52 | 125 |
-| `signoff run`, 1.2 V driver with F1, F2 and F5 | 400 | 1739 |
-| `signoff run`, 3.3 V driver with F6 | 139 | 474 |
-| `signoff run`, top with F4 | 61 | 66 |
-| `signoff run`, core with F3 | 42 | 30 |
-| `signoff run`, bias | 24 | 17 |
-| `signoff run`, gain network | 26 | 22 |
-| In all | 685 | 4049 |
+| Model | 0 | 1 |
+| Tests (472) | 56 | 133 |
+| `signoff run`, 1.2 V driver with F1, F2 and F5 | 332 | 1614 |
+| `signoff run`, 3.3 V driver with F6 | 154 | 498 |
+| `signoff run`, top with F4 | 59 | 63 |
+| `signoff run`, core with F3 | 43 | 31 |
+| `signoff run`, bias | 22 | 16 |
+| `signoff run`, gain network | 23 | 19 |
+| In all | 629 | 4025 |
 
 The 1.2 V driver's run used about 8,400 CPU-seconds before the benches were shortened (section "Bench run lengths"). On 2 cores the same work comes to about 34 minutes.
