@@ -8,6 +8,7 @@ from pathlib import Path
 
 from measure import MeasureError, post
 from measure.spicedata import NUMBER
+from simulate.netlist import INCLUDE
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 TOP = "adc_driver"
@@ -35,7 +36,6 @@ DEVICE_LINE = re.compile(
     r"@n\.xdut\.(?P<path>x[\w.]+)\.n(?P<model>sg13_[lh]v_(?P<type>[np]mos))"
     r"\[(?P<parameter>\w+)\] = (?P<value>\S+)"
 )
-INCLUDE_LINE = re.compile(r"\.include\s+(?P<quote>[\"']?)(?P<path>.+?)(?P=quote)\s*$", re.IGNORECASE)
 REST_LINE = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
 RESULT_LINE = re.compile(r"(?P<name>corner|run failed|worst_margin_mv|worst_device|low_count"
                          r"|low_devices)(?: = |: )(?P<value>.+)")
@@ -147,7 +147,7 @@ def _netlist_files(source):
             raise MeasureError(f"{file}: cannot read ({error})") from None
         files.append(file)
         for line in text.splitlines():
-            match = INCLUDE_LINE.match(line.strip())
+            match = INCLUDE.match(line.strip())
             if match:
                 follow(file.parent / match["path"])
 

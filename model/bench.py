@@ -4,7 +4,6 @@ import math
 import os
 import re
 import sys
-from decimal import Decimal
 from pathlib import Path
 
 
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from measure.spectrum import harmonics  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 from model import fit  # noqa: E402
-from simulate import bench, runner  # noqa: E402
+from simulate import bench, netlist, runner  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "adc_driver.osdi"
 
@@ -30,26 +29,17 @@ NETWORK = 10e3        # Ohm, Rs + Rin + Rf, each side
 
 # VARIANT VALUES
 
-INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
-SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
-
-
-def spice_number(text):
-    # The scale is applied in decimal, so that 3.67m reads as exactly the float 3.67e-3.
-    found = NUMBER.fullmatch(text)
-    if not found:
-        raise ValueError(text)
-    exponent = SCALE[found.group(2).lower()] if found.group(2) else 0
-    return float(Decimal(found.group(1)).scaleb(exponent))
 
 
 def variant_values(header):
     """model_NAME of every FIXED name and model_hd3_share, from the header and the files that it includes."""
     files = [Path(header)]
     try:
-        files += [Path(name) for name in INCLUDE.findall(files[0].read_text())]
+        for line in files[0].read_text().splitlines():
+            found = netlist.INCLUDE.match(line.strip())
+            if found:
+                files.append(Path(found["path"]))
         texts = {path: path.read_text() for path in files}
     except OSError as error:
         raise fit.FitError(f"variant values: cannot read {error.filename}") from None
@@ -72,7 +62,7 @@ def variant_values(header):
             raise fit.FitError(f"variant values: model_{name} is given {len(found)} times ({where}), once needed")
         path, text = found[0]
         try:
-            value = spice_number(text)
+            value = netlist.spice_number(text)
         except ValueError:
             raise fit.FitError(f"variant values: model_{name} = {text!r} in {path} is not a number") from None
         if not math.isfinite(value) or value <= 0:

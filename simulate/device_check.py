@@ -6,9 +6,10 @@ import re
 import sys
 from pathlib import Path
 
+from simulate.netlist import INCLUDE
+
 FORBIDDEN = "sg13_lv"
 NETLISTS = ("run.sp", "cells.spice")
-INCLUDE = re.compile(r"^\.include\s+(?P<quote>[\"']?)(?P<path>.+?)(?P=quote)\s*$", re.IGNORECASE)
 
 
 class CheckError(RuntimeError):

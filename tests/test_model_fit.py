@@ -6,6 +6,7 @@ import pytest
 
 from model import bench, fit
 from model.fit import FitError
+from simulate import netlist
 from simulate.runner import RunError
 
 ROOT = bench.ROOT
@@ -227,10 +228,10 @@ def test_missing_fixture_fails(tmp_path):
 
 
 def test_spice_numbers_read_exactly():
-    assert bench.spice_number("3.67m") == 3.67e-3
-    assert bench.spice_number("1.3pF") == 1.3e-12
-    assert bench.spice_number("2meg") == 2e6
-    assert bench.spice_number("0.125") == 0.125
+    assert netlist.spice_number("3.67m") == 3.67e-3
+    assert netlist.spice_number("1.3pF") == 1.3e-12
+    assert netlist.spice_number("2meg") == 2e6
+    assert netlist.spice_number("0.125") == 0.125
 
 
 # SEARCHES

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from simulate.netlist import spice_number
+
 from . import predict
 from .sweep import CONDITIONS, DEFAULT_FAMILY, ROOT
 from .table import MAX_FINGER, load
@@ -144,16 +146,6 @@ class Drawn:
     width: float  # one instance with all its fingers, um
     fingers: int
     instances: int
-
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
-    if match is None:
-        raise ValueError(text)
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def design_cells(path=DESIGN):
