@@ -26,7 +26,7 @@ finally:
     tempfile.tempdir = None
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
 }
@@ -39,6 +39,7 @@ CUTS = [  # cut, size, space, enclosure below, enclosure above
     ("TopVia1", 0.42, 0.42, 0.10, 0.42),
 ]
 TIE_DISTANCE = 20.0  # um, LU.b
+THICK_OXIDE_CLOSING = 0.43  # um, half of TGO.e's 0.86 um merge distance
 
 
 def nm(value):
@@ -111,13 +112,30 @@ class Canvas:
         return self.pcells[key]
 
     def write(self, path):
-        """Check the tie distance, then write the GDS and return the cell's size in um."""
+        """Merge the thick oxide, check the tie distance, then write the GDS and return the cell's size in um."""
+        self.close_thick_oxide()
         self.check_ties()
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
         bbox = self.top.dbbox()
         print(f"wrote {path}, {bbox.width():.1f} x {bbox.height():.1f} um")
         return bbox
+
+    def close_thick_oxide(self):
+        """Fill the slots between the hv PCells' own ThickGateOx shapes that TGO.e forbids.
+
+        The PCells' shapes are grown and shrunk by half the merge distance, so
+        only gaps under 0.86 um close. A box over a row would also cover a
+        device placed from a thin-oxide PCell, which Magic would then extract
+        as an hv device.
+        """
+        layer = self.layout.layer(*LAYERS["ThickGateOx"])
+        oxide = db.Region(self.top.begin_shapes_rec(layer))
+        if oxide.is_empty():
+            return
+        step = nm(THICK_OXIDE_CLOSING)
+        closed = oxide.sized(step).sized(-step)
+        self.top.shapes(layer).insert(closed - oxide)
 
     def check_ties(self):
         """Every part of every N+ Activ outside NWell lies within 20 um of a substrate tie. The kit's LU.b asks that of some part only."""
