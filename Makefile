@@ -26,7 +26,7 @@ sizing: lut
 # GDS may look newer than the patch. The top reads the blocks' GDS, so it
 # comes last, and it also writes the LEF abstract.
 layout: build/venv/.stamp
-	@for block in $(BLOCKS) adc_driver; do $(PYTHON) layout/$$block.py || exit 1; done
+	@for block in $(BLOCKS) bias_hv adc_driver; do $(PYTHON) layout/$$block.py || exit 1; done
 
 # BEHAVIOURAL MODEL
 model: build/model/adc_driver.osdi
