@@ -1,8 +1,8 @@
-"""The blocks' own sign-off configurations copy corners of the limits file.
+"""The blocks' own sign-off configurations copy corners of their variant's limits file.
 
 A block's configuration cannot include the limits file without taking on
 every row of the driver, so its corners are a copy; these tests keep each
-copy equal to the one corner table, entry by entry, hbt included.
+copy equal to its variant's corner table, entry by entry, hbt included.
 """
 import tomllib
 
@@ -11,7 +11,14 @@ import pytest
 from simulate import corners
 
 ROOT = corners.ROOT
-BLOCKS = ["ota_core", "bias", "gain_network", "adc_driver_top"]
+HV_LIMITS = ROOT / "signoff" / "adc_driver_hv.limits.toml"
+BLOCKS = {
+    "ota_core": corners.LIMITS,
+    "bias": corners.LIMITS,
+    "gain_network": corners.LIMITS,
+    "adc_driver_top": corners.LIMITS,
+    "bias_hv": HV_LIMITS,
+}
 DRIVERS = {"adc_driver", "adc_driver_hv"}  # each includes its own limits file
 
 
@@ -22,7 +29,7 @@ def _corners(path):
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_block_corners_equal_the_locked_ones(block):
-    locked = _corners(corners.LIMITS)
+    locked = _corners(BLOCKS[block])
     copied = _corners(ROOT / "signoff" / f"{block}.toml")
     assert copied, f"signoff/{block}.toml has no corners"
     for name, entry in copied.items():
