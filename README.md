@@ -1,6 +1,6 @@
 # Fully differential ADC driver on IHP SG13G2
 
-A fully differential inverting amplifier with a gain of 4 from a 1 kohm-per-side source, driving a 2 pF differential ADC input at half the supply, in two variants on IHP SG13G2 that share their pins, their gain network and their level above. The 1.2 V driver runs from 1.08 to 1.32 V on the sg13_lv devices and is drawn. The 3.3 V driver runs from 2.97 to 3.63 V on the sg13_hv devices, adds a THD row at 4 Vppd, and is so far a schematic. Both hold from -40 to 105 C, and the main figure of both is THD of -66 dBc or better at 1 Vppd out and 100 kHz. The amplifier is a two-stage Miller OTA with continuous-time common-mode feedback. Its devices are sized by gm/ID from stochastic look-up tables, which give each device's spread, and the first stage's gain as a distribution, before the circuit is simulated.
+A fully differential inverting amplifier with a gain of 4 from a 1 kohm-per-side source, driving a 2 pF differential ADC input at half the supply, in two variants on IHP SG13G2 that share their pins, their gain network and their level above. The 1.2 V driver runs from 1.08 to 1.32 V on the sg13_lv devices and is drawn. The 3.3 V driver runs from 2.97 to 3.63 V on the sg13_hv devices, adds a THD row at 4 Vppd, and is so far a schematic apart from its bias. Both hold from -40 to 105 C, and the main figure of both is THD of -66 dBc or better at 1 Vppd out and 100 kHz. The amplifier is a two-stage Miller OTA with continuous-time common-mode feedback. Its devices are sized by gm/ID from stochastic look-up tables, which give each device's spread, and the first stage's gain as a distribution, before the circuit is simulated.
 
 | Variant | Supply | Devices | Blocks | Configuration |
 |---|---|---|---|---|
@@ -96,6 +96,8 @@ In the same CI run `signoff run signoff/adc_driver_hv.toml` ended SIGNOFF PASS. 
 
 F6 (the stage-2 loads left at the 1.2 V driver's 90 units) failed thd_4vppd, at -64.1 dBc at ff_hot. The offset sigma lies over the plan's 1.5 mV budget, though well within its row (design notes, "The 3.3 V variant"). Outside CI, on the hv schematic (2026-12-26), `make headroom CONFIG=signoff/adc_driver_hv.toml` keeps every device 169 mV or more above Vdsat over its 27 runs, and `make crossings CONFIG=signoff/adc_driver_hv.toml` met every binding row at the four hv crossings (20 runs).
 
+The 3.3 V bias has since been drawn (`layout/bias_hv.py`, 35.5 by 19.6 um, 694.8 um2) and its configuration, `signoff/bias_hv.toml`, ended SIGNOFF PASS outside CI with bias_tail_current at 177.6 uA at tt, 180.0 uA at ss_cold and 176.1 uA at ff_hot, as on the schematic. The 3.3 V driver's benches now simulate its extraction. At tt, op, startup and wake on it read 1.375 mA, -4.92 mV, 0.229 us and 0.283 us, the same as the table above.
+
 The blocks and the top, each in its own configuration in the same CI run, with DRC clean, LVS matched and capacitance extracted in every one:
 
 | Configuration | Area | Its row | Limit | Figures (tt, and the extremes) | Source |
@@ -132,20 +134,20 @@ make test       # builds the tables and runs the tests
 
 `make typical CONFIG=signoff/adc_driver_hv.toml` runs the 3.3 V driver's benches at tt the same way.
 
-`bash .ci/run` is what CI runs: the tables of both families, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top of the 1.2 V driver), then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the 1.2 V driver over every corner with its faults F1, F2 and F5; the 3.3 V driver over the hv corners with F6; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then `simulate/device_check.py` over the 3.3 V driver's runs and the pending list. It prints each stage's wall and CPU time and its own in all. On a clean clone with 8 cores it took 629 s and 4025 s of CPU (67 CPU-minutes) in all, the machine otherwise idle, and every configuration ended SIGNOFF PASS. The design notes ("CI budget") give the stages.
+`bash .ci/run` is what CI runs: the tables of both families, the layout, the model, the tests, `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top of the 1.2 V driver, and the bias of the 3.3 V driver), then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the 1.2 V driver over every corner with its faults F1, F2 and F5; the 3.3 V driver over the hv corners with F6; the core, the bias and the network each with DRC, LVS, extraction, area and its own row, and the core with F3; the 3.3 V bias the same way; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4), then `simulate/device_check.py` over the runs of the 3.3 V driver and its bias, and the pending list. It prints each stage's wall and CPU time and its own in all. On a clean clone with 8 cores it took 629 s and 4025 s of CPU (67 CPU-minutes) in all, the machine otherwise idle, and every configuration ended SIGNOFF PASS. The design notes ("CI budget") give the stages.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block: bias, stage1, stage2, cmfb, gain_network, and the levels ota_core and adc_driver; `top/adc_driver.spice`, the top's LVS schematic, which includes the blocks; `adc_driver.sym`, the xschem symbol |
-| `layout/` | `bias.py`, `gain_network.py` and `ota_core.py`, which draw the blocks from the kit's PCells, and `adc_driver.py`, which places and wires them and writes the LEF abstract (`make layout`, to `build/gds/` and `build/lef/adc_driver.lef`); `primitives.py`, the drawing primitives that they share; `kit_rules.py`, our own measurement of LU.b and the wide-metal spacing rules; `plot_layout.py`, which draws `doc/layout.png` and `doc/adc_driver_layout.png` |
+| `layout/` | `bias.py`, `gain_network.py` and `ota_core.py`, which draw the blocks from the kit's PCells, `bias_hv.py`, which draws the 3.3 V bias from the hv PCells (to `build/gds/hv/bias.gds`), and `adc_driver.py`, which places and wires them and writes the LEF abstract (`make layout`, to `build/gds/` and `build/lef/adc_driver.lef`); `primitives.py`, the drawing primitives that they share; `kit_rules.py`, our own measurement of LU.b and the wide-metal spacing rules; `plot_layout.py`, which draws `doc/layout.png` and `doc/adc_driver_layout.png` |
 | `simulate/` | the one corner table reader (from the limits file that a configuration includes, with the four crossings of that variant's supply range), the one ngspice runner that our scripts use, and the device check that fails a 3.3 V run holding an sg13_lv device |
 | `benches/` | plain ngspice decks, one for each row, and each variant's bench fixture (`fixture_lv.spice`, `fixture_hv.spice`) with the devices that benches build around the driver and the benches' levels |
 | `tiledlut/` | the stochastic look-up tables: sweep, fit, predict and size |
 | `model/` | the Verilog-A model (`make model` compiles it with OpenVAF), its fit and model bench, and the dynamic-range sweep |
 | `measure/` | FFT, noise integration and loop gain, run as the benches' posts |
-| `signoff/` | the driver's configuration, one for each drawn block (ota_core, bias, gain_network) and one for the placed top (adc_driver_top), the locked limits and the pending list |
+| `signoff/` | the driver's configuration, one for each drawn block (ota_core, bias, gain_network, and bias_hv of the 3.3 V driver) and one for the placed top (adc_driver_top), the locked limits and the pending list |
 | `tests/` | the tests, their cases in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `doc/` | datasheet, sizing report (generated), design notes and changes to the plan, design review, design failures, and the datasheet's plots with their generators |
 
@@ -158,7 +160,7 @@ The design has no synthesised logic. Its one digital input, pd, drives one trans
 | `make stage2-hd3` | stage 2 open loop into its real load at 100 kHz, at the fixture's peak a side (0.25 V; 1 V for the 3.3 V driver), at the five locked corners |
 | `make headroom` | abs(Vds) - Vdsat of every device of the amplifier at rest (the power-down switches aside), at the five locked corners and the four crossings, with vocm open and at both ends of its range; flags any under 100 mV |
 | `make crossings` | the shortest bench of each block at the four crossings (ff hot at the variant's lowest supply, ss cold at its highest, ss with bcs passives, ff with wcs passives), against the rows; outside CI, results in the design notes, section "Crossings" |
-| `make layout` | draws the three blocks and the top to `build/gds/`, and the top's LEF to `build/lef/adc_driver.lef` |
+| `make layout` | draws the three blocks and the top to `build/gds/`, the 3.3 V bias to `build/gds/hv/`, and the top's LEF to `build/lef/adc_driver.lef` |
 | `python -m tiledlut intrinsic` | gds/ID and gm/gds against length from the tables |
 | `make lut-spread-check` | the tables' predicted spread against direct mismatch runs at widths the tables do not hold |
 | `make sizing` | regenerates `doc/sizing.md` from `tiledlut/design.toml` |
