@@ -1,8 +1,7 @@
 * Open-loop gain of the OTA core alone, 2 pF differential load
 
-.include ../cells/bias.spice
-
 * SUPPLY AND BIAS
+* The bias cell is the variant's own, included by the configuration.
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref vbp 0 vdd 0 bias
