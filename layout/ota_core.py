@@ -6,42 +6,10 @@ from primitives import alternate, length, resistor_heads
 canvas = primitives.Canvas("ota_core")
 box, hwire, vwire, via, stack, strap, label, place = (
     canvas.box, canvas.hwire, canvas.vwire, canvas.via, canvas.stack, canvas.strap, canvas.label, canvas.place)
-unit_row, gate_bar, gate_line, dummy, tie_row = (
-    partial(function, canvas) for function in (primitives.unit_row, primitives.gate_bar, primitives.gate_line, primitives.dummy, primitives.tie_row))
-
-
-# CORE HELPERS
-
-def pair_row(x, y, finger, order, drains, source, bus_height):
-    """Matched devices between one-finger dummies; order names each device's drain (A, B) and its fingers."""
-    buses, bottom = {}, y + 0.2
-    for net in (source, *drains.values()):
-        buses[net] = (bottom, bottom + bus_height)
-        bottom += bus_height + 0.4
-    parts = [(1, [source, source])]
-    parts += [(fingers, alternate(fingers, source, drains[role])) for role, fingers in order]
-    parts += [(1, [source, source])]
-    row = unit_row("pmos", finger, 0.52, x, y, parts, buses)
-    for y1, y2 in buses.values():
-        box("Metal2", x, y1, row[-1].right, y2)
-    dummy(row[0])
-    dummy(row[-1])
-    box("pSD", x - 0.18, y - 0.30, row[-1].right + 0.18, y + finger + 0.30)
-    roles = {"A": [], "B": []}
-    for (role, _), device in zip(order, row[1:-1]):
-        roles[role].append(device)
-    return roles, buses
-
-
-def pair_gates(devices, side, x1=None, x2=None):
-    """Gate bars of one side of a pair, each with its own Via1s, under one Metal2 line."""
-    for device in devices:
-        y = gate_bar([device], side)
-        for x in device.gates:
-            via(1, x, y)
-    half = devices[0].gate / 2
-    hwire("Metal2", y, devices[0].gates[0] - half if x1 is None else x1, devices[-1].gates[-1] + half if x2 is None else x2, 0.40)
-    return y
+unit_row, gate_bar, gate_line, dummy, tie_row, pair_gates, fold = (
+    partial(function, canvas) for function in (primitives.unit_row, primitives.gate_bar, primitives.gate_line, primitives.dummy, primitives.tie_row,
+                                               primitives.pair_gates, primitives.fold))
+pair_row = partial(primitives.pair_row, canvas, "pmos", 0.52)
 
 
 # NMOS ROW
@@ -216,24 +184,7 @@ REF_BOTTOM, SENSE_BOTTOM = 36.8, 52.8
 
 
 def divider(bottom, count):
-    heads = []
-    for n in range(count):
-        x = 61.0 + n * PITCH
-        place("rhigh", x, bottom, w="1u", l=length(UNIT), b="0")
-        heads.append(resistor_heads(x, bottom, UNIT, 1.0))
-    for n in (0, count - 1):
-        (x, y1), (_, y2) = heads[n]
-        vwire("Metal1", x, y1, y2, 0.3)
-    return heads
-
-
-def fold(heads, first, last, start_top):
-    """Units first..last in series, joined alternately at the top and the bottom."""
-    end = 1 if start_top else 0
-    for n in range(first, last):
-        end = 1 - end
-        (x1, y), (x2, _) = heads[n][end], heads[n + 1][end]
-        box("Metal1", x1 - 0.48, y - 0.13, x2 + 0.48, y + 0.13)
+    return primitives.divider(canvas, "rhigh", 61.0, bottom, count, 1.0, UNIT, PITCH)
 
 
 reference_heads = divider(REF_BOTTOM, 22)

@@ -227,3 +227,61 @@ def tie_row(canvas, kind, x1, x2, y, metal2=True):
 def resistor_heads(x, bottom, body, width):
     """Centres of the bottom and top Metal1 heads of a resistor PCell placed at (x, bottom)."""
     return (x + width / 2, bottom - 0.28), (x + width / 2, bottom + body + 0.28)
+
+
+# MATCHED ROWS
+
+def pair_row(canvas, kind, gate, x, y, finger, order, drains, source, bus_height):
+    """Matched PMOS devices between one-finger dummies; order names each device's drain (A, B) and its fingers."""
+    buses, bottom = {}, y + 0.2
+    for net in (source, *drains.values()):
+        buses[net] = (bottom, bottom + bus_height)
+        bottom += bus_height + 0.4
+    parts = [(1, [source, source])]
+    parts += [(fingers, alternate(fingers, source, drains[role])) for role, fingers in order]
+    parts += [(1, [source, source])]
+    row = unit_row(canvas, kind, finger, gate, x, y, parts, buses)
+    for y1, y2 in buses.values():
+        canvas.box("Metal2", x, y1, row[-1].right, y2)
+    dummy(canvas, row[0])
+    dummy(canvas, row[-1])
+    canvas.box("pSD", x - 0.18, y - 0.30, row[-1].right + 0.18, y + finger + 0.30)
+    roles = {"A": [], "B": []}
+    for (role, _), device in zip(order, row[1:-1]):
+        roles[role].append(device)
+    return roles, buses
+
+
+def pair_gates(canvas, devices, side, x1=None, x2=None):
+    """Gate bars of one side of a pair, each with its own Via1s, under one Metal2 line."""
+    for device in devices:
+        y = gate_bar(canvas, [device], side)
+        for x in device.gates:
+            canvas.via(1, x, y)
+    half = devices[0].gate / 2
+    canvas.hwire("Metal2", y, devices[0].gates[0] - half if x1 is None else x1, devices[-1].gates[-1] + half if x2 is None else x2, 0.40)
+    return y
+
+
+# RESISTOR DIVIDERS
+
+def divider(canvas, kind, x, bottom, count, width, body, pitch):
+    """A row of equal resistor units from x, with the end units shorted as dummies. Returns each unit's heads."""
+    heads = []
+    for n in range(count):
+        left = x + n * pitch
+        canvas.place(kind, left, bottom, w=length(width), l=length(body), b="0")
+        heads.append(resistor_heads(left, bottom, body, width))
+    for n in (0, count - 1):
+        (head_x, y1), (_, y2) = heads[n]
+        canvas.vwire("Metal1", head_x, y1, y2, 0.3)
+    return heads
+
+
+def fold(canvas, heads, first, last, start_top):
+    """Units first..last in series, joined alternately at the top and the bottom."""
+    end = 1 if start_top else 0
+    for n in range(first, last):
+        end = 1 - end
+        (x1, y), (x2, _) = heads[n][end], heads[n + 1][end]
+        canvas.box("Metal1", x1 - 0.48, y - 0.13, x2 + 0.48, y + 0.13)
