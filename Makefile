@@ -24,9 +24,10 @@ sizing: lut
 # LAYOUT
 # Always redrawn, because a planted fault patches a script in a copy whose
 # GDS may look newer than the patch. The top reads the blocks' GDS, so it
-# comes last, and it also writes the LEF abstract.
+# follows them, and it also writes the LEF abstract. The hv blocks come after
+# the lv ones.
 layout: build/venv/.stamp
-	@for block in $(BLOCKS) adc_driver; do $(PYTHON) layout/$$block.py || exit 1; done
+	@for block in $(BLOCKS) adc_driver ota_core_hv; do $(PYTHON) layout/$$block.py || exit 1; done
 
 # BEHAVIOURAL MODEL
 model: build/model/adc_driver.osdi
