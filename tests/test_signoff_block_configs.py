@@ -11,7 +11,10 @@ import pytest
 from simulate import corners
 
 ROOT = corners.ROOT
-BLOCKS = ["ota_core", "bias", "gain_network", "adc_driver_top"]
+HV_LIMITS = ROOT / "signoff" / "adc_driver_hv.limits.toml"
+LIMITS = {"ota_core": corners.LIMITS, "bias": corners.LIMITS, "gain_network": corners.LIMITS, "adc_driver_top": corners.LIMITS,
+          "ota_core_hv": HV_LIMITS}  # each block's corners come from its variant's limits file
+BLOCKS = list(LIMITS)
 DRIVERS = {"adc_driver", "adc_driver_hv"}  # each includes its own limits file
 
 
@@ -22,7 +25,7 @@ def _corners(path):
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_block_corners_equal_the_locked_ones(block):
-    locked = _corners(corners.LIMITS)
+    locked = _corners(LIMITS[block])
     copied = _corners(ROOT / "signoff" / f"{block}.toml")
     assert copied, f"signoff/{block}.toml has no corners"
     for name, entry in copied.items():
