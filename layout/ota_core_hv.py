@@ -151,10 +151,11 @@ for sign, side in SIDES:
 # the 20 um of LU.a.
 
 SOURCE_FINGER, SOURCE_L = 5.0, 1.0
+LOAD_UNITS = 28  # stage-2 load units a side in each row
 SOURCE_TIE = PAIR_WELL_TOP + 0.4
 LOW_TAP = SOURCE_TIE + 1.64
 ROWS = [SOURCE_TIE + 3.6 + k * 5.94 for k in range(5)]
-SOURCE_X = -(2 * width(28, SOURCE_L) + width(9, SOURCE_L) + 1.2) / 2
+SOURCE_X = -(2 * width(LOAD_UNITS, SOURCE_L) + width(9, SOURCE_L) + 1.2) / 2
 VDD_TAP = ROWS[-1] + SOURCE_FINGER + 1.0
 TAIL2_X, SWITCH_X = 50.5, 90.0
 
@@ -164,7 +165,7 @@ for n, y in enumerate(ROWS):
     buses = {"vdd": vdd_bus, "outp": drain_bus, "tail": drain_bus, "outn": drain_bus, "tail2": drain_bus}
     tail = alternate(9, "vdd", "tail") if n % 2 == 0 else alternate(9, "tail", "vdd")
     row = unit_row("pmosHV", SOURCE_FINGER, SOURCE_L, SOURCE_X, y, [
-        (28, alternate(28, "vdd", "outp")), (9, tail), (28, alternate(28, "vdd", "outn"))], buses)
+        (LOAD_UNITS, alternate(LOAD_UNITS, "vdd", "outp")), (9, tail), (LOAD_UNITS, alternate(LOAD_UNITS, "vdd", "outn"))], buses)
     left, middle, right = row
     box("Metal2", -TRUNK_X - 0.5, drain_bus[0], left.right, drain_bus[1])
     box("Metal2", middle.x, drain_bus[0], middle.right, drain_bus[1])
@@ -191,7 +192,7 @@ box("NWell", -SOURCE_X, SOURCE_TIE + 1.4, switch.right + 0.7, switch.top + 0.7)
 
 for x in (-8.0, 8.0):
     strap(x, vbp_lines[0] - 0.2, vbp_lines[-1] + 0.2, [(y, 1) for y in vbp_lines])
-for x in (12.0, 18.0, 24.0, 30.0, 36.0, 42.0):
+for x in range(12, int(-SOURCE_X) - 2, 6):
     for sign in (-1, 1):
         strap(sign * x, LOW_TAP, VDD_TAP + 1.0, [(LOW_TAP + 0.5, 2)] + [(y + 1.2, 2) for y in ROWS] + [(VDD_TAP + 0.5, 2)])
 for x in (-4.0, 0.0, 4.0):
