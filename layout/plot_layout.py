@@ -6,7 +6,7 @@ import klayout.lay as lay
 PICTURES = [
     ("build/gds/ota_core.gds", "doc/layout.png", 1400, 740),
     ("build/gds/adc_driver.gds", "doc/adc_driver_layout.png", 1100, 780),
-    ("build/gds/hv/ota_core.gds", "doc/hv_core_layout.png", 1400, None),
+    ("build/gds/hv/ota_core.gds", "doc/hv_core_layout.png", 1100, None),
     ("build/gds/hv/bias.gds", "doc/hv_bias_layout.png", 900, None),
 ]
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
