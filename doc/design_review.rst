@@ -240,8 +240,9 @@ vocm and power-down pins, wake and settle).
      - ``settle`` at every corner on the three extractions, in CI
 
 The plan's section on the 3.3 V variant was reviewed the same way, against the
-built 1.2 V driver, and added H1 to H5. Every hv figure named below comes from
-the schematic, because no hv block is drawn yet.
+built 1.2 V driver, and added H1 to H5. The hv figures named below come from
+the schematic, where they were first met; the hv rows now run on the drawn
+bias, core and network.
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +279,15 @@ the schematic, because no hv block is drawn yet.
      - F7 could not be caught if ThickGateOx were merged by a box over a
        row.
      - serious
-     - Not yet built: the hv core is not drawn. The layout script will merge
-       each PCell's own ThickGateOx.
-     - Open, in the pending list (``hv_drawn``)
+     - The hv core and bias scripts draw no ThickGateOx of their own. The
+       layout primitives merge the PCells' own shapes by closing (grown and
+       shrunk by 0.43 um) before the GDS is written, so a gap between two
+       PCells' oxide wider than 0.86 um, and a device placed from an lv
+       PCell, stays thin oxide.
+     - F7 in ``signoff/ota_core_hv.toml``: one error-amplifier diode unit
+       placed from the lv PCell keeps 0 of its 8 um2 of gate under
+       ThickGateOx in the GDS (a hand run on a patched copy), DRC stays
+       clean, and LVS fails on an sg13_lv_nmos that the schematic lacks
    * - H4
      - The hv corners would close without crossings, and the corner reader
        took only the lv limits and lv supplies.
