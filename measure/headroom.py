@@ -8,6 +8,7 @@ from pathlib import Path
 
 from measure import MeasureError, post
 from measure.spicedata import NUMBER
+from simulate.corners import LOW_MARGIN
 from simulate.netlist import INCLUDE
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -16,7 +17,6 @@ KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos",
            "sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 PARAMETERS = ("vgs", "vds", "vdss", "ids", "gm")
 REST = ("rest_vdd", "rest_vocm", "rest_outp", "rest_outn", "rest_o1p", "rest_o1n")
-LOW_MARGIN = 0.1  # V
 
 # Power-down switches, by cell, are left out, because none is meant to saturate:
 # with pd low the transmission gate conducts in triode and the others are off.

@@ -9,6 +9,7 @@ LIMITS = ROOT / "signoff" / "adc_driver.limits.toml"
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
+LOW_MARGIN = 0.1  # V above Vdsat, the headroom rule at every corner and crossing
 
 # CROSSINGS
 # Each one is a locked corner with a few settings moved, so that it follows

@@ -4,9 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from measure.headroom import LOW_MARGIN
 from simulate import bench, corners
-from simulate.corners import CornerError
+from simulate.corners import LOW_MARGIN, CornerError
 from simulate.runner import RunError
 
 ROOT = Path(__file__).resolve().parents[1]
