@@ -1,13 +1,8 @@
 * Stage-2 open-loop HD3 at the fixture's peak per side into the real load
 
 .param amp=0.02
+.param hold=0 o1_hold=0 cm_shift=0  ; set by the control block
 .csparam target_peak={stage2_peak}
-
-* A 1 Tohm shunt on every node gives the resistors' thermal nodes and the
-* Miller nodes a DC path. Without it the first transient step failed on
-* "timestep too small" at o1 (ss_hot, and later ff_cold), with either
-* integration method and tighter tolerances. It carries at most 1.3 pA.
-.option rshunt=1e12
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
@@ -25,24 +20,31 @@ rsp cm inp 1k
 rsn cm inn 1k
 
 * O1 COMMON MODE
-* A servo from the output CM sets the o1 level. At DC the low-pass is a wire,
-* so the operating point puts the output CM at VDD/2, and its 1000 s time
-* constant holds o1 still during the tone. The fixture's o1_servo keeps
+* With hold at 0 a servo from the output CM sets the o1 level, and an
+* operating point puts the output CM at VDD/2 plus cm_shift. With hold at 1
+* the source stands at o1_hold, the level that the servo found, so o1 stays
+* still during the tone. The hold is a source and not a large capacitor,
+* because a 1 mF hold stalled the transient step. The fixture's o1_servo keeps
 * Newton's early iterates within the variant's o1 range.
-bservo target 0 v = o1_servo(1000*((v(outp)+v(outn))/2 - v(vdd)/2))
-rservo target o1cm 1meg
-cservo o1cm 0 1m
+bservo o1cm 0 v = {hold} > 0.5 ? {o1_hold} : o1_servo(1000*((v(outp)+v(outn))/2 - v(vdd)/2 - {cm_shift}))
 
 * DRIVE
 vo1p o1p o1cm dc 0 ac 0.5 sin(0 {amp} 100k)
 vo1n o1n o1cm dc 0 ac -0.5 sin(0 {-amp} 100k)
 
-.save v(vdd) v(outp) v(outn) v(o1p) v(o1n)
+.save v(vdd) v(outp) v(outn) v(o1p) v(o1n) v(o1cm)
 
 .control
-* The tone is first sized from the small-signal gain, then corrected once from
-* the output swing, because the stage compresses at its peak. Vectors do not
-* outlive their plot, so the sizes are carried in variables.
+* REST LEVEL
+op
+let o1_level = v(o1cm)
+set o1_rest = $&o1_level
+alterparam hold = 1
+alterparam o1_hold = $o1_rest
+reset
+
+* TONE FROM THE SMALL-SIGNAL GAIN
+* Vectors do not outlive their plot, so the sizes are carried in variables.
 ac lin 1 100k 100k
 let gain_small = mag(v(outp)-v(outn))
 let amp_new = target_peak/gain_small
@@ -51,16 +53,40 @@ set gain_ac = $&gain_small
 alterparam amp = $&amp_new
 reset
 
+* SWING AND OUTPUT CM CORRECTED ONCE
+* The stage compresses at its peak, so the tone is scaled once from the
+* swing. Its even order also moves the mean output CM while o1 is held. That
+* mean is read over two whole periods, and the servo's set point is moved by
+* as much the other way before o1 is held again.
 tran 2n 30u 10u 2n
 let swing = v(outp)-v(outn)
+let cm_error = (v(outp)+v(outn))/2 - v(vdd)/2
 meas tran swing_pp pp swing from=10u to=30u
+meas tran cm_mean avg cm_error from=10u to=30u
 let amp_new = $amp_ac*4*target_peak/swing_pp
-let gain_small = $gain_ac
+let shift_new = -cm_mean
+set amp_tran = $&amp_new
+set shift_tran = $&shift_new
 alterparam amp = $&amp_new
+alterparam hold = 0
+alterparam cm_shift = $&shift_new
 reset
-let peak_per_side = target_peak
-print gain_small amp_new peak_per_side > drive.txt
 
+op
+let o1_level = v(o1cm)
+set o1_tone = $&o1_level
+alterparam hold = 1
+alterparam o1_hold = $o1_tone
+reset
+let gain_small = $gain_ac
+let amp_new = $amp_tran
+let cm_shift = $shift_tran
+let o1_rest = $o1_rest
+let o1_tone = $o1_tone
+let peak_per_side = target_peak
+print gain_small amp_new cm_shift o1_rest o1_tone peak_per_side > drive.txt
+
+* RECORD
 * Five periods after 10 us of settling, on a uniform 2 ns grid.
 tran 2n 60u 10u 2n
 linearize v(outp) v(outn) v(o1p) v(o1n) v(vdd)

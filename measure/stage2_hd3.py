@@ -11,10 +11,10 @@ from measure.spectrum import harmonics, signed_gain
 from measure.spicedata import read_wrdata
 
 PEAK_TOLERANCE = 0.03  # relative
-# The output CM may drift from VDD/2 by this share of the peak. With o1 held
-# still, the stage's own even-order rectification moves the mean output over a
-# large swing (13.5 mV at 1 V peak, hv ss_hot), so the bound scales with the
-# drive: 5 mV at the lv 0.25 V peak.
+# The output CM may sit off VDD/2 by this share of the peak during the tone:
+# 5 mV at the lv 0.25 V peak, 20 mV at the hv 1 V peak. The bench cancels the
+# mean shift that the stage's own even order gives with o1 held still (up to
+# 34 mV at 1 V peak, hv ff_hot), so a CM past the bound means that it failed.
 CM_TOLERANCE = 0.02  # of the peak per side
 TARGET_LINE = re.compile(r"^peak_per_side\s*=\s*(\S+)\s*$", re.MULTILINE)
 
