@@ -57,11 +57,20 @@ Before the bias resistor was shortened the same target passed too, with the bias
 
 ## Stage-2 open-loop HD3
 
-`make stage2-hd3` drives stage 2 alone into its real load with 0.25 V peak a side at 100 kHz (schematic):
+`make stage2-hd3` drives stage 2 alone, open loop, into its real load at 100 kHz with the fixture's `stage2_peak` a side (0.25 V). The table is from `make stage2-hd3 CHECK_JOBS=3` on the schematic (2026-12-26).
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Open-loop HD3 (dBc) | -45.3 | -42.9 | -40.4 | -47.2 | -47.2 |
+| Open-loop HD3 (dBc) | -45.1 | -42.8 | -40.0 | -47.1 | -47.0 |
+| Output CM during the tone (mV from VDD/2) | 0.07 | 0.11 | 0.18 | 0.05 | 0.02 |
+| Output CM in the first transient, o1 at its rest level (mV) | 0.90 | 1.22 | 1.30 | 0.56 | 0.09 |
+
+The bench holds o1 as follows:
+
+- At the operating point a servo from the output CM sets the o1 common mode, which puts the output CM at VDD/2.
+- In each transient the same source stands at the level that the servo found, so o1 does not follow the tone. A hold capacitor was used before and stalled the step (failures note, "Stage-2 HD3 bench stalled on its 1 mF hold").
+- With o1 held still, the stage's own even order moves the mean output CM during the tone. A first transient reads that mean over two periods (last row), the servo's set point is moved by as much the other way, and o1 is held at the new level for the recorded transient (second row).
+- The post refuses a run whose swing is more than 3 % from the peak, or whose output CM during the tone is more than 2 % of the peak from VDD/2 (5 mV here, 20 mV at the hv 1 V peak).
 
 With 31.6 dB of loop gain at 300 kHz at ss_hot (loop bench, extracted core, CI run in the README), the closed loop divides this to the THD row's -73.7 dBc there.
 
@@ -177,7 +186,7 @@ The gm/ID figures are the hv tables' (`doc/sizing_hv.md`, generated from `tiledl
 | Supply current at tt | 1.5 mA or less | 1.375 mA | hv driver run |
 | Loop gain at 300 kHz | 36 dB or more at every corner | 36.4 dB at ss_hot | hv driver run, loop bench |
 | Phase margin with vocm at VDD - 1.0 V | pm_dm 55 deg or more at ff_hot | 77.6 deg at ff_hot (76.5 deg at ff_cold) | loop bench with vocm driven, five corners |
-| Open-loop HD3 of stage 2 at +-1 V a side | -36 dBc or better at every corner | see "Stage-2 open-loop HD3 of the 3.3 V driver" | `make stage2-hd3` |
+| Open-loop HD3 of stage 2 at +-1 V a side | -36 dBc or better at every corner | -43.4 dBc at ss_hot | `make stage2-hd3` |
 | THD at 4 Vppd | -66 dBc or better | -89.1 dBc at ff_hot | hv driver run, thd_4vppd |
 | Offset sigma | 1.5 mV or less | 1.67 mV at ff_hot, over the budget | hv driver run, 30 samples at each corner |
 
@@ -187,14 +196,15 @@ The "hv driver run" is `signoff run signoff/adc_driver_hv.toml` on the schematic
 
 ### Stage-2 open-loop HD3 of the 3.3 V driver
 
-`make stage2-hd3 CONFIG=signoff/adc_driver_hv.toml` drives stage 2 alone into its real load at 1 V peak a side (the fixture's `stage2_peak`), with o1 held by the fixture's servo (schematic, 2026-12-26). The budget is -36 dBc or better at every corner.
+`make stage2-hd3 CONFIG=signoff/adc_driver_hv.toml CHECK_JOBS=3` runs the same bench at the hv fixture's 1 V peak a side, on the schematic (2026-12-26). The budget is -36 dBc or better at every corner, and ss_hot, the worst corner, keeps 7.4 dB.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Open-loop HD3 (dBc) | -46.5 (100 Tohm shunt) | -44.8 | -43.2 | -47.2 | -47.0 |
-| Output CM during the tone (mV from VDD/2) | -18.3 | -6.6 | -13.5 | -24.3 | -34.7 |
+| Open-loop HD3 (dBc) | -46.6 | -44.8 | -43.4 | -47.3 | -47.1 |
+| Output CM during the tone (mV from VDD/2) | -1.05 | -0.42 | -1.04 | -1.34 | -1.97 |
+| Output CM in the first transient, o1 at its rest level (mV) | -17.8 | -6.4 | -13.0 | -23.5 | -33.7 |
 
-With o1 held still, the stage's own even-order rectification moves the mean output over a 1 V swing, so the post now bounds the output CM at 2 % of the peak (5 mV at the lv 0.25 V peak, as before). At ss_cold and ss_hot the post prints the figures above. At ff_cold and ff_hot it refuses them, because the drivers run in weak inversion there and the CM moves by 2.4 and 3.5 % of the peak. Their HD3 above was read from the same records with the post's own spectrum code, outside the target. At tt the committed bench does not finish: its transient stalls from the first tone peak, about 2.5 us in, and only with the deck's 1 Tohm node shunt (`.option rshunt=1e12`). With 100 Tohm (1e14) tt ran and gave the figure above, but then ss_cold and ff_cold stalled in their place, and the lv bench's ff_hot stopped on an error. A shunt cannot be set per variant, because `.option` takes no parameter, so the deck keeps 1 Tohm and the tt figure comes from a run with the shunt changed by hand. The H1 budget holds at all five corners, and the closed loop's thd_4vppd row holds at all five too. The lv bench stalls at ss_cold with either shunt, so the lv table above, from an earlier run, is not reproduced there today.
+At 1 V peak the stage's even order moves the output CM far more than at lv, most at ff_cold and ff_hot, where the drivers run in weak inversion. Held at its rest level, o1 would leave the output CM 3.4 % of the peak from VDD/2 at ff_hot, and the bench's correction leaves 0.2 %. The closed loop's thd_4vppd row holds at all five corners too (hv driver run).
 
 ### Headroom and crossings
 
