@@ -72,7 +72,7 @@ The bench holds o1 as follows:
 - With o1 held still, the stage's own even order moves the mean output CM during the tone. A first transient reads that mean over two periods (last row), the servo's set point is moved by as much the other way, and o1 is held at the new level for the recorded transient (second row).
 - The post refuses a run whose swing is more than 3 % from the peak, or whose output CM during the tone is more than 2 % of the peak from VDD/2 (5 mV here, 20 mV at the hv 1 V peak).
 
-With 31.6 dB of loop gain at 300 kHz at ss_hot (loop bench, extracted core, CI run in the README), the closed loop divides this to the THD row's -73.7 dBc there.
+With 31.6 dB of loop gain at 300 kHz at ss_hot (loop bench, extracted core, CI run in the README), open-loop HD3 less the loop gain comes to -71.6 dBc there, and the THD row reads -73.3 dBc in the same CI run, 1.7 dB better.
 
 ## Planted fault F1 by hand
 
