@@ -128,3 +128,7 @@ The first `make headroom` on the hv schematic (27 runs) flagged two devices. Wit
 `make stage2-hd3` crawled at ss_cold on the 1.2 V driver with or without the node shunt, and the hv check at tt with the deck's 1 Tohm shunt (entry above). The bench held o1's common mode with a servo source behind 1 Mohm into 1 mF. At lv ss_cold its first transient took 12,000 steps and 204 s of CPU for the first 40 ps. Over the first 0.5 ps the step doubled from 0.5 fs and was cut by 8 each time it reached 16 to 32 fs, which is Newton failing and not the truncation error. With a 0.1 ms step ceiling, which raises ngspice's step floor with it, the same run stopped on "timestep too small" and named `bservo#branch`, the 46 pA that the servo source drives through rservo. With ngspice's default sparse solver that current, solved beside the hold's companion conductance C/h (1e6 S at 1 ns, 1e8 S at 10 ps, against 1 uS in rservo), did not settle to within abstol (1 pA) between Newton iterations. A 2 ps probe of the ss_cold deck ran in under 1.1 s with abstol at 1e-10, with the KLU solver or with 10 uF in place of 1 mF, and still crawled with vntol at 1e-4, with trapezoidal integration, with a fixed source in place of the servo, or with 100 uF. The first hv tt transient (30 us) ran in 12 s with abstol at 1e-10 or with 10 uF.
 
 The bench now holds o1 with a source. The servo source sets o1 at the operating point and stands at that level in each transient. Held still, o1 lets the stage's own even order move the mean output CM during the tone (by up to 33.7 mV at 1 V peak, hv ff_hot), so a first transient reads that mean over two periods and the servo's set point is moved once to cancel it. Both targets now print all five corners, with the output CM within 2.0 mV of VDD/2 during the tone, and the deck no longer carries the 1 Tohm shunt, which none of the ten runs needs.
+
+## 3.3 V bias, ThickGateOx meeting corner to corner
+
+The first drawing of the hv bias failed the kit deck's TGO.f. The inverter's PMOS and the vbp switch stood diagonally, with their PCells' ThickGateOx touching only at a corner, which leaves a neck narrower than the layer's minimum width. Closing the PCells' own shapes by 0.43 um bridges a gap between two edges that face each other, and does not fill a corner-to-corner contact. The inverter's PMOS now sits 1 um lower, so the two shapes overlap along an edge and merge. No box of ThickGateOx is drawn over the devices, so that a device placed from a thin-oxide PCell still shows in DRC or LVS.
