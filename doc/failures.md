@@ -131,4 +131,4 @@ The bench now holds o1 with a source. The servo source sets o1 at the operating 
 
 ## 3.3 V bias, ThickGateOx meeting corner to corner
 
-The first drawing of the hv bias failed the kit deck's TGO.f. The inverter's PMOS and the vbp switch stood diagonally, with their PCells' ThickGateOx touching only at a corner, which leaves a neck narrower than the layer's minimum width. Closing the PCells' own shapes by 0.43 um bridges a gap between two edges that face each other, and does not fill a corner-to-corner contact. The inverter's PMOS now sits 1 um lower, so the two shapes overlap along an edge and merge. No box of ThickGateOx is drawn over the devices, so that a device placed from a thin-oxide PCell still shows in DRC or LVS.
+The first drawing of the hv bias failed the kit deck's TGO.f. The inverter's PMOS and the vbp switch stood diagonally, with their PCells' ThickGateOx touching only at a corner, which leaves a neck narrower than the layer's minimum width. Closing the PCells' own shapes by 0.43 um bridges a gap between two edges that face each other, and does not fill a corner-to-corner contact. The inverter's PMOS now stands 1 um above the row instead of 2 um, and the kit deck is clean on the bias. No box of ThickGateOx is drawn over the devices, so that a device placed from a thin-oxide PCell still shows in DRC or LVS.
