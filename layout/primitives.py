@@ -203,11 +203,12 @@ def gate_line(canvas, devices, side, x1=None, x2=None):
     return y
 
 
-def dummy(canvas, device):
-    """Gate of a one-finger dummy tied to its own left strip."""
-    y = gate_bar(canvas, [device], 1)
+def dummy(canvas, device, side=1):
+    """Gate of a one-finger dummy, its bar over (side 1) or under (side -1) it, tied to its own left strip."""
+    y = gate_bar(canvas, [device], side)
     left = device.strips[0]
-    canvas.box("Metal1", left - 0.08, device.top - 0.2, left + 0.08, y + 0.13)
+    edge = device.top - 0.2 if side > 0 else device.y + 0.2
+    canvas.box("Metal1", left - 0.08, edge, left + 0.08, y + side * 0.13)
     canvas.box("Metal1", left - 0.08, y - 0.13, device.gates[0], y + 0.13)
 
 
@@ -231,20 +232,25 @@ def resistor_heads(x, bottom, body, width):
 
 # MATCHED ROWS
 
-def pair_row(canvas, kind, gate, x, y, finger, order, drains, source, bus_height):
-    """Matched PMOS devices between one-finger dummies; order names each device's drain (A, B) and its fingers."""
-    buses, bottom = {}, y + 0.2
+def pair_row(canvas, kind, gate, x, y, finger, order, drains, source, bus_height, flip=False):
+    """Matched PMOS devices between one-finger dummies; order names each device's drain (A, B) and its fingers.
+
+    The buses are stacked from the bottom, the source's first. A flipped row
+    is the same row mirrored about its middle, its buses stacked from the top
+    and its dummies' gate bars under it.
+    """
+    buses, offset = {}, 0.2
     for net in (source, *drains.values()):
-        buses[net] = (bottom, bottom + bus_height)
-        bottom += bus_height + 0.4
+        buses[net] = (y + finger - offset - bus_height, y + finger - offset) if flip else (y + offset, y + offset + bus_height)
+        offset += bus_height + 0.4
     parts = [(1, [source, source])]
     parts += [(fingers, alternate(fingers, source, drains[role])) for role, fingers in order]
     parts += [(1, [source, source])]
     row = unit_row(canvas, kind, finger, gate, x, y, parts, buses)
     for y1, y2 in buses.values():
         canvas.box("Metal2", x, y1, row[-1].right, y2)
-    dummy(canvas, row[0])
-    dummy(canvas, row[-1])
+    dummy(canvas, row[0], -1 if flip else 1)
+    dummy(canvas, row[-1], -1 if flip else 1)
     canvas.box("pSD", x - 0.18, y - 0.30, row[-1].right + 0.18, y + finger + 0.30)
     roles = {"A": [], "B": []}
     for (role, _), device in zip(order, row[1:-1]):
