@@ -110,29 +110,33 @@ strap(1.0, sum(DREF_BUS) / 2 - 0.4, DREF_LANE + 0.3, [(sum(DREF_BUS) / 2, 1), (D
 
 # STAGE-1 INPUT PAIR
 # ABBA over BAAB, each instance one 12-finger PCell. The upper row is the
-# lower one with its drain buses and its gate sides exchanged, so o1p and o1n,
-# and gp and gn, have the same neighbours over the two rows. gp leaves on the
-# left strap and gn on the right one.
+# lower one turned through 180 degrees with A and B exchanged, so each gate
+# has one line between the rows and one at an outer edge, beside an ntap row
+# on tail, and o1p and o1n have the same neighbours. gp leaves on the left
+# strap and gn on the right one.
 
 PAIR_FINGER, PAIR_L = 8.0, 0.6
 PAIR_TAP = DREF_LANE + 0.9
 ROW_TWO = PAIR_TAP + 2.0
 ROW_ONE = ROW_TWO + PAIR_FINGER + 1.5
+PAIR_TOP_TAP = ROW_ONE + PAIR_FINGER + 1.0
 PAIR_X = -(2 * width(1, PAIR_L) + 4 * width(12, PAIR_L) + 5 * 0.6) / 2
 GATE_X = -PAIR_X + 1.1
 
 pair_rows, gp_lines, gn_lines = [], [], []
-for y, order, drains, gp_side in ((ROW_TWO, "BAAB", {"A": "o1p", "B": "o1n"}, 1), (ROW_ONE, "ABBA", {"B": "o1n", "A": "o1p"}, -1)):
-    roles, buses = primitives.pair_row(canvas, "pmosHV", PAIR_L, PAIR_X, y, PAIR_FINGER, [(role, 12) for role in order], drains, "tail", 2.2)
+for y, order, drains, flip in ((ROW_TWO, "BAAB", {"A": "o1p", "B": "o1n"}, False), (ROW_ONE, "ABBA", {"B": "o1n", "A": "o1p"}, True)):
+    roles, buses = primitives.pair_row(canvas, "pmosHV", PAIR_L, PAIR_X, y, PAIR_FINGER, [(role, 12) for role in order], drains, "tail",
+                                       2.2, flip=flip)
     box("pSD", PAIR_X - 0.18, y - 0.40, -PAIR_X + 0.18, y + PAIR_FINGER + 0.40)  # the hv PCells' own pSD reaches 0.40 past Activ
-    gp_lines.append(pair_gates(roles["A"], gp_side, x1=-GATE_X - 0.4))
-    gn_lines.append(pair_gates(roles["B"], -gp_side, x2=GATE_X + 0.4))
+    gp_lines.append(pair_gates(roles["A"], 1, x1=-GATE_X - 0.4))
+    gn_lines.append(pair_gates(roles["B"], -1, x2=GATE_X + 0.4))
     pair_rows.append(buses)
 strap(-GATE_X, gp_lines[0] - 0.2, gp_lines[1] + 0.2, [(y, 1) for y in gp_lines])
 strap(GATE_X, gn_lines[0] - 0.2, gn_lines[1] + 0.2, [(y, 1) for y in gn_lines])
 
-tie_row("ntap1", PAIR_X + 0.23, -PAIR_X - 0.23, PAIR_TAP)
-PAIR_WELL_TOP = ROW_ONE + PAIR_FINGER + 0.7
+for y in (PAIR_TAP, PAIR_TOP_TAP):
+    tie_row("ntap1", PAIR_X + 0.23, -PAIR_X - 0.23, y)
+PAIR_WELL_TOP = PAIR_TOP_TAP + 1.4
 box("NWell", PAIR_X - 0.7, PAIR_TAP - 0.4, -PAIR_X + 0.7, PAIR_WELL_TOP)
 
 for sign, side in SIDES:
@@ -196,7 +200,7 @@ for x in range(12, int(-SOURCE_X) - 2, 6):
     for sign in (-1, 1):
         strap(sign * x, LOW_TAP, VDD_TAP + 1.0, [(LOW_TAP + 0.5, 2)] + [(y + 1.2, 2) for y in ROWS] + [(VDD_TAP + 0.5, 2)])
 for x in (-4.0, 0.0, 4.0):
-    strap(x, PAIR_TAP, ROWS[-1] + 4.55, [(PAIR_TAP + 0.5, 2)] + [(sum(buses["tail"]) / 2, 2) for buses in pair_rows]
+    strap(x, PAIR_TAP, ROWS[-1] + 4.55, [(PAIR_TAP + 0.5, 2), (PAIR_TOP_TAP + 0.5, 2)] + [(sum(buses["tail"]) / 2, 2) for buses in pair_rows]
           + [(y + 3.6, 2) for y in ROWS])
 
 # ties between the pair's NWell and this one
