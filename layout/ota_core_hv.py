@@ -6,9 +6,9 @@ from primitives import Transistor, alternate, length, resistor_heads
 canvas = primitives.Canvas("ota_core")
 box, hwire, vwire, via, stack, strap, label, place = (
     canvas.box, canvas.hwire, canvas.vwire, canvas.via, canvas.stack, canvas.strap, canvas.label, canvas.place)
-unit_row, gate_bar, gate_line, tie_row, pair_gates, fold = (
+unit_row, gate_bar, gate_line, tie_row, pair_gates = (
     partial(function, canvas) for function in (primitives.unit_row, primitives.gate_bar, primitives.gate_line, primitives.tie_row,
-                                               primitives.pair_gates, primitives.fold))
+                                               primitives.pair_gates))
 SIDES = ((-1, "p"), (1, "n"))  # the positive side is drawn on the left
 
 
@@ -273,16 +273,7 @@ DIVIDER_X, PITCH, UNIT = AMP_X, 1.9, 14.0
 REF_BOTTOM = ROWS[0] + 8.2
 SENSE_BOTTOM = REF_BOTTOM + UNIT + 2.2
 CMFB_VSS_X = 49.6
-divider = partial(primitives.divider, canvas, "rhigh", DIVIDER_X, width=1.0, body=UNIT, pitch=PITCH)
-
-reference_heads = divider(REF_BOTTOM, 22)
-fold(reference_heads, 1, 5, False)     # rb5..rb1, vss at the bottom of unit 1
-fold(reference_heads, 5, 6, False)     # vref at the top of units 5 and 6
-fold(reference_heads, 6, 20, True)     # rt15..rt1, vocm at the bottom of units 10 and 11, rtop at the bottom of unit 20
-sense_heads = divider(SENSE_BOTTOM, 17)
-fold(sense_heads, 1, 6, False)         # sp1..sp6, sensep at the bottom of unit 1
-fold(sense_heads, 6, 9, True)          # sg1..sg3, vcs at the bottom of units 6 and 7, vss at the top of unit 9
-fold(sense_heads, 10, 15, False)       # sn6..sn1, vcs at the bottom of unit 10, sensen at the bottom of unit 15
+reference_heads, sense_heads = primitives.cmfb_dividers(canvas, DIVIDER_X, REF_BOTTOM, SENSE_BOTTOM, UNIT, PITCH)
 
 # reference ends
 (x0, y), (x1, _) = reference_heads[0][0], reference_heads[1][0]

@@ -291,3 +291,16 @@ def fold(canvas, heads, first, last, start_top):
         end = 1 - end
         (x1, y), (x2, _) = heads[n][end], heads[n + 1][end]
         canvas.box("Metal1", x1 - 0.48, y - 0.13, x2 + 0.48, y + 0.13)
+
+
+def cmfb_dividers(canvas, x, reference_bottom, sense_bottom, body, pitch):
+    """The CMFB's reference and sense dividers of 1 um rhigh units, each row between dummies. Returns each row's heads."""
+    reference = divider(canvas, "rhigh", x, reference_bottom, 22, 1.0, body, pitch)
+    fold(canvas, reference, 1, 5, False)    # rb5..rb1, vss at the bottom of unit 1
+    fold(canvas, reference, 5, 6, False)    # vref at the top of units 5 and 6
+    fold(canvas, reference, 6, 20, True)    # rt15..rt1, vocm at the bottom of units 10 and 11, rtop at the bottom of unit 20
+    sense = divider(canvas, "rhigh", x, sense_bottom, 17, 1.0, body, pitch)
+    fold(canvas, sense, 1, 6, False)        # sp1..sp6, sensep at the bottom of unit 1
+    fold(canvas, sense, 6, 9, True)         # sg1..sg3, vcs at the bottom of units 6 and 7, vss at the top of unit 9
+    fold(canvas, sense, 10, 15, False)      # sn6..sn1, vcs at the bottom of unit 10, sensen at the bottom of unit 15
+    return reference, sense
