@@ -156,7 +156,7 @@ Planted fault F5 wires the vocm pin straight to vref. Run by hand in a copy of t
 
 ## The 3.3 V variant
 
-The hv driver is the same circuit on sg13_hv devices, in `cells/hv/` with the subcircuit names and ports of the lv blocks, under the shared level above (`cells/adc_driver.spice`) and the shared gain network. Its configuration is `signoff/adc_driver_hv.toml`, which includes the locked hv limits and the hv bench fixture. Every figure below is from the schematic, because no hv block is drawn yet.
+The hv driver is the same circuit on sg13_hv devices, in `cells/hv/` with the subcircuit names and ports of the lv blocks, under the shared level above (`cells/adc_driver.spice`) and the shared gain network. Its configuration is `signoff/adc_driver_hv.toml`, which includes the locked hv limits and the hv bench fixture. The variant was closed on its schematic, and the figures in the sections below come from the schematic unless they say otherwise. Its bias and core are now drawn, and every hv row simulates the three extractions (section "Layout of the 3.3 V blocks").
 
 ### Device units
 
@@ -218,6 +218,36 @@ At 1 V peak the stage's even order moves the output CM far more than at lv, most
 | ss, -40 C, 3.63 V | ss_cold | 92.2 | 68.5 | 4.161 | -125.6 | -4.3 | 0.23 | 69.7 | 477.1 |
 | ss, -40 C, bcs passives | ss_cold | 82.1 | 62.3 | 3.790 | -121.9 | -4.5 | 0.22 | 68.7 | 334.8 |
 | ff, 105 C, wcs passives | ff_hot | 90.9 | 67.8 | 4.187 | -119.8 | -6.0 | 0.23 | 66.4 | 362.6 |
+
+### Layout of the 3.3 V blocks
+
+The hv bias and core are drawn by scripts of their own, `layout/bias_hv.py` and `layout/ota_core_hv.py`, over the primitives of the lv scripts, with the kit's nmosHV, pmosHV, rhigh, rppd and cmim PCells. The hv MOS PCells place their contact strips and gates exactly as the lv ones do, so the rows, gate lines, dummies and tie rows are the lv primitives with another PCell name. Where the floorplan is the same in both cores, the code is shared from `layout/primitives.py`: the matched pair row (now also drawn mirrored about its middle), its gate lines, and the CMFB's two rhigh dividers with the order in which their units are joined. After each move the lv GDS files were compared with the ones drawn before it, layer by layer, and every shape and label was the same. The hv driver uses the lv gain network's GDS.
+
+Each hv PCell carries its own ThickGateOx, 0.27 um past Activ for the NMOS and 0.62 um for the PMOS. Rows of PCells 0.6 um apart leave slots under TGO.e's 0.86 um, so `Canvas.write` closes the PCells' own shapes (grown and shrunk by 0.43 um) before the GDS is written. No script draws ThickGateOx itself. A gap wider than 0.86 um, and so a device placed from an lv PCell among hv ones, stays thin oxide, which is what F7 relies on. Closing does not fill two shapes that meet only at a corner (design failures, "3.3 V bias, ThickGateOx meeting corner to corner").
+
+The core (145.6 um by 112.5 um, 16374 um2 by its script's printout, against the 0.03 mm2 budget) is drawn as follows:
+
+- The NMOS rows hold each side's 52 stage-2 drivers in two rows, with the 18 stage-1 loads interdigitated in one PCell between them and the six error-amplifier diodes above the loads.
+- The input pair is ABBA over BAAB, each instance one 12-finger PCell. The upper row is the lower row turned through 180 degrees with A and B exchanged, so gp and gn each have one gate line between the rows and one outside. A tie row on the tail node stands below the lower row and another above the upper row, at the same spacing.
+- The PMOS current sources are five rows in one NWell, each with 28 stage-2 load units a side and 9 tail units between them.
+- Rz stands beside the pair and Cc over the current sources, each side the mirror of the other about the centre line.
+- The CMFB stands to the right: its error amplifier under its tail, the reference and sense dividers over it, the sense divider mirrored about its middle unit, and the sense capacitors on top.
+
+The cmrr row has the variant's thinnest margin, so the pair's wiring was checked on the extraction (`signoff extract signoff/ota_core_hv.toml`, the coupling capacitances summed between each pair of nets). In the first drawing both gn lines were the pair's outer lines, and gn carried 78.1 fF against gp's 66.7 fF, 5.9 fF of it more to vss. After the upper row was turned, the couplings read as below. gp and gn now face each other across 0.34 um between the rows (6.18 fF), which is common to both inputs and turns no common mode into a differential signal.
+
+| Coupling (fF) | gp | gn |
+|---|---|---|
+| To the tail node | 53.17 | 53.17 |
+| To its own o1 (gp to o1p, gn to o1n) | 11.69 | 11.80 |
+| To the other o1 | 5.31 | 5.40 |
+| To vss | 1.05 | 1.01 |
+| In all | 77.7 | 77.8 |
+
+In the same extraction o1p and o1n carry 142.6 and 142.4 fF, outp and outn 181.8 and 183.2 fF, and sensep and sensen 4.57 and 4.64 fF. With the three drawn blocks, cmrr at tt read 55.45 dB on its worst of 30 samples before the change and 55.58 dB after (`signoff sim signoff/adc_driver_hv.toml cmrr --corner tt`, sample 8 both times), against 51.9 dB on the schematic. The extraction splits each multi-finger instance into its fingers, each with its own mismatch draw, so the samples are not the schematic's.
+
+The bias (35.5 um by 19.6 um, 695 um2) holds rcas's three rhigh units between dummies on the left, one NMOS row with mb1, mb0, mb1 and the four mb1c units between dummies, and the PMOS row over it in one NWell with the vbp diode's five units between dummies and the power-down switches.
+
+F6, the stage-2 loads left at the lv count of 90, now also sets the drawn core to 18 load units a side in each of its five rows, because the hv rows simulate the core's extraction and a schematic slip alone would no longer reach them.
 
 ## Bench run lengths
 
