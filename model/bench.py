@@ -22,6 +22,7 @@ OSDI = ROOT / "build" / "model" / "adc_driver.osdi"
 FIXED = ("cc", "rz", "gm2", "g2", "c2")
 
 TONE = 100e3
+CLOSURE = 1e-6        # V, the tone's period must close on itself within this
 OUTPUT_PEAK = 0.5     # V differential, 1 Vppd
 CUBIC_SHARE = 0.7     # of the swing, the output span over which the static cubic is printed
 NOISE_GAIN = 5.0      # 1 + Rf / (Rs + Rin)
@@ -136,19 +137,23 @@ wrdata @DATA@ vout
 .end
 """
 
+# One period after a 2 us lead on a 2 ns grid, with a time point at the
+# window's start (the THD bench's window mark). At tt it gives the HD3 of five
+# periods after a 10 us lead within 0.005 dB on either variant.
 TONE_DECK = """.param amp=0.0625
 vsp sp 0 dc 0.25 ac 0.5 sin(0.25 {amp} 100k)
 vsn sn 0 dc 0.25 ac -0.5 sin(0.25 {-amp} 100k)
 rsp sp inp 1k
 rsn sn inn 1k
 xnetwork inp inn gp gn outp outn 0 gain_network
+vmark mark 0 pwl(0 0 2u 0)
 .control
 ac lin 1 100k 100k
 let gain_small = mag(v(outp) - v(outn))
 let amp_new = @PEAK@ / gain_small
 alterparam amp = $&amp_new
 reset
-tran 2n 60u 10u 2n
+tran 2n 12u 2u 2n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 set wr_singlescale
@@ -196,6 +201,9 @@ class Simulator:
         """Harmonics of the output at a differential output peak in V."""
         body = TONE_DECK.replace("@PEAK@", f"{peak / 2:.6g}")
         table = read_wrdata(self.run(name, body, parameters), "time", ["vout"])
+        closure = abs(table["vout"][-1] - table["vout"][0])
+        if not closure < CLOSURE:
+            raise fit.FitError(f"{name}: the output moves by {closure * 1e6:.3g} uV over the period, not at rest")
         return harmonics(table.scale, table["vout"], TONE)
 
     def hd3(self, name, parameters=None):

@@ -257,6 +257,7 @@ CI must run both the 1.2 V and the 3.3 V driver within 30 minutes and 200 CPU-mi
 - **cmrr and psrr.** The transient that the operating point is checked against is 5 us at 50 ns, with the same rest window. The check itself is unchanged.
 - **THD benches (tran and vocm_thd).** One period after a 2 us lead at a 10 ns step replaces five periods after a 10 us lead at 2 ns. From 0.2 us on, the output repeats from one period to the next within 1 nV (tran at the five corners, vocm_thd at both ends at ss_hot, ff_cold and ff_hot), and on every 2 ns record each single period gives the THD of all five within 0.0001 dB. The deck writes no record unless the window closes on itself within 1 uV. It closed within 8.2 nV in every run below.
 - **Window mark.** ngspice puts no time point at a transient's start time, so linearize extrapolated the first sample of the window, by 3 uV on the source at a 10 ns step. That one sample moved THD by up to 0.002 dB and raised HD2 by several dB. A PWL source with a corner at 2 us now puts a time point at the window's start.
+- **Model bench tone.** The transistors' and the model's 100 kHz tone run one period after a 2 us lead at a 2 ns step, with the same window mark, in place of five periods after a 10 us lead. The bench refuses a record whose period does not close on itself within 1 uV. With the hv core drawn, the five-period transistor tone had become the longest single simulation of CI (table below).
 - **startup.** 20 us in place of 50 us, with the rest window from 15 to 20 us. A start-up that meets the 10 us row has settled by 14.75 us, and one that never comes to rest reads the run length of 20 us, which still fails the row.
 
 tran.sp now takes its output amplitude as `vout_pp` (1 V peak to peak by default), and vocm.sp and vocm_thd.sp take the ends of the vocm range from `vocm_margin` in each variant's bench fixture. For the 1.2 V driver the levels are the same as before.
@@ -303,6 +304,15 @@ THD with vocm driven (vocm_thd). At ss_cold and ss_hot both ends are VDD/2 and r
 | ff_cold | 0.78 V | -81.2820 | -81.2826 | | |
 | ff_hot | 0.54 V | -77.4123 | -77.4122 | 187.9 | 11.2 |
 | ff_hot | 0.78 V | -76.6634 | -76.6634 | | |
+
+Model bench at tt, on the three extracted blocks of each variant. The first two columns are the transistor tone alone, run as a copy of the bench's own deck with ngspice on one otherwise idle core; the others are the bench's printout (`signoff sim CONFIG model --corner tt`, before in the CI run on the commit before the change, after by hand).
+
+| Variant | Transistor HD3, five periods (dBc) | One period (dBc) | CPU of the tone, before (s) | After (s) | hd3_err_db before | After |
+|---|---|---|---|---|---|---|
+| 1.2 V | -80.648 | -80.648 | 326 | 71 | +1.07081 | +1.07082 |
+| 3.3 V | -121.845 | -121.850 | 516 | 119 | +0.47114 | +0.47007 |
+
+A 10 ns step, as in the THD benches, read -122.001 dBc on the 3.3 V tone, 0.16 dB from the five-period record, where HD3 lies near 0.4 uV of the 2 V swing, so the model bench keeps 2 ns.
 
 THD of the whole extracted top (top_thd):
 
