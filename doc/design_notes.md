@@ -312,7 +312,7 @@ Model bench at tt, on the three extracted blocks of each variant. The first two 
 | 1.2 V | -80.648 | -80.648 | 326 | 71 | +1.07081 | +1.07082 |
 | 3.3 V | -121.845 | -121.850 | 516 | 119 | +0.47114 | +0.47007 |
 
-A 10 ns step, as in the THD benches, read -122.001 dBc on the 3.3 V tone, 0.16 dB from the five-period record, where HD3 lies near 0.4 uV of the 2 V swing, so the model bench keeps 2 ns.
+A 10 ns step, as in the THD benches, read -122.001 dBc on the 3.3 V tone, 0.16 dB from the five-period record, where HD3 is about 0.4 uV on a 0.5 V peak, so the model bench keeps 2 ns.
 
 THD of the whole extracted top (top_thd):
 
