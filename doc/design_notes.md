@@ -181,18 +181,18 @@ The gm/ID figures are the hv tables' (`doc/sizing_hv.md`, generated from `tiledl
 
 ### Budgets
 
-| Quantity | Target | Schematic, worst corner | Run |
-|---|---|---|---|
-| Supply current at tt | 1.5 mA or less | 1.375 mA | hv driver run |
-| Loop gain at 300 kHz | 36 dB or more at every corner | 36.4 dB at ss_hot | hv driver run, loop bench |
-| Phase margin with vocm at VDD - 1.0 V | pm_dm 55 deg or more at ff_hot | 77.6 deg at ff_hot (76.5 deg at ff_cold) | loop bench with vocm driven, five corners |
-| Open-loop HD3 of stage 2 at +-1 V a side | -36 dBc or better at every corner | -43.4 dBc at ss_hot | `make stage2-hd3` |
-| THD at 4 Vppd | -66 dBc or better | -89.1 dBc at ff_hot | hv driver run, thd_4vppd |
-| Offset sigma | 1.5 mV or less | 1.67 mV at ff_hot, over the budget | hv driver run, 30 samples at each corner |
+| Quantity | Target | Schematic, worst corner | Three extractions, worst corner | Run |
+|---|---|---|---|---|
+| Supply current at tt | 1.5 mA or less | 1.375 mA | 1.375 mA | hv driver run |
+| Loop gain at 300 kHz | 36 dB or more at every corner | 36.4 dB at ss_hot | 36.6 dB at ss_hot | hv driver run, loop bench |
+| Phase margin with vocm at VDD - 1.0 V | pm_dm 55 deg or more at ff_hot | 77.6 deg at ff_hot (76.5 deg at ff_cold) | not run | loop bench with vocm driven, five corners |
+| Open-loop HD3 of stage 2 at +-1 V a side | -36 dBc or better at every corner | -43.4 dBc at ss_hot | no drawn stage 2 alone | `make stage2-hd3` |
+| THD at 4 Vppd | -66 dBc or better | -89.1 dBc at ff_hot | -89.2 dBc at ff_hot | hv driver run, thd_4vppd |
+| Offset sigma | 1.5 mV or less | 1.67 mV at ff_hot, over the budget | 1.32 mV at ff_hot | hv driver run, 30 samples at each corner |
 
 The offset budget carries the network's ratio mismatch, which the plan puts at 0.81 mV at tt and 0.91 mV at 3.63 V, because 1.12 to 1.25 V stands across each Rf, so the transistors' share at tt is about 1.40 mV in quadrature. With the input pair at 96 um by 0.6 um the offset read 1.33 to 1.45 mV over the five corners. The third rcas unit added later changes which fixed-seed draw each device receives, and the same 30 seeds then read 1.56 to 1.67 mV. A run with the third unit and the earlier long drivers read 1.63 mV at tt, so the move comes from the draw and not from the drivers. The 30-sample sigma has a standard error of about 13 %, so both sets are one estimate near 1.5 mV. The row's 3 mV limit is met with 1.3 mV to spare, and the budget is missed on this draw.
 
-The "hv driver run" is `signoff run signoff/adc_driver_hv.toml` on the schematic (2026-12-26), which ended SIGNOFF PASS. The loop bench with vocm driven ran as a scratch copy of `benches/loop.sp` with `vvocm vocm 0 {vdd-1.0}` beside the core, through `signoff sim` at the five corners; no row holds it.
+The "hv driver run" is `signoff run signoff/adc_driver_hv.toml`, which ended SIGNOFF PASS both on the schematic (2026-12-26) and on the three extractions (the clean-clone CI run named in the README). On the extractions the offset sigma reads 1.25 to 1.32 mV over the five corners, inside the budget. The extraction writes each finger as a device line of its own, and the kit draws mismatch once for each device line, where the schematic's m= groups (the 140 load units of each stage-2 side, the 45 tail units) share one draw, so the two runs do not draw the same mismatch. We take that as the likely cause of the lower figure, untested. The loop bench with vocm driven ran as a scratch copy of `benches/loop.sp` with `vvocm vocm 0 {vdd-1.0}` beside the core, through `signoff sim` at the five corners; no row holds it.
 
 ### Stage-2 open-loop HD3 of the 3.3 V driver
 
@@ -363,22 +363,26 @@ The lead, the rest window and the closure limit were measured on the 1.2 V drive
 
 ## CI budget
 
-CI must finish within 30 minutes on this 8-core machine and stay under 200 CPU-minutes, so that a 2-core machine still ends inside CI's 120 minutes. `.ci/run` prints each stage's wall and CPU time (user plus system). The figures below are from the clean-clone run named in the README (2026-12-26, the machine otherwise idle). The six configurations run at once, so their wall times overlap.
+CI must finish within 30 minutes on this 8-core machine and stay under 200 CPU-minutes, so that a 2-core machine still ends inside CI's 120 minutes. `.ci/run` prints each stage's wall and CPU time (user plus system). The figures below are from the clean-clone run named in the README (2026-12-26, on ce0392b, the machine otherwise idle). The eight configurations run at once, and the tests and kit rules run beside them, so their wall times overlap.
 
 | Stage | Wall (s) | CPU (s) |
 |---|---|---|
-| Python environment | 16 | 16 |
-| lv tables (14, sg13_lv) | 108 | 805 |
-| hv tables (14, sg13_hv, Vgs 0 to 2.0 V) | 113 | 826 |
-| Layout of the four lv cells | 2 | 2 |
-| Model | 0 | 1 |
-| Tests (472) | 56 | 133 |
-| `signoff run`, 1.2 V driver with F1, F2 and F5 | 332 | 1614 |
-| `signoff run`, 3.3 V driver with F6 | 154 | 498 |
-| `signoff run`, top with F4 | 59 | 63 |
-| `signoff run`, core with F3 | 43 | 31 |
-| `signoff run`, bias | 22 | 16 |
-| `signoff run`, gain network | 23 | 19 |
-| In all | 629 | 4025 |
+| Python environment | 27 | 27 |
+| lv tables (14, sg13_lv) | 157 | 1169 |
+| hv tables (14, sg13_hv, Vgs 0 to 2.0 V) | 160 | 1144 |
+| Layout of the four lv and two hv cells | 4 | 4 |
+| Model | 1 | 1 |
+| Tests (476), beside the sign-off runs | 242 | 433 |
+| `signoff run`, 1.2 V driver with F1, F2 and F5 | 814 | 2725 |
+| `signoff run`, 3.3 V driver with F6, on the three extractions | 961 | 4312 |
+| `signoff run`, top with F4 | 107 | 98 |
+| `signoff run`, lv core with F3 | 80 | 47 |
+| `signoff run`, hv core with F7 | 84 | 58 |
+| `signoff run`, lv bias | 51 | 28 |
+| `signoff run`, hv bias | 49 | 27 |
+| `signoff run`, gain network | 43 | 32 |
+| In all | 1312 | 9818 |
 
-The 1.2 V driver's run used about 8,400 CPU-seconds before the benches were shortened (section "Bench run lengths"). On 2 cores the same work comes to about 34 minutes.
+The same machine took 1.4 times the CPU time of the earlier run for the same tables (1169 against 805 s for the lv tables), so the stages compare only within one run. The 3.3 V driver on its extractions used 4312 CPU-seconds, against 498 on its schematic: the extracted core holds each finger as a device of its own, 622 MOS device lines where the schematics of the bias and core have 53.
+
+The first clean-clone run with the hv core drawn (26c992f) took 1828 s and 12491 s of CPU, over the 30 minutes. Its longest single simulation was the model bench's five-period transistor tone at a 2 ns step, 795 s of wall on the 3.3 V driver and 650 s on the 1.2 V driver, which left one core busy for the last two minutes of the run, and the tests ran alone before the sign-off runs started. The model bench now records one period after a 2 us lead (section "Bench run lengths"), and the tests and kit rules run beside the sign-off runs. On 2 cores the work of the run above comes to about 82 minutes.
