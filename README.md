@@ -32,7 +32,7 @@ vs- --1k-- inn o--Rin 1k---+-- gn --+                   +-- outn -----o outn --+
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of ce0392b (2026-12-26, 1312 s and 9818 s of CPU on 8 cores), which ran `signoff run` on all eight configurations in `signoff/`; each ended SIGNOFF PASS. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its 426 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The rest, THD, matching, start-up and model benches were shortened for CI time, and every lv figure below is the one that the longer benches gave, to the printed digit (design notes, "Bench run lengths").
+Every figure below comes from one run of `bash .ci/run` on a clean clone of ce0392b (2026-12-26, 1312 s and 9818 s of CPU on 8 cores), which ran `signoff run` on all eight configurations in `signoff/`; each ended SIGNOFF PASS. The commits after ce0392b change only this README, the design notes and the pending list. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its 426 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The rest, THD, matching, start-up and model benches were shortened for CI time, and every lv figure below is the one that the longer benches gave, to the printed digit (design notes, "Bench run lengths").
 
 | Row | Limit | At tt | Worst | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
