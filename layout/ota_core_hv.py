@@ -1,7 +1,7 @@
 from functools import partial
 
 import primitives
-from primitives import Transistor, alternate, length, resistor_heads
+from primitives import Transistor, activ_width, alternate, length, resistor_heads
 
 canvas = primitives.Canvas("ota_core")
 box, hwire, vwire, via, stack, strap, label, place = (
@@ -10,11 +10,6 @@ unit_row, gate_bar, gate_line, tie_row, pair_gates = (
     partial(function, canvas) for function in (primitives.unit_row, primitives.gate_bar, primitives.gate_line, primitives.tie_row,
                                                primitives.pair_gates))
 SIDES = ((-1, "p"), (1, "n"))  # the positive side is drawn on the left
-
-
-def width(fingers, gate):
-    """Activ width of a MOS PCell."""
-    return fingers * (gate + 0.38) + 0.30
 
 
 def diode(device, net_y=None):
@@ -36,9 +31,9 @@ def diode(device, net_y=None):
 
 NMOS_FINGER, DRIVER_L, LOAD_L = 8.0, 0.5, 1.0
 LOWER, UPPER = 0.0, 10.0
-LOAD_HALF = width(18, LOAD_L) / 2
+LOAD_HALF = activ_width(18, LOAD_L) / 2
 DRIVER_IN = LOAD_HALF + 1.6
-DRIVER_OUT = DRIVER_IN + width(26, DRIVER_L)
+DRIVER_OUT = DRIVER_IN + activ_width(26, DRIVER_L)
 O1_X = LOAD_HALF + 0.8  # o1 strap, between the loads and the drivers
 TRUNK_X = 47.5  # output trunks
 VSS_X = 39.5  # vss straps
@@ -67,10 +62,10 @@ for sign, side in SIDES:
         driver, = unit_row("nmosHV", NMOS_FINGER, DRIVER_L, x, y, [(26, alternate(26, "vss", out))], buses)
         gate_line([driver], gate_side)
         box("Metal2", min(sign * (TRUNK_X + 0.5), driver.x), buses[out][0], max(sign * (TRUNK_X + 0.5), driver.right), buses[out][1])
-    box("Metal2", min(sign * (O1_X - 0.45), x), PLATE[0], max(sign * (O1_X - 0.45), x + width(26, DRIVER_L)), PLATE[1])
+    box("Metal2", min(sign * (O1_X - 0.45), x), PLATE[0], max(sign * (O1_X - 0.45), x + activ_width(26, DRIVER_L)), PLATE[1])
 
 # error-amplifier diodes, common centroid, and the o1 pull-downs beside them
-DIODE_PITCH = width(1, LOAD_L) + 0.6
+DIODE_PITCH = activ_width(1, LOAD_L) + 0.6
 diode_nets = ["vcmfb", "dref", "dref", "vcmfb", "vcmfb", "dref"]
 diode_x = -(len(diode_nets) * DIODE_PITCH - 0.6) / 2
 for n, net in enumerate(diode_nets):
@@ -82,7 +77,7 @@ box("Metal2", diode_x, DREF_BUS[0], -diode_x, DREF_BUS[1])
 
 PULL_X, PULL_Y, PD_Y = 10.87, UPPER + 5.0, UPPER + 4.62
 for sign in (-1, 1):
-    pull = Transistor(canvas, "nmosHV", 0.5, 0.45, 1, PULL_X if sign > 0 else -PULL_X - width(1, 0.45), PULL_Y)
+    pull = Transistor(canvas, "nmosHV", 0.5, 0.45, 1, PULL_X if sign > 0 else -PULL_X - activ_width(1, 0.45), PULL_Y)
     drain, source = (pull.strips[0], pull.strips[1]) if sign < 0 else (pull.strips[1], pull.strips[0])
     via(1, drain, PULL_Y + 0.25)
     hwire("Metal2", PULL_Y + 0.25, min(drain, sign * O1_X), max(drain, sign * O1_X), 0.3)
@@ -120,7 +115,7 @@ PAIR_TAP = DREF_LANE + 0.9
 ROW_TWO = PAIR_TAP + 2.0
 ROW_ONE = ROW_TWO + PAIR_FINGER + 1.5
 PAIR_TOP_TAP = ROW_ONE + PAIR_FINGER + 1.0
-PAIR_X = -(2 * width(1, PAIR_L) + 4 * width(12, PAIR_L) + 5 * 0.6) / 2
+PAIR_X = -(2 * activ_width(1, PAIR_L) + 4 * activ_width(12, PAIR_L) + 5 * 0.6) / 2
 GATE_X = -PAIR_X + 1.1
 
 pair_rows, gp_lines, gn_lines = [], [], []
@@ -159,7 +154,7 @@ LOAD_UNITS = 28  # stage-2 load units a side in each row
 SOURCE_TIE = PAIR_WELL_TOP + 0.4
 LOW_TAP = SOURCE_TIE + 1.64
 ROWS = [SOURCE_TIE + 3.6 + k * 5.94 for k in range(5)]
-SOURCE_X = -(2 * width(LOAD_UNITS, SOURCE_L) + width(9, SOURCE_L) + 1.2) / 2
+SOURCE_X = -(2 * activ_width(LOAD_UNITS, SOURCE_L) + activ_width(9, SOURCE_L) + 1.2) / 2
 VDD_TAP = ROWS[-1] + SOURCE_FINGER + 1.0
 TAIL2_X, SWITCH_X = 50.5, 90.0
 
@@ -250,7 +245,7 @@ AMP_TAP = PAIR_TAP + 2.6
 AMP_ROW = AMP_TAP + 2.0
 amplifier, amp_buses = primitives.pair_row(canvas, "pmosHV", AMP_L, AMP_X, AMP_ROW, AMP_FINGER, [("A", 6), ("B", 6), ("B", 6), ("A", 6)],
                                            {"A": "vcmfb", "B": "dref"}, "tail2", 2.2)
-AMP_RIGHT = AMP_X + 2 * width(1, AMP_L) + 4 * width(6, AMP_L) + 5 * 0.6
+AMP_RIGHT = AMP_X + 2 * activ_width(1, AMP_L) + 4 * activ_width(6, AMP_L) + 5 * 0.6
 box("pSD", AMP_X - 0.18, AMP_ROW - 0.40, AMP_RIGHT + 0.18, AMP_ROW + AMP_FINGER + 0.40)
 vcs_y = pair_gates(amplifier["A"], 1)
 vref_y = pair_gates(amplifier["B"], -1)

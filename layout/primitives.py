@@ -151,6 +151,11 @@ class Canvas:
 
 # MOS DEVICES AND TIES
 
+def activ_width(fingers, gate):
+    """Activ width of a MOS PCell of the kit, lv or hv, with its contacted end strips."""
+    return fingers * (gate + 0.38) + 0.30
+
+
 class Transistor:
     """One MOS PCell: its fingers and its source and drain strips."""
 
@@ -160,7 +165,7 @@ class Transistor:
         pitch = gate + 0.38
         self.strips = [x + 0.15 + k * pitch for k in range(fingers + 1)]
         self.gates = [x + 0.34 + gate / 2 + k * pitch for k in range(fingers)]
-        self.right, self.top = x + fingers * pitch + 0.30, y + finger
+        self.right, self.top = x + activ_width(fingers, gate), y + finger
 
 
 def alternate(fingers, source, drain):
