@@ -132,3 +132,7 @@ The bench now holds o1 with a source. The servo source sets o1 at the operating 
 ## 3.3 V bias, ThickGateOx meeting corner to corner
 
 The first drawing of the hv bias failed the kit deck's TGO.f. The inverter's PMOS and the vbp switch stood diagonally, with their PCells' ThickGateOx touching only at a corner, which leaves a neck narrower than the layer's minimum width. Closing the PCells' own shapes by 0.43 um bridges a gap between two edges that face each other, and does not fill a corner-to-corner contact. The inverter's PMOS now stands 1 um above the row instead of 2 um, and the kit deck is clean on the bias. No box of ThickGateOx is drawn over the devices, so that a device placed from a thin-oxide PCell still shows in DRC or LVS.
+
+## 3.3 V core, input pair's gate lines not mirrored
+
+In the first drawing of the hv core both gn gate lines were the pair's outer lines, beside the tie rows, and both gp lines lay between the two rows. The extraction gave gn 78.1 fF and gp 66.7 fF, 5.9 fF of the difference to vss, a common-mode-to-differential path that the schematic lacks, on the row with the variant's thinnest margin (cmrr). The upper row is now the lower row turned through 180 degrees with A and B exchanged, and a tie row on the tail node stands above it as one stands below the lower row, so each input has one inner and one outer line with the same neighbours. gp and gn now agree within 0.11 fF in every coupling, and cmrr's worst sample at tt moved from 55.45 to 55.58 dB.
