@@ -32,7 +32,7 @@ vs- --1k-- inn o--Rin 1k---+-- gn --+                   +-- outn -----o outn --+
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of ce0392b (2026-12-26, 1312 s and 9818 s of CPU on 8 cores), which ran `signoff run` on all eight configurations in `signoff/`; each ended SIGNOFF PASS. The commits after ce0392b change only this README, the design notes and the pending list. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its 426 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The rest, THD, matching, start-up and model benches were shortened for CI time, and every lv figure below is the one that the longer benches gave, to the printed digit (design notes, "Bench run lengths").
+Every figure below comes from one run of `bash .ci/run` on a clean clone of 3d39595 (2026-12-26, 1331 s and 9972 s of CPU on 8 cores), which ran `signoff run` on all eight configurations in `signoff/`; each ended SIGNOFF PASS. The commits after 3d39595 change only this README, the design notes, the design failures and the pending list. In the driver's run (`signoff/adc_driver.toml`), every bench ran at the five locked corners on the three drawn blocks, with vocm open and pd tied low in the benches of the locked rows: in every one of its 426 simulations the cells file that signoff wrote holds `bias, extracted by Magic`, `ota_core, extracted by Magic` and `gain_network, extracted by Magic` (capacitance extraction of the three GDS files), and the run's output has no "Schematic of" and no row marked "on the schematic". The worst corner is named, with the typical figure beside it. The stretch rows that are missed stand in `signoff/pending` with their best figures. The rest, THD, matching, start-up and model benches were shortened for CI time, and every lv figure below is the one that the longer benches gave, to the printed digit (design notes, "Bench run lengths").
 
 | Row | Limit | At tt | Worst | Worst corner | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -140,7 +140,7 @@ make test       # builds the tables and runs the tests
 
 `make typical CONFIG=signoff/adc_driver_hv.toml` runs the 3.3 V driver's benches at tt the same way.
 
-`bash .ci/run` is what CI runs: the tables of both families, the layout and the model, then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the 1.2 V driver over every corner with its faults F1, F2 and F5; the 3.3 V driver over the hv corners with F6; the core, the bias and the network of each variant with DRC, LVS, extraction, area and its own row, the lv core with F3 and the hv core with F7; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4). While those run, it runs the tests and `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top of the 1.2 V driver, and the core and bias of the 3.3 V driver). Last come `simulate/device_check.py` over the runs of the 3.3 V driver, core and bias, and the pending list. It prints each stage's wall and CPU time and its own in all. On a clean clone of ce0392b with 8 cores it took 1312 s and 9818 s of CPU (163 CPU-minutes) in all, the machine otherwise idle, and every configuration ended SIGNOFF PASS. The design notes ("CI budget") give the stages.
+`bash .ci/run` is what CI runs: the tables of both families, the layout and the model, then `signoff run` on every configuration in `signoff/`, all at once, each into its own log that is printed when it ends (the 1.2 V driver over every corner with its faults F1, F2 and F5; the 3.3 V driver over the hv corners with F6; the core, the bias and the network of each variant with DRC, LVS, extraction, area and its own row, the lv core with F3 and the hv core with F7; the top with its LEF, DRC, LVS, extraction, area, top_thd and F4). While those run, it runs the tests and `layout/kit_rules.py` on every drawn GDS (the core, the bias, the network and the top of the 1.2 V driver, and the core and bias of the 3.3 V driver). Last come `simulate/device_check.py` over the runs of the 3.3 V driver, core and bias, and the pending list. It prints each stage's wall and CPU time and its own in all. On a clean clone of 3d39595 with 8 cores it took 1331 s and 9972 s of CPU (166 CPU-minutes) in all, the machine otherwise idle, and every configuration ended SIGNOFF PASS. The design notes ("CI budget") give the stages.
 
 ## Layout of the project
 

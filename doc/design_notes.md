@@ -363,26 +363,26 @@ The lead, the rest window and the closure limit were measured on the 1.2 V drive
 
 ## CI budget
 
-CI must finish within 30 minutes on this 8-core machine and stay under 200 CPU-minutes, so that a 2-core machine still ends inside CI's 120 minutes. `.ci/run` prints each stage's wall and CPU time (user plus system). The figures below are from the clean-clone run named in the README (2026-12-26, on ce0392b, the machine otherwise idle). The eight configurations run at once, and the tests and kit rules run beside them, so their wall times overlap.
+CI must finish within 30 minutes on this 8-core machine and stay under 200 CPU-minutes, so that a 2-core machine still ends inside CI's 120 minutes. `.ci/run` prints each stage's wall and CPU time (user plus system). The figures below are from the clean-clone run named in the README (2026-12-26, on 3d39595, the machine otherwise idle). The eight configurations run at once, and the tests and kit rules run beside them, so their wall times overlap.
 
 | Stage | Wall (s) | CPU (s) |
 |---|---|---|
-| Python environment | 27 | 27 |
-| lv tables (14, sg13_lv) | 157 | 1169 |
-| hv tables (14, sg13_hv, Vgs 0 to 2.0 V) | 160 | 1144 |
+| Python environment | 24 | 24 |
+| lv tables (14, sg13_lv) | 163 | 1200 |
+| hv tables (14, sg13_hv, Vgs 0 to 2.0 V) | 161 | 1158 |
 | Layout of the four lv and two hv cells | 4 | 4 |
 | Model | 1 | 1 |
-| Tests (476), beside the sign-off runs | 242 | 433 |
-| `signoff run`, 1.2 V driver with F1, F2 and F5 | 814 | 2725 |
-| `signoff run`, 3.3 V driver with F6, on the three extractions | 961 | 4312 |
-| `signoff run`, top with F4 | 107 | 98 |
-| `signoff run`, lv core with F3 | 80 | 47 |
-| `signoff run`, hv core with F7 | 84 | 58 |
-| `signoff run`, lv bias | 51 | 28 |
-| `signoff run`, hv bias | 49 | 27 |
-| `signoff run`, gain network | 43 | 32 |
-| In all | 1312 | 9818 |
+| Tests (476), beside the sign-off runs | 250 | 467 |
+| `signoff run`, 1.2 V driver with F1, F2 and F5 | 815 | 2695 |
+| `signoff run`, 3.3 V driver with F6, on the three extractions | 977 | 4419 |
+| `signoff run`, top with F4 | 109 | 106 |
+| `signoff run`, lv core with F3 | 85 | 51 |
+| `signoff run`, hv core with F7 | 93 | 65 |
+| `signoff run`, lv bias | 54 | 30 |
+| `signoff run`, hv bias | 54 | 30 |
+| `signoff run`, gain network | 57 | 39 |
+| In all | 1331 | 9972 |
 
-The same machine took 1.4 times the CPU time of the earlier run for the same tables (1169 against 805 s for the lv tables), so the stages compare only within one run. The 3.3 V driver on its extractions used 4312 CPU-seconds, against 498 on its schematic: the extracted core holds each finger as a device of its own, 622 MOS device lines where the schematics of the bias and core have 53.
+The same machine took 1.5 times the CPU time of the earlier run for the same tables (1200 against 805 s for the lv tables), so the stages compare only within one run. The 3.3 V driver on its extractions used 4419 CPU-seconds, against 498 on its schematic: the extracted core holds each finger as a device of its own, 622 MOS device lines where the schematics of the bias and core have 53.
 
-The first clean-clone run with the hv core drawn (26c992f) took 1828 s and 12491 s of CPU, over the 30 minutes. Its longest single simulation was the model bench's five-period transistor tone at a 2 ns step, 795 s of wall on the 3.3 V driver and 650 s on the 1.2 V driver, which left one core busy for the last two minutes of the run, and the tests ran alone before the sign-off runs started. The model bench now records one period after a 2 us lead (section "Bench run lengths"), and the tests and kit rules run beside the sign-off runs. On 2 cores the work of the run above comes to about 82 minutes.
+The first clean-clone run with the hv core drawn (26c992f) took 1828 s and 12491 s of CPU, over the 30 minutes. Its longest single simulation was the model bench's five-period transistor tone at a 2 ns step, 795 s of wall on the 3.3 V driver and 650 s on the 1.2 V driver, which left one core busy for the last two minutes of the run, and the tests ran alone before the sign-off runs started. The model bench now records one period after a 2 us lead (section "Bench run lengths"), and the tests and kit rules run beside the sign-off runs. On 2 cores the work of the run above comes to about 83 minutes.
