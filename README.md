@@ -1,6 +1,6 @@
 # Fully differential ADC driver on IHP SG13G2
 
-A fully differential inverting amplifier with a gain of 4 from a 1 kohm-per-side source, driving a 2 pF differential ADC input at half the supply, in two variants on IHP SG13G2 that share their pins, their gain network and their level above. The 1.2 V driver runs from 1.08 to 1.32 V on the sg13_lv devices and is drawn. The 3.3 V driver runs from 2.97 to 3.63 V on the sg13_hv devices and adds a THD row at 4 Vppd. Its bias and core are drawn, and its placed top is later work. Both hold from -40 to 105 C, and the main figure of both is THD of -66 dBc or better at 1 Vppd out and 100 kHz. The amplifier is a two-stage Miller OTA with continuous-time common-mode feedback. Its devices are sized by gm/ID from stochastic look-up tables, which give each device's spread, and the first stage's gain as a distribution, before the circuit is simulated.
+A fully differential amplifier with a gain of +4 from the source, (outp - outn) = 4 (inp - inn), closed by an inverting resistor network, from a 1 kohm-per-side source, driving a 2 pF differential ADC input at half the supply, in two variants on IHP SG13G2 that share their pins, their gain network and their level above. The 1.2 V driver runs from 1.08 to 1.32 V on the sg13_lv devices and is drawn. The 3.3 V driver runs from 2.97 to 3.63 V on the sg13_hv devices and adds a THD row at 4 Vppd. Its bias and core are drawn, and its placed top is later work. Both hold from -40 to 105 C, and the main figure of both is THD of -66 dBc or better at 1 Vppd out and 100 kHz. The amplifier is a two-stage Miller OTA with continuous-time common-mode feedback. Its devices are sized by gm/ID from stochastic look-up tables, which give each device's spread, and the first stage's gain as a distribution, before the circuit is simulated.
 
 | Variant | Supply | Devices | Blocks | Configuration |
 |---|---|---|---|---|

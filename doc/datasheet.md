@@ -1,6 +1,6 @@
 # ADC driver, IHP SG13G2, datasheet
 
-The driver is a fully differential inverting amplifier with a gain of 4 from a source of 1 kohm per side into a 2 pF differential ADC input, with its output common mode at half the supply. A two-stage Miller OTA (PMOS input pair over NMOS loads, NMOS common-source second stage with Cc and Rz) is closed by on-chip rppd resistors of 1 kohm in and 8 kohm in feedback. A continuous-time CMFB senses the outputs through rhigh dividers and sets the first stage's loads. Every device is sg13_lv, sized by gm/ID from stochastic look-up tables that give each device's spread before the circuit is simulated. It holds THD below -73 dBc at 1 Vppd and 100 kHz at every corner from 1.08 to 1.32 V and -40 to 105 C.
+The driver is a fully differential amplifier with a gain of +4 from the source, (outp - outn) = 4 (inp - inn), closed by an inverting resistor network, from a source of 1 kohm per side into a 2 pF differential ADC input, with its output common mode at half the supply. A two-stage Miller OTA (PMOS input pair over NMOS loads, NMOS common-source second stage with Cc and Rz) is closed by on-chip rppd resistors of 1 kohm in and 8 kohm in feedback. A continuous-time CMFB senses the outputs through rhigh dividers and sets the first stage's loads. Every device is sg13_lv, sized by gm/ID from stochastic look-up tables that give each device's spread before the circuit is simulated. It holds THD below -73 dBc at 1 Vppd and 100 kHz at every corner from 1.08 to 1.32 V and -40 to 105 C.
 
 ## Pins
 
@@ -10,7 +10,7 @@ The pins lie on metal in the top cell `adc_driver` (`layout/adc_driver.py`, with
 |---|---|---|---|---|
 | inp | input | differential input, through the source's 1 kohm per side, at a 0.25 V common mode | Metal3 | bottom edge, 57.33, 0 to 57.77, 11.74 |
 | inn | input | the other side of the input | Metal3 | bottom edge, 59.95, 0 to 60.95, 11.74 |
-| outp | output | differential output into 2 pF, common mode at vocm | Metal4 | top edge, 2.10, 90.20 to 2.90, 113.40 |
+| outp | output | differential output into 2 pF, in phase with inp, common mode at vocm | Metal4 | top edge, 2.10, 90.20 to 2.90, 113.40 |
 | outn | output | the other side of the output | Metal4 | top edge, 115.10, 90.20 to 115.90, 113.40 |
 | vocm | analog input | output common mode, 0.54 V to VDD - 0.54 V; left open it rests at VDD/2 | Metal3 | right edge, 167.23, 65.47 to 168.23, 65.97 |
 | pd | CMOS input | high powers the driver down, low runs it | Metal3 | bottom edge, 162.90, 0 to 163.50, 1.00 |
